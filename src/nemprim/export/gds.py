@@ -1,0 +1,2 @@
+def write(cell, path):
+    cell.layout.write(str(path))

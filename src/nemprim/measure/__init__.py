@@ -1,0 +1,1 @@
+"""Measurements on the files that the benches write."""

@@ -1,0 +1,70 @@
+# nemprim
+
+nemprim is a Python library of layout primitives for the IHP SG13G2 process. Its first block is a
+four-column SRAM slice with the fail-detecting selective negative bit line write assist of Park, Lee
+and Jeong ("Voltage Boosted Fail Detecting Circuit for Selective Write Assist and Cell Current
+Boosting for High-Density Low-Power SRAM", IEEE TCSI, 2023). Every cell is drawn by the project from
+the kit's devices, checked with the kit's decks, extracted and simulated again with ngspice over
+corners and temperature.
+
+This release holds the technology module, the own 6T bitcell with its 2x2 tiling, the bitcell's hand
+sizing and its static noise margin bench. The rest of the slice is listed in `signoff/pending`.
+
+## Set-up
+
+On a machine with the kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and the tools below, two
+commands do everything:
+
+| command | does |
+|---|---|
+| `make slice` | creates the virtual environment `.venv` on first use and builds every layout and netlist into `build/` |
+| `make test` | runs pytest, then `signoff run signoff/nbl_slice.toml` on what was built, then prints the pending list |
+
+`.ci/run` installs the system packages it needs and runs both.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction with Magic, and the specification rows on the extracted netlists over corners |
+| ngspice 45 | benches and hand sizing, with the kit's compiled models |
+| KLayout and its Python module `klayout` | drawing and GDS |
+| Python packages | numpy, klayout, laygo2 0.6.9 (with PyYAML and matplotlib, which it imports), pytest |
+| pdftotext (poppler-utils) | the test that reads the rule values back from the layout rules document |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/nbl_slice.toml` is signed off. While
+rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prints what is pending.
+
+## Other targets
+
+| target | does |
+|---|---|
+| `make drc`, `make lvs`, `make pex` | `signoff run` with `--only` that check |
+| `make sizing` | prints the bitcell sizing table at every corner and temperature |
+
+## Folders
+
+| folder | content |
+|---|---|
+| `src/nemprim/tech` | `Tech.sg13g2()`: layer numbers read from the kit's technology files, rule values named by rule, kit paths |
+| `src/nemprim/prims` | `bitcell` and its tiling |
+| `src/nemprim/measure` | the largest-square SNM measure, also the SNM bench's post script |
+| `src/nemprim/sizing` | hand sizing as code |
+| `netlist` | hand-written schematics, the reference for LVS |
+| `benches` | ngspice decks |
+| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `tests` | pytest tests, `tests/cases` for inputs that the project writes, `tests/fixtures` for files from elsewhere |
+| `doc` | the bitcell manual and the design review table |
+
+## Use
+
+```python
+from nemprim import Tech, prims
+
+t = Tech.sg13g2()
+cell = prims.bitcell(t)
+cell.write("build/gds")     # bitcell.gds, bitcell.spice, bitcell.pins
+```
+
+An unknown kit, such as `Tech("nokit")`, and sizes or tilings the rules cannot draw raise an error
+that names the argument, and nothing is written.
