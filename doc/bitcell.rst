@@ -73,7 +73,9 @@ the VDD rail along the top edge. The n-well and the pSD of the substrate tie rea
      - supply
      - rail along the top edge
 
-The cell is 3.120 um wide and 3.045 um high between its placement boundaries. An array is a plain
+The cell is 3.120 um wide and 3.045 um high between its placement boundaries, 9.50 um2. The 64
+cells of a four-column slice therefore take 608 um2 of the 640 um2 that the slice_area stretch row
+allows for the whole slice, so that row needs a denser cell. An array is a plain
 tiling in which odd columns are mirrored in x and odd rows in y. Mirrored rows share their ties and
 rails, so that VSS rails lie on even row boundaries and VDD rails on odd ones. Neighbouring columns
 keep their own bit lines, and their nmos strips sit the Act.b space apart. ``bitcell_2x2`` is that

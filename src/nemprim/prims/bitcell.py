@@ -4,15 +4,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..layout import Cell
+from ..sizing import bitcell as sizing
 
 NETLIST = Path(__file__).resolve().parents[3] / "netlist"
 
 
 @dataclass(frozen=True)
 class Sizes:
-    pass_gate: tuple = (0.15, 0.13)
-    pull_down: tuple = (0.30, 0.13)
-    pull_up: tuple = (0.15, 0.25)
+    pass_gate: tuple = (sizing.PASS_GATE.width, sizing.PASS_GATE.length)
+    pull_down: tuple = (sizing.PULL_DOWN.width, sizing.PULL_DOWN.length)
+    pull_up: tuple = (sizing.PULL_UP.width, sizing.PULL_UP.length)
 
 
 SIZES = Sizes()
