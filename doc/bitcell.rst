@@ -75,8 +75,9 @@ the VDD rail along the top edge. The n-well and the pSD of the substrate tie rea
 
 The cell is 3.120 um wide and 3.045 um high between its placement boundaries, 9.50 um2. The 64
 cells of a four-column slice therefore take 608 um2 of the 640 um2 that the slice_area stretch row
-allows for the whole slice, so that row needs a denser cell. An array is a plain
-tiling in which odd columns are mirrored in x and odd rows in y. Mirrored rows share their ties and
+allows for the whole slice, so that row needs a denser cell.
+
+An array is a plain tiling in which odd columns are mirrored in x and odd rows in y. Mirrored rows share their ties and
 rails, so that VSS rails lie on even row boundaries and VDD rails on odd ones. Neighbouring columns
 keep their own bit lines, and their nmos strips sit the Act.b space apart. ``bitcell_2x2`` is that
 tiling for two rows and two columns, and it is checked under DRC and LVS like the cell itself.
@@ -134,4 +135,5 @@ The figures below come from ``signoff run signoff/nbl_slice.toml`` on the extrac
      - 372.7
 
 The worst read SNM is 157.1 mV at ff 85 C, 77 mV above the 80 mV of the read_snm row. Extraction adds
-only wiring capacitance, about 3 fF in all, so these DC figures equal the schematic's to 0.01 mV.
+only wiring capacitance, about 3 fF in all, so these DC figures equal those of
+``signoff sim signoff/nbl_slice.toml snm --schematic`` at each corner to 0.01 mV.
