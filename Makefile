@@ -28,7 +28,7 @@ pex: slice
 	signoff run $(CONFIG) --only pex
 
 corners: slice
-	signoff run $(CONFIG) --only spec
+	signoff run $(CONFIG) --only spec -D scope=release
 
 N ?= 40
 mc: slice

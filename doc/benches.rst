@@ -3,26 +3,54 @@ Write benches of the slice
 
 Two benches judge the slice's writes: ``write`` at every corner and temperature, and ``mc_write`` over
 the kit's mismatch samples. Both are command benches of ``signoff/nbl_slice.toml``, Python modules in
-``src/nemprim/benches`` that write ngspice decks into signoff's run folder and print their figures as
-``name = value``. Until the slice's layout exists, signoff judges each row on the schematic, as the item
-ROW/schematic.
+``src/nemprim/benches`` that drive ngspice and print their figures as ``name = value``. Until the
+slice's layout exists, signoff judges each row on the schematic, as the item ROW/schematic.
 
 Design
 ------
 
-Each deck includes signoff's header (models, corner, temperature, seed) and its netlist of the slice
-with its leaves. The slice's inputs are driven through two kit inverters each, a last stage of
-2.0/0.13 PMOS over 1.0/0.13 NMOS, as a row or control driver of the array would be. The word line
-drivers' last stage runs from a word line supply, which sets the word line level. Ideal sources
-appear only at the drivers' inputs. The control timing is ``nemprim.sizing.timing.TIMING`` (doc/sizing.rst),
-with one word line pulse T_WL of 5.0 ns.
+A run of either bench is one ngspice instance. ``nemprim.ngspice.Session`` loads ngspice's shared
+library, libngspice, into the bench's Python process, loads the circuit once and runs every transient
+and static-trip ramp of the run on it. Between analyses the bench changes its sources and the stressed
+pass gate's delvto with ``alter``. Every command and what ngspice printed go to ``session/session.log``
+in the run's folder. An error line from ngspice fails the run, except the lines of a stop condition
+that the bench set and a lost timestep that ngspice reports after such a stop.
 
-One run of a bench is several ngspice processes. Every deck of a run holds the same devices in the
-same order and differs only in its sources and its control block, so each process draws the same
-mismatch sample from the seed. The driven-side pass gate is stressed with ``alter`` of its delvto on
-top of the sample's own. A write is judged from its waveforms by ``nemprim.measure.write``: it has
-flipped when the storage node has crossed half VDD towards the data and stays there at the end of the
-word line pulse.
+The circuit is signoff's header (models, corner, temperature, seed) and its netlist of the slice with
+its leaves. The slice's inputs are driven through two kit inverters each, a last stage of 2.0/0.13
+PMOS over 1.0/0.13 NMOS, as a row or control driver of the array would be. The word line drivers' last
+stage runs from a word line supply, which sets the word line level. Ideal sources appear only at the
+drivers' inputs, at the bench's switches and as the supply. The kit devices stand in the same order as
+in the earlier benches, which ran one ngspice process per transient, so a seed draws the same mismatch
+sample. The control timing is ``nemprim.sizing.timing.TIMING`` (doc/sizing.rst), with one word line
+pulse T_WL of 5.0 ns.
+
+Every analysis starts from an operating point, without ``uic``, so no node starts at 0 V. The
+operating point is that of the idle slice, with the precharge on and every input low. Its time axis
+starts 0.1 ns before the precharge release. The cells of columns 1 to 3 hold a checkerboard set by
+``.ic``. The written column holds the opposite of the data value in every cell, which differs between
+the two data values of one run, so switches to two sources force those storage nodes while the
+operating point is found and open with the precharge release. A top-level element that names a
+subcircuit's inner net by its flattened path joins that net in ngspice, which is how the switches
+reach the cells. For the static trip a third pair of switches holds the floating bit line at VDD.
+
+``Layout`` finds every net the bench uses in the netlist it is given, by connectivity: the storage
+nodes of each cell as the far side of the pass gate whose gate is its word line and whose other side
+is its bit line, the driven-side pass gate of cell 0 of column 0 for the stress, and the probed nets
+BL0, BLB0, XL, XR, NVSS, NEGEN_B and VDDH by name wherever they sit in the hierarchy. signoff renumbers
+the devices of an extracted netlist, so no device is named by its schematic path (design review T2).
+
+Every transient uses KLU and a largest step of 50 ps. A 100 ps step was tried and rejected. Against a
+20 ps run of the same mismatch sample it moved an assisted write's flip by 4 %, and it flipped an
+unassisted write of sample 2 at tt -40 C that fails at 20 and 50 ps. At 50 ps the same write fails, as
+it did in the earlier bench.
+
+A write is judged from its waveforms by ``nemprim.measure.write``: it has flipped when the storage
+node has crossed half VDD towards the data and stays there at the end of the word line pulse. A run
+that only needs an outcome stops once the storage node is within a tenth of VDD of its new rail, which
+a cell that far along does not leave again. With the detector working it stops no earlier than 0.5 ns
+after SEL closes, when NEGEN_B has risen again. A write that has not flipped is timed to the end of its
+run, past the window. A run that stops before the pulse ends without that decisive flip is an error.
 
 Searches
 --------
@@ -32,43 +60,51 @@ Each stress searches the point at which the write still fails without assist by 
 +-------------+-------------------------------------------+------------+---------------------------+
 | stress      | searched                                  | resolution | seed                      |
 +=============+===========================================+============+===========================+
-| word line   | the highest word line level that fails    | 5 mV       | static trip + 5 mV        |
+| word line   | the highest word line level that fails    | 5 mV       | static trip less 5 mV     |
 +-------------+-------------------------------------------+------------+---------------------------+
-| pass gate   | the smallest delvto rise of the driven    | 10 mV      | static trip at 0 and      |
-|             | side's pass gate that fails at VWL        |            | 200 mV, interpolated to   |
-|             |                                           |            | VWL, less 20 mV           |
+| pass gate   | the smallest delvto rise of the driven    | 10 mV      | VWL less the static trip, |
+|             | side's pass gate that fails at VWL        |            | over the trip's rise per  |
+|             |                                           |            | volt of delvto, less      |
+|             |                                           |            | 10 mV                     |
 +-------------+-------------------------------------------+------------+---------------------------+
 
 The static trip is the word line level at which the old low node of the cell has risen by a fifth of
-VDD while
-the word line supply ramps at 9 mV/ns with the write held steady and the floating bit line held at
-VDD. A DC sweep would be the plain choice, but the bistable cell settles in either state at its first
-point, and the ramp starts from the old state set by ``.ic``. From the seed, transients step one
-resolution at a time until the outcome changes. The seed offsets were read off the schematic at
-tt 27 C. A cell that still fails at VDD is judged there, so a sample that already fails at VWL gives a
-negative boundary. A search that finds no failing point is an error.
+VDD while the word line supply ramps at 9 mV/ns with the write held steady and the floating bit line
+held at VDD. A DC sweep would be the plain choice, but the bistable cell settles in either state at its
+first point. The trip's rise per volt of delvto comes from a second ramp of data 0 with its pass gate
+200 mV weaker, and serves data 1 as well. From the seed, transients step one resolution at a time until
+the outcome changes. The seed offsets were read off the schematic at tt -40 C, where both searches
+then take two transients. A cell that still fails at VDD is judged there, so a sample that already
+fails at VWL gives a negative boundary. A search that finds no failing point is an error, and so is a
+failing point whose write flipped.
 
 write
 -----
 
 A run writes 0 and 1 at VWL with the detector working, then for each data value searches both
-stresses, runs the failing write again with the detector, and requires the detector to fire and the
-assisted write to flip the cell within T_WL. A run without a value is an error: a nominal write that
-does not flip, a search without a failing point, a failing write that flipped, a detector that stays
-quiet on a failing write, or an assisted write that does not flip.
+stresses and runs the failing write again with the detector. Those four rescues and the two nominal
+writes run to the fall of the controls, for the figures below. A write that fails is a figure and
+never an error. A run has no value only when ngspice fails, a search finds no failing point or a
+failing write did not fail.
 
 +---------------------+-----------------------------------------------------------------------------+
 | figure              | meaning                                                                     |
 +=====================+=============================================================================+
 | time_ns             | the slowest flip of the two nominal and the four assisted writes, from the  |
-|                     | word line's input edge                                                      |
+|                     | word line's input edge; a write that did not flip counts with the time to   |
+|                     | the end of its run, more than 5 ns                                          |
 +---------------------+-----------------------------------------------------------------------------+
 | nbl_level_mv        | the driven bit line's lowest level in the assisted writes, the one nearest  |
-|                     | to or furthest beyond either edge of the nbl_level window                   |
+|                     | to or furthest beyond either edge of the nbl_level window, as measured      |
+|                     | whether the assist fired or not                                             |
 +---------------------+-----------------------------------------------------------------------------+
 | vddh_peak_v         | the highest VDDH of all writes with the detector                            |
 +---------------------+-----------------------------------------------------------------------------+
-| assist_delay_ns     | the latest NEGEN_B fall of the assisted writes, from the word line's input  |
+| assist_delay_ns     | the latest NEGEN_B fall of the assisted writes, from the word line's input; |
+|                     | a detector that stayed quiet counts with the time to the end of the run     |
++---------------------+-----------------------------------------------------------------------------+
+| quiet, late         | assisted writes whose detector stayed quiet, and whose detector fired but   |
+|                     | whose cell had not flipped by the end of T_WL                               |
 +---------------------+-----------------------------------------------------------------------------+
 | separation_mv       | the floating sense node at SEL's fall in the nominal write less in the      |
 |                     | rescued word line stress, the smaller of the two data values                |
@@ -79,71 +115,145 @@ quiet on a failing write, or an assisted write that does not flip.
 +---------------------+-----------------------------------------------------------------------------+
 | false_assist        | 1 when the detector fired on a nominal write                                |
 +---------------------+-----------------------------------------------------------------------------+
+| transients          | the analyses of the run, ramps included                                     |
++---------------------+-----------------------------------------------------------------------------+
 
 mc_write
 --------
 
 A sample writes 0 and 1 at VWL with the detector working. A write that fired the detector is run again
 without it, to learn whether the cell needed the assist. The sample then searches the pass-gate stress
-for both data values and runs each failing write with the detector. ``missed`` is 1 when a write failed
-without assist and the detector stayed quiet. An assisted write that did not flip is an error with no
-value. ``assisted`` is 1 when the detector fired at VWL, and the assist_rate stretch row is its mean.
-``unassisted_fail`` is 1 when a write at VWL failed without assist. ``boundary_mv`` is static here, VWL
-less the static trip of the worse data value, and the bench prints a line that says so.
+for both data values and runs each failing write with the detector. Every run of a sample stops once
+its outcome is decided.
+
++-----------------+----------------------------------------------------------------------------------+
+| figure          | meaning                                                                          |
++=================+==================================================================================+
+| missed          | 1 when a write failed without assist and the same write with the detector        |
+|                 | working did not flip the cell within T_WL                                        |
++-----------------+----------------------------------------------------------------------------------+
+| quiet, late     | the missed writes whose detector stayed quiet, and those whose detector fired    |
+|                 | too late                                                                         |
++-----------------+----------------------------------------------------------------------------------+
+| assisted        | 1 when the detector fired at VWL; the assist_rate stretch row is its mean        |
++-----------------+----------------------------------------------------------------------------------+
+| unassisted_fail | 1 when a write at VWL failed without assist                                      |
++-----------------+----------------------------------------------------------------------------------+
+| boundary_mv     | static here, VWL less the static trip of the worse data value; the bench prints  |
+|                 | a line that says so                                                              |
++-----------------+----------------------------------------------------------------------------------+
+
+A write at VWL that flips without the assist but not with it is an error, because the bench has no
+figure for a detector that breaks a good write.
 
 ``make mc N=40`` runs what CI runs, tt at -40 and 85 C, through ``signoff sim`` and writes a short report
-with the missed count, the assist rate and the distribution of boundary_mv. ``make mc N=500`` adds sf
-at -40 C and runs outside CI.
+with the missed count and its quiet and late writes, the assist rate and the distribution of
+boundary_mv. ``make mc N=500`` adds sf at -40 C and runs outside CI.
+
+Comparison with the earlier benches
+-----------------------------------
+
+The earlier benches ran each transient and ramp as its own ngspice process, started the transients
+with ``uic`` from partial initial conditions and stopped no run early. Both versions ran on the same
+schematic netlists and signoff headers: the earlier ones in ``signoff sim`` of commit 93f8f89 (write at
+tt and ss, mc_write on samples 1 to 10 at tt -40 C), the new ones through ``Slice`` on those runs'
+headers and netlists. Each write of the earlier runs was judged again from its waveform file with
+``nemprim.measure.write`` and set beside the new write of the same data value, level, mode and stress.
+
+Every write that both versions ran has the same outcome, flipped or not and fired or not, in both
+write runs and all ten samples, and every search lands on the same failing point. The new searches
+skip one to three of the earlier transients per sample because their seeds are closer.
+
++------------------+--------------------+--------------------+-------------------+-----------------+
+| figure           | tt -40 C, earlier  | tt -40 C, new      | ss -40 C, earlier | ss -40 C, new   |
++==================+====================+====================+===================+=================+
+| time_ns          | 2.4883             | 2.4496 (-1.6 %)    | 3.8184            | 3.6627 (-4.1 %) |
++------------------+--------------------+--------------------+-------------------+-----------------+
+| nbl_level_mv     | -217.13            | -217.06            | -226.16           | -227.10         |
++------------------+--------------------+--------------------+-------------------+-----------------+
+| vddh_peak_v      | 1.3930             | 1.3968 (+3.8 mV)   | 1.3958            | 1.4069 (+11 mV) |
++------------------+--------------------+--------------------+-------------------+-----------------+
+| assist_delay_ns  | 1.937              | 1.918              | 2.947             | 2.829           |
++------------------+--------------------+--------------------+-------------------+-----------------+
+| boundary_mv      | 185                | 185                | 135               | 135             |
++------------------+--------------------+--------------------+-------------------+-----------------+
+| pass_gate        | 230                | 230                | 170               | 170             |
+| _stress_mv       |                    |                    |                   |                 |
++------------------+--------------------+--------------------+-------------------+-----------------+
+
+time_ns at ss -40 C and vddh_peak_v at both points lie outside the tolerances that the change was to
+keep (2 % and 3 mV). The cause is the earlier start. With ``uic`` VDDH stood at 0.639 V at ss -40 C and
+0.835 V at tt -40 C when ODEN rose, read from the earlier runs' waveform files, where the operating
+point gives 0.900 V. The boost then ends higher, and the detector fires earlier. A second simulation
+confirms it: the earlier deck of the assisted write of 1 at ss -40 C, run again without ``uic`` so that
+its ``.ic`` holds only during the operating point, gives a flip at 3.661 ns, NEGEN_B at 2.804 ns and
+VDDH at 1.4065 V, against 3.660 ns, 2.807 ns and 1.4069 V of the new bench. The new figures replace the
+earlier ones, and the rows stay met with the margins below.
 
 Results on the schematic
 ------------------------
 
-Made by ``signoff run signoff/nbl_slice.toml`` of 2026-12-21 22:28 UTC, on the schematic netlists,
-with each corner's own resistor and capacitor corner (ss and fs with wcs, ff and sf with bcs).
+Made by ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC, on the schematic netlists,
+with each corner's own resistor and capacitor corner (ss and fs with wcs, ff and sf with bcs) and the
+two crossings of the locked limits, ss_bcs and ff_wcs.
 
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| corner | temp | time_ns | nbl_level | vddh    | assist | separ- | boundary | pass   | false   |
-|        | (C)  |         | _mv       | _peak_v | _delay | ation  | _mv      | gate   | assist  |
+| corner | temp | time_ns | nbl_level | vddh    | assist | separ- | boundary | pass   | quiet,  |
+|        | (C)  |         | _mv       | _peak_v | _delay | ation  | _mv      | gate   | late    |
 |        |      |         |           |         | _ns    | _mv    |          | _mv    |         |
 +========+======+=========+===========+=========+========+========+==========+========+=========+
-| tt     | -40  | 2.49    | -217      | 1.393   | 1.94   | 382    | 185      | 230    | 0       |
+| tt     | -40  | 2.45    | -217      | 1.397   | 1.92   | 382    | 185      | 230    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| tt     | 85   | 2.23    | -219      | 1.379   | 1.83   | 287    | 245      | 300    | 0       |
+| tt     | 85   | 2.22    | -217      | 1.381   | 1.85   | 289    | 245      | 300    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss     | -40  | 3.82    | -226      | 1.396   | 2.95   | 240    | 135      | 170    | 0       |
+| ss     | -40  | 3.66    | -227      | 1.407   | 2.83   | 236    | 135      | 170    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss     | 85   | 3.10    | -228      | 1.390   | 2.42   | 264    | 195      | 240    | 0       |
+| ss     | 85   | 2.99    | -229      | 1.401   | 2.38   | 261    | 195      | 240    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | -40  | 1.84    | -197      | 1.376   | 1.45   | 372    | 230      | 290    | 0       |
+| ff     | -40  | 1.85    | -196      | 1.378   | 1.48   | 379    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | 85   | 1.80    | -205      | 1.326   | 1.44   | 353    | 295      | 350    | 0       |
+| ff     | 85   | 1.77    | -206      | 1.331   | 1.38   | 342    | 295      | 350    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| fs     | -40  | 2.62    | -230      | 1.401   | 2.45   | 303    | 230      | 290    | 0       |
+| fs     | -40  | 2.65    | -229      | 1.408   | 2.59   | 307    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| fs     | 85   | 2.52    | -228      | 1.387   | 2.05   | 343    | 300      | 360    | 0       |
+| fs     | 85   | 2.66    | -228      | 1.391   | 2.22   | 344    | 300      | 360    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| sf     | -40  | 2.54    | -164      | 1.381   | 1.92   | 378    | 135      | 170    | 0       |
+| sf     | -40  | 2.51    | -186      | 1.380   | 1.92   | 378    | 135      | 170    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| sf     | 85   | 2.31    | -199      | 1.362   | 1.78   | 355    | 195      | 240    | 0       |
+| sf     | 85   | 2.28    | -199      | 1.365   | 1.76   | 347    | 195      | 240    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
+| ss_bcs | -40  | 5.15    | +7.6      | 1.383   | 5.15   | 239    | 135      | 170    | 2, 0    |
++--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
+| ss_bcs | 85   | 3.20    | -201      | 1.380   | 2.58   | 268    | 195      | 240    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
+| ff_wcs | -40  | 1.79    | -228      | 1.400   | 1.40   | 363    | 230      | 290    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
+| ff_wcs | 85   | 1.70    | -229      | 1.350   | 1.31   | 335    | 295      | 350    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
 
-Every schematic item passes. The worst margins are:
+No nominal write fired the detector (false_assist 0 everywhere). At ss_bcs -40 C the detector stayed
+quiet on the word line stress of both data values, the miss that design review C1 found with the
+earlier bench. Those writes did not flip, so time_ns and assist_delay_ns count the 5.15 ns to the end of
+the run and nbl_level_mv is the unassisted level. Both rows are on signoff/pending for that condition
+until the crossings and study issue chooses CS, CC0 and T_SEL again. Every other condition meets every
+row.
 
 +--------------------+----------------------------------+-----------------+--------------------+
-| row                | worst figure                     | limit           | margin             |
+| row                | worst figure where met           | limit           | margin             |
 +====================+==================================+=================+====================+
-| nbl_level          | -230.15 mV at fs -40 C           | -250 to -100 mV | 19.9 mV            |
+| nbl_level          | -229.42 mV at ss 85 C            | -250 to -100 mV | 20.6 mV            |
 +--------------------+----------------------------------+-----------------+--------------------+
-| write_time         | 3.818 ns at ss -40 C             | 5 ns            | 1.18 ns            |
+| write_time         | 3.663 ns at ss -40 C             | 5 ns            | 1.34 ns            |
 +--------------------+----------------------------------+-----------------+--------------------+
-| vddh_peak          | 1.401 V at fs -40 C              | 1.5 V           | 99 mV              |
+| vddh_peak          | 1.408 V at fs -40 C              | 1.5 V           | 92 mV              |
 +--------------------+----------------------------------+-----------------+--------------------+
 | missed_detection   | 0 in all 80 samples              | 0               | none missed        |
 +--------------------+----------------------------------+-----------------+--------------------+
 
 In the 80 samples of tt at -40 and 85 C no write at VWL failed without assist and the detector fired
-on none, so the assist rate was 0 at both temperatures. The static boundary_mv ran from 97.6 to
-218.3 mV (mean 171.1) at -40 C and from 159.5 to 281.8 mV (mean 234.0) at 85 C.
+on none, so the assist rate was 0 at both temperatures. The static boundary_mv ran from 103.7 to
+215.4 mV (mean 171.4) at -40 C and from 162.3 to 283.5 mV (mean 234.3) at 85 C. A sample took 11.2
+analyses on average.
 
 Faults
 ------
@@ -153,12 +263,14 @@ Both faults of these rows ran in the same signoff run.
 +-------------------------+---------------------------------------------------------------------------+
 | fault                   | outcome                                                                   |
 +=========================+===========================================================================+
-| generator_cap_halved    | caught: with three units of CC1 the level was -74.4 to -124.4 mV, six of  |
-|                         | ten conditions above -100 mV, the highest -74.4 mV at ss -40 C            |
+| generator_cap_halved    | not judged: nbl_level/schematic already fails at ss_bcs -40 C without the |
+|                         | fault, so signoff cannot see a catch. With three units of CC1 the level   |
+|                         | lay above -100 mV at six more conditions, the highest -79.0 mV at         |
+|                         | sf -40 C, and the fault is on signoff/pending until the crossing is mended |
 +-------------------------+---------------------------------------------------------------------------+
 | detector_pair_min_width | not caught, a listed miss on signoff/pending: with MPDL and MPDR at       |
 |                         | 0.15 um none of the 80 samples missed, and the detector fired at VWL in   |
-|                         | 9 of 40 samples at -40 C and 22 of 40 at 85 C, where the 2 um pair fired  |
+|                         | 13 of 40 samples at -40 C and 25 of 40 at 85 C, where the 2 um pair fired |
 |                         | in none                                                                   |
 +-------------------------+---------------------------------------------------------------------------+
 
@@ -176,41 +288,57 @@ with the driven bit line, DL, NVSS and the clamp of the sizing code's load table
 divider VDD (1 + CC0 / (CC0 + CS + C_devices)) without the well estimate, which the signed-off runs
 leave out. A bench figure further than a factor of two from its hand figure fails ``make test``.
 
-+--------------+-----------+-------+------------+
-| figure       | hand      | bench | bench/hand |
-+==============+===========+=======+============+
-| nbl_level_mv | -205.7    | -217.1| 1.056      |
-+--------------+-----------+-------+------------+
-| vddh_peak_v  | 1.414     | 1.393 | 0.985      |
-+--------------+-----------+-------+------------+
++--------------+-----------+---------+------------+
+| figure       | hand      | bench   | bench/hand |
++==============+===========+=========+============+
+| nbl_level_mv | -205.677  | -217.056| 1.055      |
++--------------+-----------+---------+------------+
+| vddh_peak_v  | 1.414     | 1.397   | 0.988      |
++--------------+-----------+---------+------------+
+
+The bench figures are those of the signoff run above.
 
 Budgets
 -------
 
-Measured in the signoff run above on this machine's 8 cores, schematic netlists. Times per run are from
-the run folders' first deck to the command's log.
+Times are from each run folder's header to its command's log, with eight runs at once on this
+machine's eight cores, schematic netlists. The machine's speed varied by more than half between days,
+so the earlier and the new benches were also timed side by side in the same hour.
 
 +--------------------------------------------+----------------------------------------------------+
 | item                                       | measured                                           |
 +============================================+====================================================+
-| one write run                              | 74 s mean, 91 s at most, about 21 ngspice runs     |
+| one mc_write sample                        | 47.3 s mean (11.2 analyses, 35.8 to 69.4 s) in the |
+|                                            | signoff run above; inside detector_pair_min_width  |
+|                                            | 48.0 s mean                                        |
 +--------------------------------------------+----------------------------------------------------+
-| one mc_write sample                        | 40 s mean, 50 s at most, about 13 ngspice runs     |
+| one write run                              | 75.1 s mean (17 to 19 analyses, 62.7 to 97.2 s)    |
+|                                            | in the signoff run above                           |
 +--------------------------------------------+----------------------------------------------------+
-| one write transient of the slice           | about 3.3 s; a static-trip ramp about 2.5 s        |
+| the same 16 mc_write samples, earlier and  | 86.2 s and 46.8 s mean, 1.84 times faster          |
+| new bench, ``signoff sim -j 8``            |                                                    |
 +--------------------------------------------+----------------------------------------------------+
-| spec check (10 write runs, 80 samples,     | 562 s                                              |
+| the same 10 write runs (5 corners, -40 and | 141.6 s and 90.6 s mean, 1.56 times faster         |
+| 85 C), earlier and new bench,              |                                                    |
+| ``signoff sim -j 8``                       |                                                    |
++--------------------------------------------+----------------------------------------------------+
+| spec check (14 write runs, 80 samples,     | 647 s in the signoff run above                     |
 | the SNM bench)                             |                                                    |
 +--------------------------------------------+----------------------------------------------------+
-| faults check (four faults)                 | 1727 s                                             |
+| faults check (four faults)                 | 1942 s in the signoff run above                    |
 +--------------------------------------------+----------------------------------------------------+
-| whole ``signoff run``                      | 38 min 9 s                                         |
+| whole ``signoff run``                      | 43 min 9 s, the run above                          |
++--------------------------------------------+----------------------------------------------------+
+| whole ``.ci/run``                          | {{ci}}                                             |
 +--------------------------------------------+----------------------------------------------------+
 
-signoff runs a fault's samples in parallel, but shares the cores among the faults that run at the same
-time. With only one fault a probe ran about eight samples at once; with the four faults here
-detector_pair_min_width ran its 80 samples about two at a time and took most of the faults check. The
-spec check's own samples ran eight at a time. The CI total is in the closing record of the work that
-ran it. Extraction will make every transient slower. If it pushes CI past 60 minutes, the search
-steps are what is cut (the pass-gate stress's 10 mV resolution first), never samples, corners or
-stress cases.
+These miss the budget of the bench-cost work, at most 15 s for a sample and 30 s for a write run on
+the schematic, and 15 min for the faults check. A profile of ngspice on the slice (``perf`` over four
+transients) put about 60 % of the time into the PSP model's evaluation, about 13 us per device and Newton
+iteration for the 574 kit devices of the slice and its drivers. A sample holds eleven analyses: the
+nominal write of each data value, three static-trip ramps, and for each data value two transients
+of the search and the rescue. Each analysis costs an operating point of about 80 iterations and the
+write itself, 250 to 500 iterations at the 50 ps step that keeps every outcome. Loading the circuit,
+which the earlier bench did for every transient, now costs 2 s once. The sample is therefore about
+4,500 iterations, 30 to 45 s of one core on this machine, and a cut to 15 s needs fewer analyses per
+sample than the specification's benches hold or a cheaper device evaluation.

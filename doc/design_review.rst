@@ -7,11 +7,12 @@ small ngspice decks of that plan with the kit's models, at schematic level, with
 without Monte Carlo unless a row says otherwise. Their numbers describe those decks and are starting
 points, not results of the project's own benches.
 
-Cases S1 to S4 came later from reading the plan and the specification. No deck was run for them, and
-their severity is the project's own judgement.
+Cases S1 to S4 came later from reading the plan and the specification, and T1 to T5 from a third
+reading after the first slice benches existed. No deck was run for them, and their severity is the
+project's own judgement. C1 came from a probe of the write bench at a crossing of the ranges.
 
-Each row gives the failing case, its severity, the fix now in the plan (for S1 to S4 the rule the part
-follows) and the test or run that covers it.
+Each row gives the failing case, its severity, the fix now in the plan (for S1 to S4 and T1 to T5 the
+rule the part follows) and the test or run that covers it.
 
 Findings
 --------
@@ -36,11 +37,12 @@ Findings
      - CC1, the write path widths and the NEGEN_B time are sized together on the stressed-write
        transient at ff 85 C and ss -40 C, starting near four units. NVSS goes back to ground after a
        fixed assist width. The nbl_level row is read on the bit line.
-     - On the schematic. The write bench (nbl_level_mv, doc/benches.rst) gives -164 to -230 mV on the
-       driven bit line at every corner and temperature with six units of CC1, in
-       ``signoff run signoff/nbl_slice.toml`` of 2026-12-21 22:28 UTC. The clamp releases five stages
-       before CC1's drive edge. ``python -m nemprim.sizing.compare`` checks the level against lossless
-       charge sharing at tt -40 C. The extracted slice is still to come.
+     - On the schematic. The write bench (nbl_level_mv, doc/benches.rst) gives -186 to -229 mV on the
+       driven bit line with six units of CC1 at every corner, crossing and temperature but one, in
+       ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC. At ss_bcs -40 C the detector
+       stayed quiet (design review C1, on signoff/pending). The clamp releases five stages before CC1's
+       drive edge. ``python -m nemprim.sizing.compare`` checks the level against lossless charge
+       sharing at tt -40 C. The extracted slice is still to come.
    * - R2. An assist that comes late leaves the write worse than none.
      - Two units of CC1, stressed write. With NEGEN_B 0.25 or 0.65 ns after the word line the assisted
        write completed at all six points. With 1.95 ns it failed at five of six, because the cell had
@@ -63,10 +65,11 @@ Findings
        CC1 is an even number of equal units, so that its half can be drawn. If no design that meets
        every row fails at half the capacitor, the fault stays in as a listed miss and the design is
        not changed for it.
-     - On the schematic. CC1 is six equal units. The fault generator_cap_halved (three units) is caught
-       by nbl_level/schematic in ``signoff run signoff/nbl_slice.toml`` of 2026-12-21 22:28 UTC, at
-       -74.4 to -124.4 mV with six of ten conditions above -100 mV. The extracted bench is still to
-       come.
+     - On the schematic. CC1 is six equal units. In ``signoff run signoff/nbl_slice.toml`` of
+       2026-12-22 06:31 UTC the fault generator_cap_halved (three units) left the level above -100 mV
+       at six of the thirteen conditions that the design meets, the highest -79.0 mV at sf -40 C. signoff
+       cannot judge the catch while nbl_level/schematic fails at ss_bcs -40 C without the fault, so the
+       fault is on signoff/pending. The extracted bench is still to come.
    * - R4. A detector pair of minimum width fires earlier.
      - Stressed write at tt -40 and 85 C, ss -40 C, sf -40 C and ff 85 C, with CC0 and CS of one to
        three units. A 0.15 um pair fired 0.4 to 1.5 ns before a 1 um pair in every case (1.96 against
@@ -145,10 +148,10 @@ Findings
        the static write-trip level seeds each sample, and at most four transients of the write phase
        without reset confirm it, within the mc_write budget on the extracted slice. The fault phase
        is budgeted as serial time on one core.
-     - Partly. On the schematic a write run took 74 s, an mc_write sample 40 s and the whole
-       ``signoff run`` 38 min, of which the faults check took 29 min, because signoff shares the cores
-       among the faults that run together (doc/benches.rst, Budgets). The extracted slice is still to
-       be timed.
+     - Partly. assist_rate shares the runs of missed_detection. Each run of the write benches is one
+       ngspice instance, seeded by the static trip. On the schematic an mc_write sample took 47.3 s
+       and the faults check 32 min, over the budget (row T3, doc/benches.rst, Budgets). The extracted
+       slice is still to be timed.
    * - R10. The array benches cannot run as budgeted.
      - On a 16x16 probe a 1 ns step left two of four probed cells unwritten that 20 ps and 100 ps
        steps wrote, and 200 ps lost one. At 100 ps a 10 ns cycle cost about 6 s, so checkerboard with
@@ -172,10 +175,9 @@ Findings
      - high
      - An mc_write run in which any assisted write has not flipped the cell by the end of the pulse
        ends in an error and gives no value. write.time_ns is the slowest of the nominal and the
-       assisted writes.
-     - write and mc_write end in an error with no value when an assisted write has not flipped the cell
-       by the end of T_WL, and time_ns is the slowest nominal or assisted write (tests/test_benches.py,
-       a rescue that does not flip and a detector that stays quiet).
+       assisted writes. T1 of the third review replaced the error by a figure.
+     - mc_write counts such a sample as missed, late, and write.time_ns is the slowest nominal or
+       assisted write, past the window when one did not flip (row T1).
    * - S2. Only one data value is stressed.
      - The stressed write uses a single data value, so one of MPDL and MPDR and the read mux on its
        side are never exercised by a failing write.
@@ -196,7 +198,7 @@ Findings
        fire and the assisted write must complete there as well.
      - write and mc_write raise the driven-side pass gate's delvto through alter until the write at VWL
        fails, and require the detector to fire and the write to flip. On the schematic the 80 samples of
-       missed_detection missed none, in the run of 2026-12-21 22:28 UTC.
+       missed_detection missed none, in the run of 2026-12-22 06:31 UTC.
    * - S4. The array cycle is shorter than the pulse an assisted write may use.
      - The array runs at a 4 ns cycle while assisted writes may use a 5 ns word line pulse. An
        assisted write that flips at 4.5 ns passes write_time and mc_write, yet the array's own cycle
@@ -208,6 +210,73 @@ Findings
      - Partly. One T_WL of 5.0 ns in nemprim.sizing.timing serves the write and mc_write benches, and
        the array cycle there is T_WL plus 1.0 ns of precharge. The array benches and the datasheet are
        still to come.
+   * - T1. A failing assisted write voids the run that should count it.
+     - Under generator_cap_halved an assisted write that fires but does not flip within T_WL makes the
+       write run an error, and signoff counts a crash as no catch. In mc_write a detector that fires
+       too late to rescue the cell is the same failure and voids the sample too.
+     - high
+     - A failing write is a figure. The write bench times a write that did not flip to the end of its
+       run, past the window, and prints the level as measured. mc_write counts missed = 1 when the
+       write with the detector working does not flip within T_WL and prints the quiet and late writes
+       apart. Only an ngspice error, a search without a failing point or a failing write that did not
+       fail is an error. This replaces the error rule of S1.
+     - tests/test_benches.py (a quiet and a late rescue timed past the window in both benches, a
+       nominal write that fails, the slowest write in both orders) and the judge's tests of a run that
+       stops early. In ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC the write bench
+       at ss_bcs -40 C gave time_ns 5.15 ns with quiet = 2 as figures, and the row failed on them
+       rather than on an error.
+   * - T2. The pass-gate stress and inner probes name nothing on the extracted netlist.
+     - signoff renumbers the devices of an extracted netlist, so an alter of the pass gate by its
+       schematic path fails and every sample is void. Under a fault that rebuilds the layout signoff
+       probes only nets labelled in the top cell, so NEGEN_B, VDDH and NVSS cannot be read.
+     - high
+     - The stress finds its device by its nets (gate on WL0, one side on the driven bit line, the
+       other on the cell's storage node), and the slice labels the probed nets in its top cell.
+     - Partly. nemprim.netlist.pass_gate finds the device by its nets, tested on the extracted
+       bitcell_2x2 from ``signoff extract`` and on netlists where the nets match no device or two
+       (tests/test_netlist.py). The benches find the probed nets by name anywhere in the hierarchy and
+       every storage node by connectivity (tests/test_slice_bench.py). The labels wait for the slice's
+       layout.
+   * - T3. The sample budget and the CI total were optimistic.
+     - 13 loads of 2.8 s and 24.6 s of simulation made a 61 s sample. One load and ten transients
+       give about 22 s on the schematic and about 31 s extracted, so the detector fault on one core
+       takes 27 to 41 min, and with an 18 min short-form march the CI reaches 50 to 64 min.
+     - high
+     - A sample budget of 15 s on the schematic, aiming at 10, with KLU, the largest safe step and
+       fewer transients. The faults check gets 25 min extracted, and the array rows and the fifth fault
+       each land only with a CI run measured within 60 minutes with them.
+     - Not met. In ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC an mc_write sample
+       took 47.3 s and a write run 75.1 s on the schematic with eight runs at once, 1.84 and 1.56
+       times faster than the earlier benches timed side by side, and the faults check 32 min.
+       doc/benches.rst, Budgets, gives the reason: eleven analyses per sample of 250 to 500 Newton
+       iterations each, at about 13 us per PSP device and iteration.
+   * - T4. No run judged the release form.
+     - make corners ran ``--only spec``, which ends in SIGNOFF PARTIAL, and the whole run uses the
+       short form, so an error at sf -40 C or in row 7 would pass every gate that exists.
+     - high
+     - A release is cut only on ``signoff run --release -D scope=release`` run whole on the release
+       commit, whose verdict and array figures are committed with it.
+     - Not built yet. make corners passes ``-D scope=release``, and the release run is the row
+       release:array/release_form of signoff/pending.
+   * - T5. Release array runs pass signoff's 30 minute run limit.
+     - The march on 64 words is about 51 min of one core on the schematic and 72 min extracted, and
+       signoff stops a run after 30 min unless the bench sets minutes.
+     - medium
+     - The array benches set minutes = 90.
+     - Not built yet, with the array benches.
+   * - C1. The detector stays quiet at ss -40 C with small passives.
+     - The write bench at ss -40 C with the bcs resistor and capacitor corners: the unassisted write
+       of 0 at a word line of 0.705 V left the storage node at 0.72 V through the pulse, XR had fallen
+       only to 0.71 V when SEL closed, and NEGEN_B never fell. At the plain ss -40 C corner the assist
+       came 2.95 ns after the word line, past SEL's close at 2.4 ns after it.
+     - high
+     - Two crossing corners, ss_bcs and ff_wcs, join the locked limits, and CS, CC0 and T_SEL are
+       chosen again from the sweep and shmoo of the paper's figures 7 and 8 before the detector is
+       drawn.
+     - Not yet mended. The crossings run in every row. In ``signoff run signoff/nbl_slice.toml`` of
+       2026-12-22 06:31 UTC the detector stayed quiet on the word line stress of both data values at
+       ss_bcs -40 C, so nbl_level and write_time fail there, on signoff/pending, and the crossings and
+       study issue mends it.
 
 Status
 ------

@@ -10,9 +10,9 @@ from nemprim.measure import write as measure
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def result(data, flipped, fired=False, delay=math.nan, level=0.0, flip=0.3, vddh=1.3, end=900.0):
-    return measure.Write(data, flipped, flip if flipped else math.nan, fired, delay, level, level, vddh,
-                         end, end)
+def result(data, flipped, fired=False, delay=math.nan, level=0.0, flip=0.3, vddh=1.3, end=900.0, run=5.15):
+    return measure.Write(data, flipped, flip if flipped else run, fired, delay, level, level, vddh,
+                         end, end, run)
 
 
 class Cell:
@@ -32,7 +32,7 @@ class Cell:
     def static_trip(self, data, stress=0.0):
         return None if self.trip is None else self.trip + stress
 
-    def transient(self, data, wordline, mode="unassisted", stress=0.0):
+    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
         self.runs += 1
         flips = wordline > self.threshold + stress
         if mode == "detector" and not flips:
@@ -85,21 +85,31 @@ def test_write_bench_figures():
     assert figures["separation_mv"] == pytest.approx(450.0)
 
 
-@pytest.mark.parametrize("cell, message", [
-    (Cell(detects=False), "stayed quiet"), (Cell(rescues=False), "did not flip"),
+@pytest.mark.parametrize("cell, quiet, late", [(Cell(detects=False), 4, 0), (Cell(rescues=False), 0, 4)])
+def test_write_bench_times_a_failed_rescue_past_the_window(cell, quiet, late):
+    figures = write_bench.run(cell)
+    assert figures["time_ns"] > 5 and (figures["quiet"], figures["late"]) == (quiet, late)
+    assert figures["assist_delay_ns"] > 5 if quiet else figures["assist_delay_ns"] == pytest.approx(1.5)
+
+
+def test_write_bench_keeps_a_nominal_write_that_fails():
+    figures = write_bench.run(Cell(threshold=0.86, trip=0.85, detects=False))
+    assert figures["time_ns"] > 5 and figures["false_assist"] == 0 and figures["quiet"] == 4
+
+
+@pytest.mark.parametrize("cell, quiet, late", [
+    (Cell(), 0, 0), (Cell(detects=False), 2, 0), (Cell(rescues=False), 0, 2),
+    (Cell(threshold=0.86, trip=0.85, rescues=False), 0, 4), (Cell(threshold=0.86, trip=0.85, detects=False), 4, 0),
 ])
-def test_write_bench_refuses_a_failed_rescue(cell, message):
-    with pytest.raises(measure.WriteError, match=message):
-        write_bench.run(cell)
+def test_mc_sample_tells_a_quiet_from_a_late_miss(cell, quiet, late):
+    figures = mc_write.run(cell)
+    assert (figures["quiet"], figures["late"], figures["missed"]) == (quiet, late, int(quiet + late > 0))
 
 
-def test_mc_sample_counts_a_miss_and_an_assist():
-    assert mc_write.run(Cell())["missed"] == 0
-    assert mc_write.run(Cell(detects=False))["missed"] == 1
+def test_mc_sample_counts_an_assist_and_an_unassisted_failure():
     weak = mc_write.run(Cell(threshold=0.86, trip=0.85))
     assert weak["assisted"] == 1 and weak["unassisted_fail"] == 1 and weak["boundary_mv"] < 0
-    with pytest.raises(measure.WriteError):
-        mc_write.run(Cell(threshold=0.86, trip=0.85, rescues=False))
+    assert weak["missed"] == 0
 
 
 def test_level_window_matches_the_limits():
@@ -121,10 +131,19 @@ def test_level_just_inside_and_outside(level, inside):
     assert (measure.level_margin_mv(level) >= 0) == inside
 
 
-def test_slowest_refuses_an_unflipped_write():
-    assert measure.slowest([result(0, True, flip=0.3), result(1, True, flip=2.5)]) == pytest.approx(2.5)
+@pytest.mark.parametrize("writes, slowest", [
+    ([result(0, True, flip=0.3), result(1, True, flip=2.5)], 2.5),
+    ([result(1, True, flip=2.5), result(0, True, flip=0.3)], 2.5),
+    ([result(0, True, flip=0.3), result(1, False)], 5.15),
+    ([result(1, False), result(0, True, flip=4.99)], 5.15),
+])
+def test_slowest_in_both_orders_counts_an_unflipped_write_past_the_window(writes, slowest):
+    assert measure.slowest(writes) == pytest.approx(slowest)
+
+
+def test_slowest_of_nothing_raises():
     with pytest.raises(measure.WriteError):
-        measure.slowest([result(0, True), result(1, False)])
+        measure.slowest([])
 
 
 @pytest.mark.parametrize("data, q, trip", [
@@ -157,7 +176,7 @@ def test_judge_flip_just_before_and_just_after_the_pulse(data):
     before = measure.judge(*waves(5.95, data)[:1], data, waves(5.95, data)[1])
     after = measure.judge(*waves(6.05, data)[:1], data, waves(6.05, data)[1])
     assert before.flipped and before.flip_ns == pytest.approx(4.95, abs=0.02)
-    assert not after.flipped and math.isnan(after.flip_ns)
+    assert not after.flipped and after.flip_ns == pytest.approx(5.4)
 
 
 def test_judge_reads_the_assist_and_the_driven_level():
@@ -170,3 +189,49 @@ def test_static_trip_at_a_departure_level():
     # data 0 leaves its old 0.9 V by a fifth of VDD at 0.72 V
     found = measure.static_trip([0.5, 0.6, 0.7], [0.9, 0.8, 0.6], 0, level=0.72)
     assert found == pytest.approx(0.64)
+
+
+def test_judge_of_a_run_that_stopped_once_the_cell_had_flipped():
+    waves, window = waves_until(2.0, 2.5, 0.88)
+    found = measure.judge(waves, 1, window)
+    assert found.flipped and found.flip_ns == pytest.approx(1.0, abs=0.02) and found.run_ns == pytest.approx(1.5)
+
+
+def test_judge_refuses_a_run_that_stopped_before_the_cell_settled():
+    waves, window = waves_until(2.0, 2.5, 0.70)
+    with pytest.raises(measure.WriteError, match="before the word line pulse"):
+        measure.judge(waves, 1, window)
+
+
+def waves_until(flip_ns, stop_ns, final):
+    """A write of 1 that crosses half VDD at flip_ns, reaches final and whose run stops at stop_ns."""
+    from nemprim.measure import waveform
+    window = measure.Window(1.0, 6.0, 1.4, 3.4, 6.1)
+    rows = ["time q bl blb xl xr nvss negen vddh"]
+    for time, q in ((0.0, 0.0), (1.0, 0.0), (flip_ns - 0.01, 0.4), (flip_ns + 0.01, 0.5), (stop_ns, final)):
+        rows.append(f"{time * 1e-9} {q} 0.9 0 0.9 0.9 0 0.9 1.3")
+    return waveform.read("\n".join(rows)), window
+
+
+class Counted(Cell):
+    def __init__(self, **settings):
+        super().__init__(**settings)
+        self.trips = []
+
+    def static_trip(self, data, stress=0.0):
+        self.trips.append((data, stress))
+        return super().static_trip(data, stress)
+
+
+def test_pass_gate_searches_share_the_slope_of_data_0():
+    cell = Counted()
+    for data in (0, 1):
+        stress.failing_stress(cell, data)
+    assert sorted(set(cell.trips)) == [(0, 0.0), (0, stress.STRESS_PROBE), (1, 0.0)]
+
+
+def test_a_probe_that_does_not_raise_the_trip_fails():
+    cell = Counted()
+    cell.static_trip = lambda data, rise=0.0: 0.6
+    with pytest.raises(stress.SearchError, match="does not raise"):
+        stress.failing_stress(cell, 1)

@@ -1,8 +1,8 @@
 """make mc: the Monte Carlo write bench at N samples, and a short report of what it found.
 
 N of 40 runs what CI runs, tt at -40 and 85 C. A larger N runs outside CI at tt and at sf -40 C,
-where the write margin is smallest. The report gives, per corner and temperature, the missed count,
-the assist rate, the share of samples that fail without assist and the distribution of the static
+where the write margin is smallest. The report gives, per corner and temperature, the missed count
+with its quiet and late writes, the assist rate, the share of samples that fail without assist and the distribution of the static
 boundary_mv. A sample without figures is an error and is counted as such, never as a pass.
 """
 
@@ -16,7 +16,7 @@ from pathlib import Path
 from ..spice import parse_figures, SpiceError
 
 CONFIG = "signoff/nbl_slice.toml"
-FIGURES = ("missed", "assisted", "unassisted_fail", "boundary_mv")
+FIGURES = ("missed", "quiet", "late", "assisted", "unassisted_fail", "boundary_mv")
 CI_SAMPLES = 40
 
 
@@ -39,6 +39,8 @@ class Tally:
     samples: int = 0
     errors: int = 0
     missed: int = 0
+    quiet: int = 0
+    late: int = 0
     assisted: int = 0
     unassisted_fail: int = 0
     boundaries: list = None
@@ -49,6 +51,8 @@ class Tally:
             self.errors += 1
             return
         self.missed += int(figures["missed"])
+        self.quiet += int(figures["quiet"])
+        self.late += int(figures["late"])
         self.assisted += int(figures["assisted"])
         self.unassisted_fail += int(figures["unassisted_fail"])
         self.boundaries = (self.boundaries or []) + [figures["boundary_mv"]]
@@ -62,7 +66,8 @@ class Tally:
         tenth = values[max(0, int(0.1 * len(values)) - 1)]
         return [
             f"{name}: {self.samples} samples, {self.errors} in error",
-            f"  missed {self.missed}, assist rate {self.assisted / judged:.3f}, "
+            f"  missed {self.missed} (writes missed: {self.quiet} quiet, {self.late} late), "
+            f"assist rate {self.assisted / judged:.3f}, "
             f"unassisted failures {self.unassisted_fail}",
             f"  static boundary_mv: least {values[0]:.1f}, tenth percentile {tenth:.1f}, "
             f"median {statistics.median(values):.1f}, mean {statistics.mean(values):.1f}, greatest {values[-1]:.1f}",

@@ -3,7 +3,9 @@
 The sample writes both data values at VWL with the detector working, and repeats a write that fired
 the detector without it to learn whether the cell needed the assist. It then searches the driven-side
 pass gate's threshold to the write's failing point for both data values and repeats each failing
-write with the assist. boundary_mv is static here: VWL less the DC write-trip level, the worse data value.
+write with the assist. A failing write that the detector does not rescue within T_WL is missed,
+quiet when the detector never fired and late when it fired too late. boundary_mv is static here: VWL
+less the DC write-trip level, the worse data value.
 """
 
 import sys
@@ -17,31 +19,30 @@ DATA = (0, 1)
 
 def run(bench):
     vwl = bench.vwl
-    missed = assisted = unassisted_fail = 0
+    quiet = late = assisted = unassisted_fail = 0
     boundaries = []
     for data in DATA:
         write = bench.transient(data, vwl, "detector")
         if write.fired:
             assisted = 1
-            if not write.flipped:
-                raise measure.WriteError(f"data {data} at VWL: the assisted write did not flip the cell")
             if not bench.transient(data, vwl).flipped:
                 unassisted_fail = 1
+                late += not write.flipped
+            elif not write.flipped:
+                raise measure.WriteError(f"data {data} at VWL flips without the assist but not with it")
         elif not write.flipped:
-            unassisted_fail = missed = 1
+            unassisted_fail = 1
+            quiet += 1
 
         trip = bench.static_trip(data)
         boundaries.append((vwl - (trip if trip is not None else bench.vdd)) * 1000)
 
         rise, _ = stress.failing_stress(bench, data)
         rescue = bench.transient(data, vwl, "detector", stress=rise)
-        if not rescue.fired:
-            missed = 1
-        elif not rescue.flipped:
-            raise measure.WriteError(f"data {data} with the pass gate {rise * 1000:.0f} mV weaker: "
-                                     "the assisted write did not flip the cell")
-    return {"missed": missed, "assisted": assisted, "unassisted_fail": unassisted_fail,
-            "boundary_mv": min(boundaries), "transients": bench.runs}
+        quiet += not rescue.fired
+        late += rescue.fired and not rescue.flipped
+    return {"missed": int(quiet + late > 0), "quiet": quiet, "late": late, "assisted": assisted,
+            "unassisted_fail": unassisted_fail, "boundary_mv": min(boundaries), "transients": bench.runs}
 
 
 def main():

@@ -1,24 +1,31 @@
-"""Decks of the slice's write benches, run as commands of signoff's spec check.
+"""The slice under test in one ngspice instance, for the write benches of signoff's spec check.
 
 signoff sets SIGNOFF_HEADER (models, seed, temperature, vdd), SIGNOFF_NETLIST (nbl_slice and its
-leaves, schematic or extracted) and SIGNOFF_DIR. Every deck of one run holds the same devices in the
-same order and differs only in its sources and control block, so that each ngspice
-process draws the same mismatch sample from the seed.
+leaves, schematic or extracted) and SIGNOFF_DIR. A run loads the circuit once and changes its sources
+and the stressed pass gate's delvto with alter between analyses. Every analysis starts from the
+operating point of the idle slice. The kit devices stand in the same order as in the earlier
+benches' decks, so a seed draws the same mismatch sample.
 
 The slice's inputs are driven through two kit inverters each, of the strength of a real row or
 control driver. The word line drivers' last stage runs from the word line supply, which sets the word
-line level. Ideal sources appear only at the drivers' inputs.
+line level. Ideal sources appear only at the drivers' inputs, at the hold and force switches below,
+and as the supply.
 """
 
 import os
+import re
 from pathlib import Path
 
-from .. import blocks, spice
+from .. import blocks, netlist
 from ..measure import waveform
 from ..measure import write as measure
+from ..ngspice import Session
 from ..sizing.timing import EDGE, TIMING
+from ..spice import SpiceError
 
 VWL_DROP = 0.060
+# A 100 ps step moved write times by 4 % against a 20 ps run and flipped a failing write of a
+# mismatch sample, so every run keeps the 50 ps of the earlier benches.
 MAXIMUM_STEP_PS = 50
 SWEEP_LOW = 0.45
 RAMP_START_NS = 1.0
@@ -26,13 +33,18 @@ RAMP_RATE = 0.009
 DEPARTURE = 0.2
 # integration method and largest step of the ramp, tried in turn
 RAMP_SETTINGS = (("gear", 0.5), ("trap", 0.2), ("gear", 0.1))
+# what ngspice prints when a run loses its timestep; it prints the same after a stop condition has
+# ended a run, where the run up to the stop is intact
+LOST_STEP = (r"timestep too small", r"too many iterations without convergence", r"simulation\(s\) aborted")
 # what ngspice prints when a stop condition ends a run
 STOPPED = (r"pause requested", r"simulation interrupted")
+# a detector run may stop once the cell has flipped for good this long after SEL closed, when
+# NEGEN_B has risen again and the assist is over
+SETTLED_NS = 0.5
 
-SIGNALS = {
-    "q": "v(xs.xcell0_0.q)", "bl": "v(xs.bl0)", "blb": "v(xs.blb0)", "xl": "v(xs.xl)", "xr": "v(xs.xr)",
-    "nvss": "v(xs.nvss)", "negen": "v(xs.negen_b)", "vddh": "v(xs.xdet.vddh)",
-}
+# nets read from the slice; the bench finds each by its name wherever it sits in the hierarchy
+PROBES = {"bl": "bl0", "blb": "blb0", "xl": "xl", "xr": "xr", "nvss": "nvss", "negen": "negen_b",
+          "vddh": "vddh"}
 
 DRIVER = """.subckt bench_driver in out supply vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -43,6 +55,11 @@ xn2 out mid vss vss sg13_lv_nmos w=1.0u l=0.13u
 """
 
 CONTROLS = ("PCH_B", "COL0", "COL1", "COL2", "COL3", "WREN", "D", "ODEN", "SEL", "SAE")
+
+# a switch that is closed for the operating point and opens with the precharge release
+SWITCH = ".model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13"
+# the run starts this long before the precharge release, from the operating point of the idle slice
+LEAD_NS = 0.1
 
 
 class BenchError(RuntimeError):
@@ -55,138 +72,230 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; this bench runs under signoff's spec check")
-    header, netlist, folder = (Path(os.environ[name]) for name in names[:3])
-    for path in (header, netlist):
+    header, netlist_path, folder = (Path(os.environ[name]) for name in names[:3])
+    for path in (header, netlist_path):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-    return header, netlist, folder, float(os.environ["SIGNOFF_VDD"])
+    return header, netlist_path, folder, float(os.environ["SIGNOFF_VDD"])
 
 
-def driven_pass_gate(data):
-    """The pass gate on the side that the write driver pulls low."""
-    return "xpgr" if data == 1 else "xpgl"
+def driven_bitline(data):
+    """The bit line that the write driver pulls low."""
+    return "xs.blb0" if data == 1 else "xs.bl0"
+
+
+class Layout:
+    """Where the bench's nets and the stressed device sit in the slice's netlist, found by connectivity."""
+
+    def __init__(self, path):
+        try:
+            devices = netlist.flatten(netlist.read(path), "nbl_slice", instance="xs")
+        except netlist.NetlistError as error:
+            raise BenchError(str(error)) from None
+        self.devices = devices
+        nets = sorted({net for device in devices for net in device.nodes})
+        self.probes = {name: self._net(nets, label) for name, label in PROBES.items()}
+        self.cells = {}
+        for row in range(blocks.ROWS):
+            for col in range(blocks.COLUMNS):
+                self.cells[row, col] = tuple(self._storage(f"WL{row}", f"xs.{side}{col}") for side in ("bl", "blb"))
+        self.pass_gates = {data: self._gate("WL0", driven_bitline(data)) for data in (0, 1)}
+
+    def _net(self, nets, label):
+        """The shallowest net named label, so that a labelled top-level net wins over a leaf's port."""
+        found = [net for net in nets if net.rsplit(".", 1)[-1] == label]
+        if not found:
+            raise BenchError(f"the slice's netlist has no net {label}")
+        depth = min(net.count(".") for net in found)
+        shallowest = [net for net in found if net.count(".") == depth]
+        if len(shallowest) > 1:
+            raise BenchError(f"the net {label} is ambiguous in the slice's netlist: {', '.join(shallowest)}")
+        return shallowest[0]
+
+    def _gate(self, gate, bitline):
+        try:
+            return netlist.pass_gate(self.devices, gate, bitline)
+        except netlist.NetlistError as error:
+            raise BenchError(str(error)) from None
+
+    def _storage(self, gate, bitline):
+        return self._gate(gate, bitline)[1]
 
 
 class Slice:
-    def __init__(self, header, netlist, folder, vdd, timing=TIMING):
+    def __init__(self, header, netlist_path, folder, vdd, timing=TIMING):
         self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.netlist = Path(netlist_path)
         self.folder = Path(folder)
         self.vdd = vdd
         self.timing = timing
-        self.runs = 0
         self.trips = {}
+        self.writes = {}
+        self.session = None
+        self.layout = None
+        self.base_delvto = {}
 
     @property
     def vwl(self):
         return round(self.vdd - VWL_DROP, 6)
 
+    @property
+    def runs(self):
+        return self.session.analyses if self.session else 0
+
+    def at(self, time):
+        """A time of the write cycle on the run's time axis, which starts LEAD_NS before the precharge release."""
+        return round(time - self.timing.precharge_off + LEAD_NS, 6)
+
     def window(self):
         t = self.timing
-        return measure.Window(t.wordline_on, t.wordline_off, t.select_on, t.select_off, t.controls_off)
+        return measure.Window(*(self.at(time) for time in (t.wordline_on, t.wordline_off, t.select_on,
+                                                           t.select_off, t.controls_off)))
 
-    def circuit(self, data, wordline, mode, ramp=None):
-        """The drivers and the slice, in the same order in every deck, and this write's sources.
+    def open(self):
+        """Load the drivers, the slice and the bench's switches once."""
+        if self.session is not None:
+            return
+        self.layout = Layout(self.netlist)
+        try:
+            self.session = Session(self.folder / "session")
+            self.session.load(self.deck())
+            self.session.command("save time " + " ".join(self._signals().values()))
+            for data, (device, _) in self.layout.pass_gates.items():
+                self.base_delvto[data] = self.session.value(netlist.alter_path(device, "delvto"))
+        except SpiceError as error:
+            raise BenchError(str(error)) from None
 
-        With ramp, a (start, stop, low, high) of the word line supply in ns and V, the controls hold
-        a write steady and only the word line level moves.
-        """
+    def _signals(self):
+        names = {"q": self.layout.cells[0, 0][0]}
+        names.update(self.layout.probes)
+        return names
+
+    def deck(self):
+        """The drivers and the slice, in the order of the earlier decks, then the bench's switches."""
+        vdd = self.vdd
+        lines = ["slice write bench", f".include {self.header}", f".include {self.netlist}", DRIVER,
+                 f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vwlsup wlsup 0 pwl{self._level(self.vwl)}"]
+        for row in range(blocks.ROWS):
+            lines.append(f"vin_wl{row} in_wl{row} 0 pwl{self._level(0)}" if row == 0 else f"vin_wl{row} in_wl{row} 0 0")
+            lines.append(f"xdrv_wl{row} in_wl{row} WL{row} wlsup vdd vss bench_driver")
+        for name in CONTROLS:
+            node = f"in_{name.lower()}"
+            held = name in ("D", "COL1", "COL2", "COL3", "SAE")
+            lines.append(f"vin_{name.lower()} {node} 0 0" if held else f"vin_{name.lower()} {node} 0 pwl{self._level(0)}")
+            lines.append(f"xdrv_{name.lower()} {node} {name} vdd vdd vss bench_driver")
+        lines.append("xs " + " ".join(blocks.slice_ports()) + " nbl_slice")
+
+        # The written column starts in the state of each data value, forced while the operating point
+        # is found. ngspice names an inner net of a subcircuit by its flattened path, and a top-level
+        # element that names the path joins that net, which is how the switches reach the cells.
+        release = self.at(self.timing.precharge_off)
+        lines += [SWITCH, f"vforce force 0 pwl(0 1 {release}n 1 {release + EDGE}n 0)", "vforce_q force_q 0 0",
+                  "vforce_qb force_qb 0 0"]
+        for row in range(blocks.ROWS):
+            q, qb = self.layout.cells[row, 0]
+            lines.append(f"sforce_q{row} {q} force_q force 0 bench_switch")
+            lines.append(f"sforce_qb{row} {qb} force_qb force 0 bench_switch")
+
+        # the floating bit line held at VDD for the static trip
+        lines += [f"vhold hold 0 {vdd}", f"vhold_bl hold_bl 0 pwl{self._level(0)}",
+                  f"vhold_blb hold_blb 0 pwl{self._level(0)}",
+                  f"shold_bl {self.layout.probes['bl']} hold hold_bl 0 bench_switch",
+                  f"shold_blb {self.layout.probes['blb']} hold hold_blb 0 bench_switch"]
+
+        background = []
+        for (row, col), (q, qb) in self.layout.cells.items():
+            if col:
+                level = vdd * ((row + col) % 2)
+                background.append(f"v({q})={level} v({qb})={vdd - level}")
+        lines.append(".ic " + " ".join(background))
+        lines.append(".options klu noopiter rshunt=1e12")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def _pulse(self, on, off):
+        high = self.vdd
+        on, off = self.at(on), self.at(off)
+        return f"( 0 0 {on}n 0 {on + EDGE}n {high} {off}n {high} {off + EDGE}n 0 )"
+
+    def _level(self, value):
+        return f"( 0 {value} 1u {value} )"
+
+    def _sources(self, data, wordline, mode, ramp=None):
+        """Every alterable source for one analysis, so that no setting carries over from the last."""
         t = self.timing
         vdd = self.vdd
         detecting = mode == "detector"
+        old = vdd * (1 - data)
+        settings = {
+            "vin_d": f"dc = {data * vdd}",
+            "vforce_q": f"dc = {old}",
+            "vforce_qb": f"dc = {vdd - old}",
+        }
         if ramp is None:
-            supply = f"vwlsup wlsup 0 {wordline}"
+            settings["@vwlsup[pwl]"] = self._level(wordline)
+            settings["@vin_wl0[pwl]"] = self._pulse(t.wordline_on, t.wordline_off)
+            settings["@vin_pch_b[pwl]"] = self._pulse(t.precharge_off, t.precharge_on)
+            settings["@vin_col0[pwl]"] = self._pulse(t.precharge_off, t.controls_off)
+            settings["@vin_wren[pwl]"] = self._pulse(t.precharge_off, t.controls_off)
+            settings["@vin_oden[pwl]"] = self._pulse(t.boost_on, t.controls_off) if detecting else self._level(0)
+            settings["@vin_sel[pwl]"] = self._pulse(t.select_on, t.select_off) if detecting else self._level(0)
+            settings["@vhold_bl[pwl]"] = self._level(0)
+            settings["@vhold_blb[pwl]"] = self._level(0)
         else:
             start, stop, low, high = ramp
-            supply = f"vwlsup wlsup 0 pwl(0 {low} {start}n {low} {stop}n {high})"
-        lines = [f".include {self.header}", f".include {self.netlist}", DRIVER,
-                 f"vvdd vdd 0 {vdd}", "vvss vss 0 0", supply]
-        for row in range(blocks.ROWS):
-            if row == 0 and ramp is not None:
-                lines.append(f"vin_wl0 in_wl0 0 {vdd}")
-            elif row == 0:
-                lines.append(self._pulse("vin_wl0", "in_wl0", t.wordline_on, t.wordline_off, vdd))
+            settings["@vwlsup[pwl]"] = f"( 0 {low} {start}n {low} {stop}n {high} )"
+            for source in ("vin_wl0", "vin_pch_b", "vin_col0", "vin_wren"):
+                settings[f"@{source}[pwl]"] = self._level(vdd)
+            settings["@vin_oden[pwl]"] = self._level(0)
+            settings["@vin_sel[pwl]"] = self._level(0)
+            settings["@vhold_bl[pwl]"] = self._level(vdd if data == 1 else 0)
+            settings["@vhold_blb[pwl]"] = self._level(vdd if data == 0 else 0)
+        return settings
+
+    def _apply(self, data, wordline, mode, stress, ramp=None):
+        self.open()
+        for target, value in self._sources(data, wordline, mode, ramp).items():
+            if target.startswith("@"):
+                value = "[" + value.strip("()") + "]"
+                self.session.command(f"alter {target} = {value}")
             else:
-                lines.append(f"vin_wl{row} in_wl{row} 0 0")
-            lines.append(f"xdrv_wl{row} in_wl{row} WL{row} wlsup vdd vss bench_driver")
-        pulses = {
-            "PCH_B": (t.precharge_off, t.precharge_on, vdd),
-            "COL0": (t.precharge_off, t.controls_off, vdd),
-            "WREN": (t.precharge_off, t.controls_off, vdd),
-        }
-        if detecting:
-            pulses["ODEN"] = (t.boost_on, t.controls_off, 0)
-            pulses["SEL"] = (t.select_on, t.select_off, 0)
-        held = {"PCH_B": vdd, "COL0": vdd, "WREN": vdd}
-        for name in CONTROLS:
-            node = f"in_{name.lower()}"
-            if name == "D":
-                lines.append(f"vin_d {node} 0 {data * vdd}")
-            elif ramp is not None:
-                lines.append(f"vin_{name.lower()} {node} 0 {held.get(name, 0)}")
-            elif name in pulses:
-                lines.append(self._pulse(f"vin_{name.lower()}", node, *pulses[name]))
-            else:
-                lines.append(f"vin_{name.lower()} {node} 0 0")
-            lines.append(f"xdrv_{name.lower()} {node} {name} vdd vdd vss bench_driver")
-        lines.append("xs " + " ".join(blocks.slice_ports()) + " nbl_slice")
-        return "\n".join(lines) + "\n"
+                self.session.command(f"alter {target} {value}")
+        for side, (device, _) in self.layout.pass_gates.items():
+            rise = stress if side == data else 0.0
+            self.session.command(f"alter {netlist.alter_path(device, 'delvto')} = {self.base_delvto[side] + rise}")
+        self.session.command("delete all")
 
-    def _pulse(self, name, node, on, off, dc):
-        """A pulse to VDD from on to off ns, whose DC value, for operating points and sweeps, is dc."""
-        high = self.vdd
-        return (f"{name} {node} 0 dc {dc} pwl(0 0 {on}n 0 {on + EDGE}n {high} "
-                f"{off}n {high} {off + EDGE}n 0)")
+    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
+        """One write of data at the word line level, without assist or with the detector working.
 
-    def states(self, data):
-        """The written cell holds the opposite of data, the others of its column the same, the rest a checkerboard.
-
-        The transient starts from these states without an operating point, so the precharged nodes are
-        given too; the half nanosecond before the precharge ends settles every other node.
+        With until="flip" the run stops once the cell has flipped for good and, with the detector
+        working, SEL has closed and the assist is over. With until="cycle" it runs to the fall of the
+        controls, for figures that need the whole cycle.
         """
-        old = self.vdd * (1 - data)
-        vdd = self.vdd
-        values = [f"v(xs.{node})={vdd}" for node in ("bl0", "blb0", "dl", "dlb", "xl", "xr", "negen_b", "xdet.vddh")]
-        values += ["v(xs.nvss)=0", "v(xs.xdet.out)=0"]
-        for row in range(blocks.ROWS):
-            for col in range(blocks.COLUMNS):
-                q = old if col == 0 else self.vdd * ((row + col) % 2)
-                values.append(f"v(xs.xcell{row}_{col}.q)={q} v(xs.xcell{row}_{col}.qb)={self.vdd - q}")
-        return values
-
-    def stress_lines(self, data, stress):
-        if not stress:
-            return []
-        device = f"@n.xs.xcell0_0.{driven_pass_gate(data)}.nsg13_lv_nmos[delvto]"
-        return [f"let base_delvto = {device}", f"let stressed_delvto = base_delvto + {stress}",
-                f"alter {device} = $&stressed_delvto"]
-
-    def deck(self, title, data, wordline, mode, stress, control, ramp=None):
-        states = self.states(data)
-        return "\n".join([
-            title,
-            self.circuit(data, wordline, mode, ramp),
-            ".ic " + " ".join(states),
-            ".nodeset " + " ".join(states),
-            ".control",
-            *self.stress_lines(data, stress),
-            *control,
-            ".endc",
-            ".end",
-        ]) + "\n"
-
-    def transient(self, data, wordline, mode="unassisted", stress=0.0):
-        """One write of data at the word line level, without assist or with the detector working."""
         if mode not in ("unassisted", "detector"):
             raise BenchError(f"mode: {mode!r} is neither 'unassisted' nor 'detector'")
-        stop = self.timing.precharge_on + 0.2
-        control = [f"tran {MAXIMUM_STEP_PS / 2}p {stop}n 0 {MAXIMUM_STEP_PS}p uic",
-                   *(f"let {name} = {vector}" for name, vector in SIGNALS.items()),
-                   "set wr_singlescale", "set wr_vecnames",
-                   f"wrdata probe.txt {' '.join(SIGNALS)}", 'echo "done = 1"']
-        title = f"slice write {data} at {wordline:.4f} V, {mode}, pass gate {stress:+.4f} V"
-        files = self._run(title, self.deck(title, data, wordline, mode, stress, control))
-        return measure.judge(waveform.read(files["probe.txt"]), data, self.window(), self.vdd)
+        if until not in ("flip", "cycle"):
+            raise BenchError(f"until: {until!r} is neither 'flip' nor 'cycle'")
+        key = (data, round(wordline, 6), mode, round(stress, 6), until)
+        if key in self.writes:
+            return self.writes[key]
+        self._apply(data, wordline, mode, stress)
+        t = self.timing
+        q = self._signals()["q"]
+        if until == "flip":
+            decisive = measure.DECISIVE * self.vdd
+            condition = f"{q} < {decisive}" if data == 0 else f"{q} > {self.vdd - decisive}"
+            after = t.select_off + SETTLED_NS if mode == "detector" else t.wordline_on
+            self.session.command(f"stop when time > {self.at(after)}n when {condition}")
+        stop = self.at(t.controls_off + EDGE if mode == "detector" else t.wordline_off + EDGE)
+        title = f"write {data} at {wordline:.4f} V, {mode}, pass gate {stress:+.4f} V"
+        waves, stopped, lost = self._run(title, f"tran {MAXIMUM_STEP_PS / 2}p {stop}n 0 {MAXIMUM_STEP_PS}p")
+        if lost and not stopped:
+            raise BenchError(f"{title}: ngspice lost its timestep")
+        write = measure.judge(waves, data, self.window(), self.vdd)
+        self.writes[key] = write
+        return write
 
     def static_trip(self, data, stress=0.0):
         """The lowest word line level at which the cell flips in DC with the write path, or None.
@@ -200,47 +309,54 @@ class Slice:
 
     def _static_trip(self, data, stress):
         """A slow ramp of the word line supply, 9 mV/ns, stands in for a DC sweep. A DC sweep of the
-        bistable cell settles in either state at its first point, so the old state is set by .ic."""
-        floating = "xs.bl0" if data == 1 else "xs.blb0"
-        title = f"slice static write trip of {data}, pass gate {stress:+.4f} V"
+        bistable cell settles in either state at its first point, so the old state is forced first."""
+        title = f"static write trip of {data}, pass gate {stress:+.4f} V"
         start = RAMP_START_NS
         stop = start + (self.vdd - SWEEP_LOW) / RAMP_RATE
-        # The regenerative flip at the end of the ramp lost its timestep in a few mismatch samples, so
+        self._apply(data, self.vdd, "unassisted", stress, ramp=(start, stop, SWEEP_LOW, self.vdd))
+        q, qb = self.layout.cells[0, 0]
+        # The regenerative flip at the end of the ramp loses its timestep in some mismatch samples, so
         # the run stops once the cell's old low node has risen by a fifth of VDD. The low node, held by
-        # the strong pull-down, stays put until the cell tips, where the high node droops early. A ramp
-        # that still loses its timestep, two or six in 80 samples, runs again with other settings.
-        low_node = "v(xs.xcell0_0.q)" if data == 1 else "v(xs.xcell0_0.qb)"
+        # the strong pull-down, stays put until the cell tips, where the high node droops early. ngspice
+        # may still report the lost step of the point after the stop, which leaves the ramp up to the
+        # stop intact. A ramp that loses its timestep before it departs runs again with other settings.
+        low_node = q if data == 1 else qb
         departed = DEPARTURE * self.vdd
-        files = None
+        waves = None
         for method, step_ns in RAMP_SETTINGS:
-            control = [f"stop when time > {start}n when {low_node} > {departed}",
-                       f"option method={method} rshunt=1e12",
-                       f"tran 0.5n {stop + 1}n 0 {step_ns}n uic",
-                       f"let sweep = v(wlsup)", f"let low = {low_node}",
-                       "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt sweep low", 'echo "done = 1"']
-            deck = self.deck(title, data, self.vdd, "unassisted", stress, control,
-                             ramp=(start, stop, SWEEP_LOW, self.vdd))
-            deck = deck.replace(".control", f"vhold {floating} 0 {self.vdd}\n.control", 1)
+            self.session.command("delete all")
+            self.session.command(f"stop when time > {start}n when {low_node} > {departed}")
+            self.session.command(f"option method={method}")
             try:
-                files = self._run(title, deck, "sweep.txt", STOPPED)
+                found, stopped, lost = self._run(title, f"tran 0.5n {stop + 1}n 0 {step_ns}n",
+                                                 extra=("wlsup", low_node))
+            finally:
+                self.session.command("option method=trap")
+            if not lost or (stopped and max(found[low_node]) > departed):
+                waves = found
                 break
-            except BenchError as error:
-                if "timestep too small" not in str(error).lower():
-                    raise
-        if files is None:
-            raise BenchError(f"{title}: every integration of the ramp lost its timestep")
-        waves = waveform.read(files["sweep.txt"])
-        low = list(waves["low"])
+        if waves is None:
+            raise BenchError(f"{title}: every integration of the ramp lost its timestep before the cell departed")
+        low = list(waves[low_node])
         if low[0] > self.vdd / 2:
             raise BenchError(f"the ramp of data {data} starts in the written state")
-        return measure.static_trip(list(waves["sweep"]), low, 1, self.vdd, departed)
+        return measure.static_trip(list(waves["wlsup"]), low, 1, self.vdd, departed)
 
-    def _run(self, title, deck, name="probe.txt", tolerated=()):
-        self.runs += 1
-        folder = self.folder / f"run{self.runs:03d}"
+    def _run(self, title, analysis, extra=()):
+        """The run's waveforms, whether a stop condition ended it and whether ngspice lost its timestep."""
+        names = self._signals()
         try:
-            _, files = spice.run_with_files(deck, figures=("done",), files=(name,), folder=folder,
-                                            tolerated=tolerated)
-        except spice.SpiceError as error:
+            if extra:
+                self.session.command("save time " + " ".join(sorted(set(names.values()) | set(extra))))
+            printed = self.session.analysis(analysis, tolerated=STOPPED + LOST_STEP)
+            time = self.session.vector("time")
+            signals = {name: self.session.vector(net) for name, net in names.items()}
+            signals.update({net: self.session.vector(net) for net in extra})
+            if extra:
+                self.session.command("save time " + " ".join(names.values()))
+            waves = waveform.Waveforms.checked(time, signals)
+        except (SpiceError, waveform.WaveformError) as error:
             raise BenchError(f"{title}: {error}") from None
-        return files
+        stopped = any("condition met" in line for line in printed)
+        lost = any(re.search(pattern, line, re.IGNORECASE) for line in printed for pattern in LOST_STEP)
+        return waves, stopped, lost

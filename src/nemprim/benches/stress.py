@@ -3,19 +3,20 @@
 Each search finds the point at which the write still fails without assist by the end of T_WL. The
 static write-trip level from a DC sweep of the same sample gives a seed, and transients walk from the
 seed one resolution step at a time until the outcome changes. The transient fails a little before the
-static trip, because the write has only T_WL, so each seed is moved by an offset read off the
-schematic at tt 27 C. A search that finds no failing point is an error, and so is a failing point
-whose write flipped.
+static trip, because the write has only T_WL and the floating bit line droops, so each seed is moved
+by an offset read off the schematic at tt -40 C. The pass gate's seed also needs the rise of the
+static trip per volt of threshold, which is measured once per run, on data 0, and shared with data 1.
+A search that finds no failing point is an error, and so is a failing point whose write flipped.
 """
 
 from ..measure.write import WriteError
 
 WORDLINE_RESOLUTION = 0.005
-WORDLINE_OFFSET = 0.005
+WORDLINE_OFFSET = -0.005
 WORDLINE_FLOOR = 0.3
 STRESS_PROBE = 0.2
 STRESS_RESOLUTION = 0.010
-STRESS_OFFSET = -0.020
+STRESS_OFFSET = -0.010
 STRESS_LIMIT = 0.8
 
 
@@ -68,20 +69,30 @@ def failing_wordline(bench, data, resolution=WORDLINE_RESOLUTION):
     return walk(fails, _grid(seed, resolution), resolution, WORDLINE_FLOOR, bench.vdd, failing_below=True)
 
 
-def failing_stress(bench, data, resolution=STRESS_RESOLUTION, probe=STRESS_PROBE):
+def trip_slope(bench, probe=STRESS_PROBE):
+    """The rise of data 0's static trip per volt of its driven pass gate's threshold, or None when
+    the cell still flips at VDD without the stress."""
+    base = bench.static_trip(0)
+    if base is None:
+        return None
+    raised = bench.static_trip(0, probe)
+    if raised is None:
+        raised = bench.vdd
+    if raised <= base:
+        raise SearchError(f"data 0: a pass gate {probe} V weaker does not raise the static trip")
+    return (raised - base) / probe
+
+
+def failing_stress(bench, data, resolution=STRESS_RESOLUTION):
     """The smallest rise of the driven-side pass gate's threshold, to the resolution, at which the
     unassisted write at VWL fails."""
     vwl = bench.vwl
     base = bench.static_trip(data)
-    if base is None:
+    slope = trip_slope(bench) if base is not None else None
+    if base is None or slope is None:
         seed = 0.0
     else:
-        raised = bench.static_trip(data, probe)
-        if raised is None:
-            raised = bench.vdd
-        if raised <= base:
-            raise SearchError(f"data {data}: a pass gate {probe} V weaker does not raise the static trip")
-        seed = min(STRESS_LIMIT, max(0.0, probe * (vwl - base) / (raised - base) + STRESS_OFFSET))
+        seed = min(STRESS_LIMIT, max(0.0, (vwl - base) / slope + STRESS_OFFSET))
 
     def fails(rise):
         write = bench.transient(data, vwl, stress=rise)

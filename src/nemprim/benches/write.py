@@ -1,7 +1,8 @@
 """The write bench of the slice: nominal writes, both stresses searched to failure, and each rescued.
 
 Run by signoff's spec check as a command bench, once per corner and temperature. It prints its
-figures as name = value and exits non-zero, with no figure, when a write has no meaning.
+figures as name = value. A write that fails is a figure. The bench exits non-zero, with no figure,
+only when ngspice fails, a search finds no failing point or a failing write did not fail.
 """
 
 import math
@@ -14,39 +15,27 @@ from .slice import BenchError, Slice, environment
 DATA = (0, 1)
 
 
-def rescued(write, what):
-    """The assisted write of a stressed cell: the detector fired and the cell flipped within T_WL."""
-    if not write.fired:
-        raise measure.WriteError(f"{what}: the detector stayed quiet on a failing write")
-    if not write.flipped:
-        raise measure.WriteError(f"{what}: the assisted write did not flip the cell within the word line pulse")
-    return write
-
-
 def run(bench):
     vwl = bench.vwl
-    nominal = [bench.transient(data, vwl, "detector") for data in DATA]
-    for write in nominal:
-        if not write.flipped:
-            raise measure.WriteError(f"the nominal write of {write.data} at VWL did not flip the cell")
+    nominal = [bench.transient(data, vwl, "detector", until="cycle") for data in DATA]
     assisted, separations, boundaries, rises = [], [], [], []
     for data in DATA:
         level, _ = stress.failing_wordline(bench, data)
-        rescue = rescued(bench.transient(data, level, "detector"), f"data {data} at a word line of {level:.3f} V")
+        rescue = bench.transient(data, level, "detector", until="cycle")
         assisted.append(rescue)
         boundaries.append((vwl - level) * 1000)
         separations.append(nominal[data].floating_end_mv - rescue.floating_end_mv)
 
         rise, _ = stress.failing_stress(bench, data)
-        rescue = rescued(bench.transient(data, vwl, "detector", stress=rise),
-                         f"data {data} with the pass gate {rise * 1000:.0f} mV weaker")
-        assisted.append(rescue)
+        assisted.append(bench.transient(data, vwl, "detector", stress=rise, until="cycle"))
         rises.append(rise * 1000)
     return {
         "time_ns": measure.slowest(nominal + assisted),
         "nbl_level_mv": measure.worse_level([write.driven_min_mv for write in assisted]),
         "vddh_peak_v": max(write.vddh_peak_v for write in nominal + assisted),
-        "assist_delay_ns": max(write.assist_delay_ns for write in assisted),
+        "assist_delay_ns": max(measure.assist_delay(write) for write in assisted),
+        "quiet": sum(not write.fired for write in assisted),
+        "late": sum(write.fired and not write.flipped for write in assisted),
         "separation_mv": min(separations),
         "boundary_mv": min(boundaries),
         "pass_gate_stress_mv": min(rises),

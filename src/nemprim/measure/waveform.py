@@ -12,6 +12,24 @@ class Waveforms:
         self.time = time
         self.signals = signals
 
+    @classmethod
+    def checked(cls, time, signals):
+        """Waveforms from vectors of one run, refused if they are empty, of unequal length or not finite."""
+        time = numpy.asarray(time, dtype=float)
+        if time.ndim != 1 or len(time) < 2:
+            raise WaveformError("the run has fewer than two time points")
+        if numpy.any(numpy.diff(time) < 0) or not numpy.all(numpy.isfinite(time)):
+            raise WaveformError("the run's time runs backwards or is not finite")
+        checked = {}
+        for name, values in signals.items():
+            values = numpy.asarray(values, dtype=float)
+            if values.shape != time.shape:
+                raise WaveformError(f"signal {name} has {values.size} points for {time.size} times")
+            if not numpy.all(numpy.isfinite(values)):
+                raise WaveformError(f"signal {name} holds a value that is not finite")
+            checked[name.lower()] = values
+        return cls(time, checked)
+
     def __getitem__(self, name):
         key = name.lower()
         if key not in self.signals:

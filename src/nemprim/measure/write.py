@@ -1,13 +1,16 @@
 """Figures of one write of the slice, read from its waveforms, and the worse of two data values.
 
-The waveform file holds the signals q, xl, xr, bl, blb, nvss, negen and vddh of the written cell's
-column. Times are in ns from the start of the run, levels in volts.
+The waveforms hold the signals q, xl, xr, bl, blb, nvss, negen and vddh of the written cell's column.
+Times are in ns from the start of the run, levels in volts.
 """
 
 import math
 from dataclasses import dataclass
 
 VDD = 0.9
+
+# a storage node this share of VDD from its new rail has flipped for good
+DECISIVE = 0.1
 
 # the nbl_level row's window in mV, signoff/nbl_slice.limits.toml; a test keeps the two equal
 LEVEL_WINDOW_MV = (-250.0, -100.0)
@@ -38,30 +41,45 @@ class Write:
     vddh_peak_v: float
     floating_start_mv: float
     floating_end_mv: float
+    # from the word line's rise to the end of the run
+    run_ns: float = math.inf
 
 
 def judge(waves, data, window, vdd=VDD):
-    """The figures of one write, whose word line pulse is window.wordline_on to window.wordline_off."""
+    """The figures of one write, whose word line pulse is window.wordline_on to window.wordline_off.
+
+    A run may end before the pulse does once the cell has flipped for good. A write that has not
+    flipped by the end of the pulse is timed to the end of the run, past the window.
+    """
     if data not in (0, 1):
         raise WriteError(f"data: {data!r} is neither 0 nor 1")
     ns = 1e-9
-    start, end = window.wordline_on * ns, window.wordline_off * ns
+    start = window.wordline_on * ns
+    finish = waves.time[-1]
+    end = min(window.wordline_off * ns, finish)
     crossing = waves.crossing("q", vdd / 2, data == 1, start, end)
     final = waves.at("q", end)
+    # past the rail counts too: an assisted write pulls the new low node under ground for a while
+    settled = final > (1 - DECISIVE) * vdd if data == 1 else final < DECISIVE * vdd
+    if end < window.wordline_off * ns and not settled:
+        raise WriteError(f"the run of data {data} ended at {finish / ns:.3f} ns, before the word line pulse, "
+                         "with the cell not yet flipped for good")
     flipped = crossing is not None and abs(final - vdd * data) < vdd / 2
-    negen = waves.crossing("negen", vdd / 2, False, start, window.controls_off * ns)
+    closing = min(window.controls_off * ns, finish)
+    negen = waves.crossing("negen", vdd / 2, False, start, closing)
     floating = "xl" if data == 1 else "xr"
     driven = "blb" if data == 1 else "bl"
     return Write(
         data, flipped,
-        (crossing - start) / ns if flipped else math.nan,
+        ((crossing if flipped else finish) - start) / ns,
         negen is not None,
         (negen - start) / ns if negen is not None else math.nan,
         waves.extreme(driven, start, end) * 1000,
-        waves.extreme("nvss", start, window.controls_off * ns) * 1000,
-        waves.extreme("vddh", start, window.controls_off * ns, lowest=False),
-        waves.at(floating, window.select_on * ns) * 1000,
-        waves.at(floating, window.select_off * ns) * 1000,
+        waves.extreme("nvss", start, closing) * 1000,
+        waves.extreme("vddh", start, closing, lowest=False),
+        waves.at(floating, min(window.select_on * ns, finish)) * 1000,
+        waves.at(floating, min(window.select_off * ns, finish)) * 1000,
+        (finish - start) / ns,
     )
 
 
@@ -93,11 +111,13 @@ def worse_level(levels_mv, window=LEVEL_WINDOW_MV):
     return min(levels_mv, key=lambda level: level_margin_mv(level, window))
 
 
+def assist_delay(write):
+    """The time from the word line to NEGEN_B, or to the end of the run for a detector that stayed quiet."""
+    return write.assist_delay_ns if write.fired else write.run_ns
+
+
 def slowest(writes):
-    """The latest flip of the given writes, each of which must have flipped."""
+    """The latest flip of the given writes; a write that did not flip counts with its time past the window."""
     if not writes:
         raise WriteError("no write to time")
-    for write in writes:
-        if not write.flipped:
-            raise WriteError(f"the write of {write.data} did not flip the cell within the word line pulse")
     return max(write.flip_ns for write in writes)

@@ -8,14 +8,12 @@ the cell, with one bit line at 0 V and the other at VDD.
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
-from .. import spice
+from .. import netlist, spice
 from ..measure import snm
 
 VDD = 0.9
@@ -332,45 +330,19 @@ def drive_check():
     return DriveCheck(values["narrow_ua"], values["wide_ua"], operating_point)
 
 
-INSTANCE = re.compile(r"^\s*(X\w+)\s+(.*)$", re.IGNORECASE)
-LENGTH_SCALE = {"u": 1.0, "n": 1e-3, "": 1e6}
-
-
-def to_um(text):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(u|n)?", text.strip().lower())
-    if not match:
-        raise SizingError(f"cannot read the length {text!r}")
-    return float(match.group(1)) * LENGTH_SCALE[match.group(2) or ""]
-
-
 def read_schematic(path, cell="bitcell"):
     """Model, width and length in um of each device instance of cell in a SPICE netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"schematic {path} is missing")
     devices = {}
-    inside = False
-    found = False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = found = True
-            continue
-        if keyword == ".ends" and inside:
-            inside = False
-            continue
-        if not inside or not INSTANCE.match(line):
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if len(positional) != 5 or "w" not in parameters or "l" not in parameters:
-            raise SizingError(f"{path}: cannot read the device line {line.strip()!r}")
-        devices[words[0].upper()] = Device(positional[4], to_um(parameters["w"]), to_um(parameters["l"]))
-    if not found:
-        raise SizingError(f"{path} has no subcircuit {cell}")
+    try:
+        for instance in netlist.read(path).subcircuit(cell).instances:
+            if not instance.is_call:
+                continue
+            if len(instance.nodes) != 4 or "w" not in instance.parameters or "l" not in instance.parameters:
+                raise SizingError(f"{instance.where}: cannot read the device line of {instance.name}")
+            devices[instance.name.upper()] = Device(instance.model, instance.length_um("w"),
+                                                    instance.length_um("l"))
+    except netlist.NetlistError as error:
+        raise SizingError(str(error)) from None
     return devices
 
 

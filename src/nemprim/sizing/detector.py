@@ -11,7 +11,6 @@ import argparse
 import concurrent.futures
 import datetime
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy
 
-from .. import spice
+from .. import netlist, spice
 from .bitcell import CORNERS, TEMPERATURES, VDD, Device, SizingError
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -531,46 +530,21 @@ def format_table(rows, limit):
     return "\n".join(lines)
 
 
-INSTANCE = re.compile(r"^\s*X\w+\s", re.IGNORECASE)
-
-
-def to_um(text):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(u|n)?", text.strip().lower())
-    if not match:
-        raise SizingError(f"cannot read the length {text!r}")
-    return float(match.group(1)) * {"u": 1.0, "n": 1e-3, "": 1e6}[match.group(2) or ""]
-
-
 def read_schematic(path=SCHEMATIC, cell="detector"):
     """Nodes, model, width and length in um of each instance of cell in a SPICE netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"schematic {path} is missing")
     instances = {}
-    inside = found = False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = found = True
-            continue
-        if keyword == ".ends" and inside:
-            inside = False
-            continue
-        if not inside:
-            continue
-        if not INSTANCE.match(line):
-            raise SizingError(f"{path}: cannot read the line {line.strip()!r}")
-        positional = [word for word in words[1:] if "=" not in word]
-        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if len(positional) not in (3, 5) or "w" not in parameters or "l" not in parameters:
-            raise SizingError(f"{path}: cannot read the device line {line.strip()!r}")
-        instances[words[0].upper()] = (tuple(node.upper() for node in positional[:-1]), positional[-1],
-                                       to_um(parameters["w"]), to_um(parameters["l"]))
-    if not found:
-        raise SizingError(f"{path} has no subcircuit {cell}")
+    try:
+        for instance in netlist.read(path).subcircuit(cell).instances:
+            if not instance.is_call:
+                raise SizingError(f"{instance.where}: cannot read the line of {instance.name}, "
+                                  f"which is not an X instance")
+            if (len(instance.nodes) not in (2, 4) or "w" not in instance.parameters
+                    or "l" not in instance.parameters):
+                raise SizingError(f"{instance.where}: cannot read the device line of {instance.name}")
+            instances[instance.name.upper()] = (tuple(node.upper() for node in instance.nodes), instance.model,
+                                                instance.length_um("w"), instance.length_um("l"))
+    except netlist.NetlistError as error:
+        raise SizingError(str(error)) from None
     return instances
 
 

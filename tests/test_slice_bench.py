@@ -1,0 +1,77 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from nemprim import blocks
+from nemprim.benches import slice as bench
+from nemprim.benches.slice import BenchError, Layout, Slice
+
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+@pytest.fixture(scope="module")
+def composed(tmp_path_factory, tech):
+    path = tmp_path_factory.mktemp("slice") / "nbl_slice.sim.spice"
+    path.write_text(blocks.nbl_slice(tech).netlist(leaves=True))
+    return path
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory, composed):
+    folder = tmp_path_factory.mktemp("typical")
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        "* tt 27 C", f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt", f".lib {MODELS / 'cornerCAP.lib'} cap_typ",
+        ".temp 27", ".param vdd=0.9", ""]))
+    return Slice(header, composed, folder, 0.9)
+
+
+def test_layout_finds_probes_cells_and_stressed_gates(composed):
+    layout = Layout(composed)
+    assert layout.probes["vddh"] == "xs.xdet.vddh" and layout.probes["negen"] == "xs.negen_b"
+    assert layout.cells[0, 0] == ("xs.xcell0_0.q", "xs.xcell0_0.qb")
+    assert layout.cells[15, 3] == ("xs.xcell15_3.q", "xs.xcell15_3.qb")
+    assert layout.pass_gates[0].device.path == "xs.xcell0_0.xpgl"
+    assert layout.pass_gates[1].device.path == "xs.xcell0_0.xpgr"
+
+
+def test_layout_without_a_probed_net_fails(composed, tmp_path):
+    cut = tmp_path / "cut.spice"
+    cut.write_text(composed.read_text().replace("NEGEN_B", "ASSIST_B"))
+    with pytest.raises(BenchError, match="no net negen_b"):
+        Layout(cut)
+
+
+def test_deck_starts_on_the_operating_point_of_the_idle_slice(composed, tmp_path):
+    deck = Slice(tmp_path / "header.spice", composed, tmp_path, 0.9)
+    deck.layout = Layout(composed)
+    text = deck.deck()
+    assert " uic" not in text and ".ic " in text
+    assert text.count("\nsforce_q") == 32 and text.count("\nsforce_qb") == 16
+
+
+@pytest.mark.parametrize("data", [0, 1])
+def test_write_starts_from_the_forced_old_state_and_flips(typical, data):
+    write = typical.transient(data, typical.vwl, "detector")
+    q = typical.session.vector(typical.layout.cells[0, 0][0])
+    assert q[0] == pytest.approx(0.9 * (1 - data), abs=0.01)
+    assert write.flipped and 0.1 < write.flip_ns < 1.0 and not write.fired
+
+
+def test_a_repeated_write_is_not_simulated_again(typical):
+    runs = typical.runs
+    typical.transient(0, typical.vwl, "detector")
+    assert typical.runs == runs
+
+
+def test_unknown_mode_and_end_fail(typical):
+    with pytest.raises(BenchError, match="mode"):
+        typical.transient(0, 0.84, "assisted")
+    with pytest.raises(BenchError, match="until"):
+        typical.transient(0, 0.84, until="never")
+
+
+def test_time_axis_starts_before_the_precharge_release(typical):
+    assert typical.at(typical.timing.precharge_off) == pytest.approx(bench.LEAD_NS)
+    assert typical.window().wordline_on == pytest.approx(bench.LEAD_NS + typical.timing.wordline_delay)

@@ -32,7 +32,7 @@ commands do everything:
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction with Magic, and the specification rows on the extracted netlists over corners |
-| ngspice 45 | benches and hand sizing, with the kit's compiled models |
+| ngspice 45 | benches and hand sizing, with the kit's compiled models; the write benches drive its shared library, libngspice, from Python |
 | KLayout and its Python module `klayout` | drawing and GDS |
 | Python packages | numpy, klayout, laygo2 0.6.9 (with PyYAML and matplotlib, which it imports), pytest |
 | pdftotext (poppler-utils) | the test that reads the rule values back from the layout rules document |
@@ -62,6 +62,8 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `src/nemprim/checks` | the ring-continuity check |
 | `src/nemprim/blocks` | the composed slice and array netlists, `nbl_slice` and `nbl_array` |
 | `src/nemprim/benches` | the slice's write and Monte Carlo benches, their stress searches, the `make mc` report and the runner of the leaf testbenches |
+| `src/nemprim/ngspice.py` | ngspice's shared library driven from Python, one circuit loaded once for many analyses |
+| `src/nemprim/netlist.py` | the SPICE netlist reader, flattening as ngspice names nets, and the pass-gate finder by connectivity |
 | `src/nemprim/measure` | the largest-square SNM measure, also the SNM bench's post script |
 | `src/nemprim/sizing` | hand sizing as code |
 | `netlist` | hand-written schematics of the cells and the slice's leaves, the reference for LVS and benches |
