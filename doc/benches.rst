@@ -329,7 +329,8 @@ so the earlier and the new benches were also timed side by side in the same hour
 +--------------------------------------------+----------------------------------------------------+
 | whole ``signoff run``                      | 43 min 9 s, the run above                          |
 +--------------------------------------------+----------------------------------------------------+
-| whole ``.ci/run``                          | {{ci}}                                             |
+| whole ``.ci/run``                          | 46 min 58 s on a clean clone of 0e8d4a1 with an    |
+|                                            | empty HOME, exit 0 (spec 636 s, faults 1914 s)     |
 +--------------------------------------------+----------------------------------------------------+
 
 These miss the budget of the bench-cost work, at most 15 s for a sample and 30 s for a write run on

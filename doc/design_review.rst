@@ -247,8 +247,8 @@ Findings
        each land only with a CI run measured within 60 minutes with them.
      - Not met. In ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC an mc_write sample
        took 47.3 s and a write run 75.1 s on the schematic with eight runs at once, 1.84 and 1.56
-       times faster than the earlier benches timed side by side, and the faults check 32 min.
-       doc/benches.rst, Budgets, gives the reason: eleven analyses per sample of 250 to 500 Newton
+       times faster than the earlier benches timed side by side, and the faults check 32 min. The
+       whole ``.ci/run`` took 47 min on a clean clone. doc/benches.rst, Budgets, gives the reason: eleven analyses per sample of 250 to 500 Newton
        iterations each, at about 13 us per PSP device and iteration.
    * - T4. No run judged the release form.
      - make corners ran ``--only spec``, which ends in SIGNOFF PARTIAL, and the whole run uses the
