@@ -50,6 +50,7 @@ test: slice
 	$(PY) -m nemprim.checks.rings build/gds
 	$(PY) -m nemprim.benches.leaf
 	signoff run $(CONFIG)
+	$(PY) -m nemprim.checks.fault_runs
 	signoff extract $(CONFIG) bitcell
 	$(PY) -m nemprim.sizing.compare
 	@echo "pending items (signoff/pending):"

@@ -98,7 +98,8 @@ failing write did not fail.
 |                     | to or furthest beyond either edge of the nbl_level window, as measured      |
 |                     | whether the assist fired or not                                             |
 +---------------------+-----------------------------------------------------------------------------+
-| vddh_peak_v         | the highest VDDH of all writes with the detector                            |
+| vddh_peak_v         | the highest VDDH of all writes with the detector, over the whole time that  |
+|                     | ODEN is high, so that a peak before the word line rises counts              |
 +---------------------+-----------------------------------------------------------------------------+
 | assist_delay_ns     | the latest NEGEN_B fall of the assisted writes, from the word line's input; |
 |                     | a detector that stayed quiet counts with the time to the end of the run     |
@@ -135,7 +136,8 @@ its outcome is decided.
 | quiet, late     | the missed writes whose detector stayed quiet, and those whose detector fired    |
 |                 | too late                                                                         |
 +-----------------+----------------------------------------------------------------------------------+
-| assisted        | 1 when the detector fired at VWL; the assist_rate stretch row is its mean        |
+| assisted        | the share of the sample's two writes at VWL that fired the detector, 0, 0.5 or   |
+|                 | 1; its mean over samples, the assist_rate stretch row, is the rate per write     |
 +-----------------+----------------------------------------------------------------------------------+
 | unassisted_fail | 1 when a write at VWL failed without assist                                      |
 +-----------------+----------------------------------------------------------------------------------+
@@ -147,8 +149,8 @@ A write at VWL that flips without the assist but not with it is an error, becaus
 figure for a detector that breaks a good write.
 
 ``make mc N=40`` runs what CI runs, tt at -40 and 85 C, through ``signoff sim`` and writes a short report
-with the missed count and its quiet and late writes, the assist rate and the distribution of
-boundary_mv. ``make mc N=500`` adds sf at -40 C and runs outside CI.
+with the missed count and its quiet and late writes, the assist rate per write and the distribution
+of boundary_mv. ``make mc N=500`` adds sf at -40 C and runs outside CI.
 
 Comparison with the earlier benches
 -----------------------------------
@@ -190,10 +192,14 @@ its ``.ic`` holds only during the operating point, gives a flip at 3.661 ns, NEG
 VDDH at 1.4065 V, against 3.660 ns, 2.807 ns and 1.4069 V of the new bench. The new figures replace the
 earlier ones, and the rows stay met with the margins below.
 
+vddh_peak_v in this table is taken from ODEN's rise in both columns. The earlier write bench at tt and
+ss -40 C, run again on 2026-12-22 with only that window changed, gives the same 1.3930 and 1.3958 V,
+because at those corners the peak comes after the word line rises.
+
 Results on the schematic
 ------------------------
 
-Made by ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC, on the schematic netlists,
+Made by ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 14:14 UTC, on the schematic netlists,
 with each corner's own resistor and capacitor corner (ss and fs with wcs, ff and sf with bcs) and the
 two crossings of the locked limits, ss_bcs and ff_wcs.
 
@@ -210,9 +216,9 @@ two crossings of the locked limits, ss_bcs and ff_wcs.
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
 | ss     | 85   | 2.99    | -229      | 1.401   | 2.38   | 261    | 195      | 240    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | -40  | 1.85    | -196      | 1.378   | 1.48   | 379    | 230      | 290    | 0, 0    |
+| ff     | -40  | 1.85    | -196      | 1.388   | 1.48   | 379    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | 85   | 1.77    | -206      | 1.331   | 1.38   | 342    | 295      | 350    | 0, 0    |
+| ff     | 85   | 1.77    | -206      | 1.378   | 1.38   | 342    | 295      | 350    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
 | fs     | -40  | 2.65    | -229      | 1.408   | 2.59   | 307    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
@@ -226,9 +232,9 @@ two crossings of the locked limits, ss_bcs and ff_wcs.
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
 | ss_bcs | 85   | 3.20    | -201      | 1.380   | 2.58   | 268    | 195      | 240    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff_wcs | -40  | 1.79    | -228      | 1.400   | 1.40   | 363    | 230      | 290    | 0, 0    |
+| ff_wcs | -40  | 1.79    | -228      | 1.412   | 1.40   | 363    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff_wcs | 85   | 1.70    | -229      | 1.350   | 1.31   | 335    | 295      | 350    | 0, 0    |
+| ff_wcs | 85   | 1.70    | -229      | 1.398   | 1.31   | 335    | 295      | 350    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
 
 No nominal write fired the detector (false_assist 0 everywhere). At ss_bcs -40 C the detector stayed
@@ -245,20 +251,32 @@ row.
 +--------------------+----------------------------------+-----------------+--------------------+
 | write_time         | 3.663 ns at ss -40 C             | 5 ns            | 1.34 ns            |
 +--------------------+----------------------------------+-----------------+--------------------+
-| vddh_peak          | 1.408 V at fs -40 C              | 1.5 V           | 92 mV              |
+| vddh_peak          | 1.412 V at ff_wcs -40 C          | 1.5 V           | 88 mV              |
 +--------------------+----------------------------------+-----------------+--------------------+
 | missed_detection   | 0 in all 80 samples              | 0               | none missed        |
 +--------------------+----------------------------------+-----------------+--------------------+
 
+VDDH peaks before the word line rises at ff and ff_wcs, where the boost drive's edge is fastest, and
+after it at the other corners. At those two corners the bench's 50 ps step lets the trapezoidal rule
+ring on the boost edge, and the peak reads high. The nominal write of 1, run again on the same headers
+at 10 ps and 2 ps steps (a probe script, not committed), peaks at 1.3799 V at ff -40 C and 1.4019 V
+at ff_wcs -40 C against the bench's 1.3875 and 1.4118 V, and at 1.4077 V at fs -40 C against 1.4080 V.
+The error is on the safe side of the row, and tests/test_vddh_peak.py holds it under 15 mV at
+ff -40 C. With the step settled the worst peak is 1.408 V at fs -40 C, a margin of 92 mV. The 1.3974 V
+that the earlier bench gave at ff -40 C is the same ringing, larger there: its boost drive overshot to
+0.93 V at 0.96 ns, with and without ``uic``.
+
 In the 80 samples of tt at -40 and 85 C no write at VWL failed without assist and the detector fired
-on none, so the assist rate was 0 at both temperatures. The static boundary_mv ran from 103.7 to
+on none, so the assist rate was 0 per write at both temperatures. The static boundary_mv ran from 103.7 to
 215.4 mV (mean 171.4) at -40 C and from 162.3 to 283.5 mV (mean 234.3) at 85 C. A sample took 11.2
 analyses on average.
 
 Faults
 ------
 
-Both faults of these rows ran in the same signoff run.
+Both faults of these rows ran in the same signoff run, and both runs finished. ``make test`` fails
+when a planted fault's run timed out or broke off (``python -m nemprim.checks.fault_runs``), pending
+row or not, so that a listed miss always rests on a finished run.
 
 +-------------------------+---------------------------------------------------------------------------+
 | fault                   | outcome                                                                   |
@@ -269,9 +287,9 @@ Both faults of these rows ran in the same signoff run.
 |                         | sf -40 C, and the fault is on signoff/pending until the crossing is mended |
 +-------------------------+---------------------------------------------------------------------------+
 | detector_pair_min_width | not caught, a listed miss on signoff/pending: with MPDL and MPDR at       |
-|                         | 0.15 um none of the 80 samples missed, and the detector fired at VWL in   |
-|                         | 13 of 40 samples at -40 C and 25 of 40 at 85 C, where the 2 um pair fired |
-|                         | in none                                                                   |
+|                         | 0.15 um none of the 80 samples missed, and the detector fired on 13 of    |
+|                         | 80 writes at VWL at -40 C (0.163 per write) and on 38 of 80 at 85 C       |
+|                         | (0.475), where the 2 um pair fired on none                                |
 +-------------------------+---------------------------------------------------------------------------+
 
 The narrow pair loads VDDH and the sense nodes less, so it fires earlier and more often, as design
@@ -285,18 +303,20 @@ Hand calculations
 spec/values.csv and compares them with two hand calculations. The negative level is CC1 (six units of
 2.15 fF from the MIM figures of the SG13G2 Process Specification, section 2.12) sharing its charge
 with the driven bit line, DL, NVSS and the clamp of the sizing code's load table. The boost is the
-divider VDD (1 + CC0 / (CC0 + CS + C_devices)) without the well estimate, which the signed-off runs
-leave out. A bench figure further than a factor of two from its hand figure fails ``make test``.
+rise of VDDH above VDD, VDD CC0 / (CC0 + CS + C_devices), without the well estimate, which the
+signed-off runs leave out. It is compared above VDD, where no boost at all or a doubled one is a
+factor of two away. A bench figure outside 1/1.5 to 1.5 times its hand figure fails ``make test``, and
+tests/test_compare.py fails the comparison at half and 2.1 times the hand boost.
 
 +--------------+-----------+---------+------------+
 | figure       | hand      | bench   | bench/hand |
 +==============+===========+=========+============+
 | nbl_level_mv | -205.677  | -217.056| 1.055      |
 +--------------+-----------+---------+------------+
-| vddh_peak_v  | 1.414     | 1.397   | 0.988      |
+| vddh_boost_v | 0.514     | 0.497   | 0.967      |
 +--------------+-----------+---------+------------+
 
-The bench figures are those of the signoff run above.
+The bench figures are those of the signoff run of 14:14 UTC above.
 
 Budgets
 -------
@@ -305,15 +325,20 @@ Times are from each run folder's header to its command's log, with eight runs at
 machine's eight cores, schematic netlists. The machine's speed varied by more than half between days,
 so the earlier and the new benches were also timed side by side in the same hour.
 
+Two runs of the same benches are given, ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC
+(A) and of 14:14 UTC (B). Between them only the VDDH window and the assist share changed, neither of
+which costs time, so the difference is the machine.
+
 +--------------------------------------------+----------------------------------------------------+
 | item                                       | measured                                           |
 +============================================+====================================================+
-| one mc_write sample                        | 47.3 s mean (11.2 analyses, 35.8 to 69.4 s) in the |
-|                                            | signoff run above; inside detector_pair_min_width  |
-|                                            | 48.0 s mean                                        |
+| one mc_write sample                        | A: 47.3 s mean (11.2 analyses, 35.8 to 69.4 s),    |
+|                                            | inside detector_pair_min_width 48.0 s.             |
+|                                            | B: 24.1 s mean (11.2 analyses, 17.5 to 33.6 s),    |
+|                                            | inside detector_pair_min_width 27.0 s              |
 +--------------------------------------------+----------------------------------------------------+
-| one write run                              | 75.1 s mean (17 to 19 analyses, 62.7 to 97.2 s)    |
-|                                            | in the signoff run above                           |
+| one write run                              | A: 75.1 s mean (17 to 19 analyses, 62.7 to         |
+|                                            | 97.2 s). B: 44.2 s mean (39.5 to 57.2 s)           |
 +--------------------------------------------+----------------------------------------------------+
 | the same 16 mc_write samples, earlier and  | 86.2 s and 46.8 s mean, 1.84 times faster          |
 | new bench, ``signoff sim -j 8``            |                                                    |
@@ -322,12 +347,12 @@ so the earlier and the new benches were also timed side by side in the same hour
 | 85 C), earlier and new bench,              |                                                    |
 | ``signoff sim -j 8``                       |                                                    |
 +--------------------------------------------+----------------------------------------------------+
-| spec check (14 write runs, 80 samples,     | 647 s in the signoff run above                     |
+| spec check (14 write runs, 80 samples,     | A: 647 s. B: 339 s                                 |
 | the SNM bench)                             |                                                    |
 +--------------------------------------------+----------------------------------------------------+
-| faults check (four faults)                 | 1942 s in the signoff run above                    |
+| faults check (four faults)                 | A: 1942 s. B: 1087 s                               |
 +--------------------------------------------+----------------------------------------------------+
-| whole ``signoff run``                      | 43 min 9 s, the run above                          |
+| whole ``signoff run``                      | A: 43 min 9 s. B: 23 min 46 s                      |
 +--------------------------------------------+----------------------------------------------------+
 | whole ``.ci/run``                          | 46 min 58 s on a clean clone of 0e8d4a1 with an    |
 |                                            | empty HOME, exit 0 (spec 636 s, faults 1914 s)     |
@@ -341,5 +366,5 @@ nominal write of each data value, three static-trip ramps, and for each data val
 of the search and the rescue. Each analysis costs an operating point of about 80 iterations and the
 write itself, 250 to 500 iterations at the 50 ps step that keeps every outcome. Loading the circuit,
 which the earlier bench did for every transient, now costs 2 s once. The sample is therefore about
-4,500 iterations, 30 to 45 s of one core on this machine, and a cut to 15 s needs fewer analyses per
-sample than the specification's benches hold or a cheaper device evaluation.
+4,500 iterations, 24 to 47 s of one core on this machine by the day, and a cut to 15 s needs fewer
+analyses per sample than the specification's benches hold or a cheaper device evaluation.

@@ -66,7 +66,7 @@ Findings
        every row fails at half the capacitor, the fault stays in as a listed miss and the design is
        not changed for it.
      - On the schematic. CC1 is six equal units. In ``signoff run signoff/nbl_slice.toml`` of
-       2026-12-22 06:31 UTC the fault generator_cap_halved (three units) left the level above -100 mV
+       2026-12-22 14:14 UTC the fault generator_cap_halved (three units) left the level above -100 mV
        at six of the thirteen conditions that the design meets, the highest -79.0 mV at sf -40 C. signoff
        cannot judge the catch while nbl_level/schematic fails at ss_bcs -40 C without the fault, so the
        fault is on signoff/pending. The extracted bench is still to come.
@@ -81,9 +81,10 @@ Findings
        every row catches it, the case stays in as a listed miss. T_SEL and the device sizes are not
        changed to catch it.
      - Listed miss. The fault detector_pair_min_width runs in CI and is not caught on the schematic
-       (same run): none of the 80 samples missed, and the narrow pair fired at VWL in 9 of 40 samples
-       at -40 C and 22 of 40 at 85 C, against none with the 2 um pair. It stands on signoff/pending
-       with these figures, and the design is not changed to catch it.
+       (same run): none of the 80 samples missed, and the narrow pair fired on 13 of 80 writes at VWL
+       at -40 C and 38 of 80 at 85 C, against none with the 2 um pair. It stands on signoff/pending
+       with these figures, and the design is not changed to catch it. ``make test`` fails when the
+       fault's run did not finish, so the figures always come from a finished run.
    * - R5. One minimum CC0 cannot lift VDDH to VDD + \|Vth,MPD\|, and the threshold gap of MH and
        MPD vanishes at ff.
      - CC0 and CS of one unit each with a 1/1 um pair gave VDDH of 1.08 to 1.09 V at every corner,
@@ -101,8 +102,10 @@ Findings
      - Partly. The detector sizing (``python -m nemprim.sizing.detector``, run of 2026-12-21
        20:54 UTC, tests/test_sizing_detector.py) gives gaps of 132 to 241 mV for MPD 2/0.13 against
        three 0.15/1.0 in series, and with CC0 of 8 units over CS of 3 a divider 40 mV or more above
-       MPD's clamp with a stated well estimate of 7.90 fF. vth_gap_mv and vddh_peak_v of the write
-       bench are still to come.
+       MPD's clamp with a stated well estimate of 7.90 fF. In ``signoff run signoff/nbl_slice.toml``
+       of 2026-12-22 14:14 UTC vddh_peak_v, taken over the whole time ODEN is high, was at most
+       1.412 V (ff_wcs -40 C) at the bench's step and 1.408 V (fs -40 C) with the step settled
+       (doc/benches.rst). vth_gap_mv of the write bench is still to come.
    * - R6. The unassisted write margin at sf -40 C is about 40 mV.
      - A 5 ns write bisected with the mux, driver and clamp in the path failed below 0.731 V at
        tt -40 C and below 0.794 to 0.803 V at sf -40 C, against VWL = 0.84 V. With a pass gate
@@ -150,8 +153,8 @@ Findings
        is budgeted as serial time on one core.
      - Partly. assist_rate shares the runs of missed_detection. Each run of the write benches is one
        ngspice instance, seeded by the static trip. On the schematic an mc_write sample took 47.3 s
-       and the faults check 32 min, over the budget (row T3, doc/benches.rst, Budgets). The extracted
-       slice is still to be timed.
+       and the faults check 32 min in one run, 24.1 s and 18 min in another on a faster day, over the
+       budget either way (row T3, doc/benches.rst, Budgets). The extracted slice is still to be timed.
    * - R10. The array benches cannot run as budgeted.
      - On a 16x16 probe a 1 ns step left two of four probed cells unwritten that 20 ps and 100 ps
        steps wrote, and 200 ps lost one. At 100 ps a 10 ns cycle cost about 6 s, so checkerboard with

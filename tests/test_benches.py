@@ -112,6 +112,26 @@ def test_mc_sample_counts_an_assist_and_an_unassisted_failure():
     assert weak["missed"] == 0
 
 
+class OneWeakSide(Cell):
+    """A cell whose write of weak_data needs the assist at VWL and whose other write does not."""
+
+    def __init__(self, weak_data, **settings):
+        super().__init__(**settings)
+        self.weak_data = weak_data
+
+    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
+        if data == self.weak_data:
+            stress += 0.24
+        return super().transient(data, wordline, mode, stress, until)
+
+
+@pytest.mark.parametrize("weak_data", [0, 1])
+def test_mc_sample_gives_the_share_of_its_writes_that_fired(weak_data):
+    figures = mc_write.run(OneWeakSide(weak_data))
+    assert figures["assisted"] == 0.5 and figures["unassisted_fail"] == 1 and figures["missed"] == 0
+    assert mc_write.run(Cell())["assisted"] == 0
+
+
 def test_level_window_matches_the_limits():
     rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "nbl_slice.limits.toml").read_text())["spec"]}
     assert measure.LEVEL_WINDOW_MV == (rows["nbl_level"]["min"], rows["nbl_level"]["max"])
@@ -156,7 +176,7 @@ def test_static_trip(data, q, trip):
 
 def waves(flip_ns, data=1, negen_ns=None, driven_mv=0.0):
     """A write whose storage node crosses half VDD at flip_ns and whose NEGEN_B may fall at negen_ns."""
-    window = measure.Window(1.0, 6.0, 1.4, 3.4, 6.1)
+    window = measure.Window(1.0, 6.0, 1.4, 3.4, 6.1, 0.5)
     times = sorted({0.0, 1.0, flip_ns - 0.01, flip_ns + 0.01, 3.0, 6.1, 6.4} |
                    ({negen_ns - 0.01, negen_ns + 0.01} if negen_ns else set()))
     start, end = (0.0, 0.9) if data == 1 else (0.9, 0.0)
@@ -177,6 +197,56 @@ def test_judge_flip_just_before_and_just_after_the_pulse(data):
     after = measure.judge(*waves(6.05, data)[:1], data, waves(6.05, data)[1])
     assert before.flipped and before.flip_ns == pytest.approx(4.95, abs=0.02)
     assert not after.flipped and after.flip_ns == pytest.approx(5.4)
+
+
+def test_judge_times_a_flip_just_past_the_write_time_limit_beyond_it():
+    limit = limits()["write_time"]["max"]
+    waves_found, window = waves(1.0 + limit + 0.01, 1)
+    found = measure.judge(waves_found, 1, window)
+    assert not found.flipped and found.flip_ns > limit
+
+
+@pytest.mark.parametrize("data", [0, 1])
+def test_judge_times_a_write_that_never_flips_past_the_window(data):
+    from nemprim.measure import waveform
+    old = 0.9 * (1 - data)
+    rows = ["time q bl blb xl xr nvss negen vddh"]
+    rows += [f"{time * 1e-9} {old} 0.9 0 0.9 0.9 0 0.9 1.3" for time in (0.0, 1.0, 3.0, 6.1, 6.4)]
+    window = measure.Window(1.0, 6.0, 1.4, 3.4, 6.1, 0.5)
+    found = measure.judge(waveform.read("\n".join(rows)), data, window)
+    assert not found.flipped and found.flip_ns == pytest.approx(5.4)
+    assert measure.slowest([result(data, True), found]) > limits()["write_time"]["max"]
+
+
+def boost_waves(peak_ns, peak_v):
+    """A write of 1 at 2.5 ns whose VDDH rises from 0.9 V with ODEN at 0.5 ns and peaks at peak_ns."""
+    from nemprim.measure import waveform
+    window = measure.Window(1.0, 6.0, 1.4, 3.4, 6.1, 0.5)
+    rows = ["time q bl blb xl xr nvss negen vddh"]
+    points = {0.0: 0.9, 0.5: 0.9, peak_ns: peak_v, 6.1: 1.30, 6.4: 0.9}
+    for time in sorted(points | {1.0: None, 2.49: None, 2.51: None}):
+        vddh = points.get(time)
+        if vddh is None:
+            vddh = 1.30
+        q = 0.0 if time < 2.5 else 0.9
+        rows.append(f"{time * 1e-9} {q} 0.9 0 0.9 0.9 0 0.9 {vddh}")
+    return waveform.read("\n".join(rows)), window
+
+
+@pytest.mark.parametrize("peak_ns, peak_v", [(0.9, 1.36), (3.0, 1.36), (0.6, 1.41)])
+def test_judge_counts_a_boost_peak_before_the_word_line(peak_ns, peak_v):
+    found = measure.judge(*boost_waves(peak_ns, peak_v)[:1], 1, boost_waves(peak_ns, peak_v)[1])
+    assert found.vddh_peak_v == pytest.approx(peak_v)
+
+
+def test_judge_leaves_out_the_boost_after_oden_falls():
+    found = measure.judge(*boost_waves(6.3, 1.6)[:1], 1, boost_waves(6.3, 1.6)[1])
+    assert found.vddh_peak_v < 1.6
+
+
+def limits():
+    text = (ROOT / "signoff" / "nbl_slice.limits.toml").read_text()
+    return {row["name"]: row for row in tomllib.loads(text)["spec"]}
 
 
 def test_judge_reads_the_assist_and_the_driven_level():
@@ -206,7 +276,7 @@ def test_judge_refuses_a_run_that_stopped_before_the_cell_settled():
 def waves_until(flip_ns, stop_ns, final):
     """A write of 1 that crosses half VDD at flip_ns, reaches final and whose run stops at stop_ns."""
     from nemprim.measure import waveform
-    window = measure.Window(1.0, 6.0, 1.4, 3.4, 6.1)
+    window = measure.Window(1.0, 6.0, 1.4, 3.4, 6.1, 0.5)
     rows = ["time q bl blb xl xr nvss negen vddh"]
     for time, q in ((0.0, 0.0), (1.0, 0.0), (flip_ns - 0.01, 0.4), (flip_ns + 0.01, 0.5), (stop_ns, final)):
         rows.append(f"{time * 1e-9} {q} 0.9 0 0.9 0.9 0 0.9 1.3")

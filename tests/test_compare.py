@@ -2,6 +2,8 @@ import pytest
 
 from nemprim.sizing import compare
 
+BOOST = compare.hand_boost_v()
+
 VALUES = """row,where,value,unit,netlist
 nbl_level,tt temp=-40,-217.13,mV,schematic
 nbl_level,tt temp=-40,-210.0,mV,layout
@@ -30,10 +32,31 @@ def test_missing_or_garbled_figures_fail(tmp_path, text):
 
 @pytest.mark.parametrize("bench, estimate, inside", [
     (-200.0, -210.0, True), (-99.0, -200.0, False), (-401.0, -200.0, False), (200.0, -200.0, False),
-    (1.39, 1.41, True), (2.9, 1.41, False), (0.6, 1.41, False),
+    (0.49, 0.51, True), (1.1, 0.51, False), (0.25, 0.51, False),
 ])
 def test_ratio_catches_a_factor_of_two_and_a_swapped_sign(bench, estimate, inside):
     assert compare.within(bench, estimate) == inside
+
+
+@pytest.mark.parametrize("factor, inside", [
+    (0.5, False), (2.1, False), (0.9, True), (1.1, True), (2.0, False), (0.0, False),
+    (1 / compare.RATIO - 0.001, False), (1 / compare.RATIO + 0.001, True),
+    (compare.RATIO + 0.001, False), (compare.RATIO - 0.001, True),
+])
+def test_boost_above_vdd_against_the_hand_figure(factor, inside):
+    assert 0.3 < BOOST < 0.9
+    assert compare.within(factor * BOOST, BOOST) == inside
+
+
+@pytest.mark.parametrize("peak, passes", [(0.9 + 0.5 * BOOST, False), (0.9 + 2.1 * BOOST, False),
+                                          (0.9 + 0.9 * BOOST, True), (0.9 + 1.1 * BOOST, True), (0.9, False)])
+def test_comparison_fails_on_a_half_or_doubled_boost(tmp_path, monkeypatch, peak, passes):
+    # the level's hand figure needs the extracted bit line, which pytest runs before
+    monkeypatch.setattr(compare, "hand_level_mv", lambda: -205.0)
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nnbl_level,tt temp=-40,-217.13,mV,schematic\n"
+                    f"vddh_peak,tt temp=-40,{peak},V,schematic\n")
+    assert compare.main([str(path)]) == (0 if passes else 1)
 
 
 def test_mim_unit_by_hand():

@@ -14,16 +14,16 @@ GOOD = ("boundary_mv is static\nmissed = 0\nquiet = 0\nlate = 0\nassisted = {ass
 
 
 def test_tally_counts_misses_errors_and_the_assist_rate(tmp_path):
-    sample(tmp_path, "tt_temp_-40_sample_1", GOOD.format(assisted=1, boundary=150.0))
+    sample(tmp_path, "tt_temp_-40_sample_1", GOOD.format(assisted=0.5, boundary=150.0))
     sample(tmp_path, "tt_temp_-40_sample_2", GOOD.format(assisted=0, boundary=210.0))
     sample(tmp_path, "tt_temp_-40_sample_3", "missed = 1\nquiet = 1\nlate = 1\nassisted = 0\nunassisted_fail = 1\nboundary_mv = -5\n")
     sample(tmp_path, "tt_temp_-40_sample_4", "mc_write bench: the assisted write did not flip the cell\n")
     sample(tmp_path, "tt_temp_-40_sample_5", "missed = 0\nquiet = 0\nlate = 0\nassisted = x\nunassisted_fail = 0\nboundary_mv = 3\n")
     tally = mc_report.collect(tmp_path, mc_report.Condition("tt", -40))
-    assert (tally.samples, tally.errors, tally.missed, tally.assisted) == (5, 2, 1, 1)
+    assert (tally.samples, tally.errors, tally.missed, tally.assisted) == (5, 2, 1, 0.5)
     assert tally.boundaries == [150.0, 210.0, -5.0]
     text = "\n".join(tally.lines())
-    assert "missed 1 (writes missed: 1 quiet, 1 late)" in text and "assist rate 0.333" in text
+    assert "missed 1 (writes missed: 1 quiet, 1 late)" in text and "assist rate 0.167 per write" in text
     assert "least -5.0" in text
 
 

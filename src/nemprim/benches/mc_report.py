@@ -2,7 +2,7 @@
 
 N of 40 runs what CI runs, tt at -40 and 85 C. A larger N runs outside CI at tt and at sf -40 C,
 where the write margin is smallest. The report gives, per corner and temperature, the missed count
-with its quiet and late writes, the assist rate, the share of samples that fail without assist and the distribution of the static
+with its quiet and late writes, the assist rate per write at VWL, the share of samples that fail without assist and the distribution of the static
 boundary_mv. A sample without figures is an error and is counted as such, never as a pass.
 """
 
@@ -41,7 +41,7 @@ class Tally:
     missed: int = 0
     quiet: int = 0
     late: int = 0
-    assisted: int = 0
+    assisted: float = 0.0
     unassisted_fail: int = 0
     boundaries: list = None
 
@@ -53,7 +53,7 @@ class Tally:
         self.missed += int(figures["missed"])
         self.quiet += int(figures["quiet"])
         self.late += int(figures["late"])
-        self.assisted += int(figures["assisted"])
+        self.assisted += float(figures["assisted"])
         self.unassisted_fail += int(figures["unassisted_fail"])
         self.boundaries = (self.boundaries or []) + [figures["boundary_mv"]]
 
@@ -67,7 +67,7 @@ class Tally:
         return [
             f"{name}: {self.samples} samples, {self.errors} in error",
             f"  missed {self.missed} (writes missed: {self.quiet} quiet, {self.late} late), "
-            f"assist rate {self.assisted / judged:.3f}, "
+            f"assist rate {self.assisted / judged:.3f} per write, "
             f"unassisted failures {self.unassisted_fail}",
             f"  static boundary_mv: least {values[0]:.1f}, tenth percentile {tenth:.1f}, "
             f"median {statistics.median(values):.1f}, mean {statistics.mean(values):.1f}, greatest {values[-1]:.1f}",

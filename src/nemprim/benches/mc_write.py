@@ -1,7 +1,8 @@
 """The Monte Carlo write bench of the slice: one mismatch sample per run.
 
 The sample writes both data values at VWL with the detector working, and repeats a write that fired
-the detector without it to learn whether the cell needed the assist. It then searches the driven-side
+the detector without it to learn whether the cell needed the assist. assisted is the share of these
+two writes that fired, so that its mean over samples is the assist rate per write. It then searches the driven-side
 pass gate's threshold to the write's failing point for both data values and repeats each failing
 write with the assist. A failing write that the detector does not rescue within T_WL is missed,
 quiet when the detector never fired and late when it fired too late. boundary_mv is static here: VWL
@@ -19,12 +20,12 @@ DATA = (0, 1)
 
 def run(bench):
     vwl = bench.vwl
-    quiet = late = assisted = unassisted_fail = 0
+    quiet = late = fired = unassisted_fail = 0
     boundaries = []
     for data in DATA:
         write = bench.transient(data, vwl, "detector")
         if write.fired:
-            assisted = 1
+            fired += 1
             if not bench.transient(data, vwl).flipped:
                 unassisted_fail = 1
                 late += not write.flipped
@@ -41,7 +42,7 @@ def run(bench):
         rescue = bench.transient(data, vwl, "detector", stress=rise)
         quiet += not rescue.fired
         late += rescue.fired and not rescue.flipped
-    return {"missed": int(quiet + late > 0), "quiet": quiet, "late": late, "assisted": assisted,
+    return {"missed": int(quiet + late > 0), "quiet": quiet, "late": late, "assisted": fired / len(DATA),
             "unassisted_fail": unassisted_fail, "boundary_mv": min(boundaries), "transients": bench.runs}
 
 

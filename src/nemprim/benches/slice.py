@@ -150,7 +150,7 @@ class Slice:
     def window(self):
         t = self.timing
         return measure.Window(*(self.at(time) for time in (t.wordline_on, t.wordline_off, t.select_on,
-                                                           t.select_off, t.controls_off)))
+                                                           t.select_off, t.controls_off, t.boost_on)))
 
     def open(self):
         """Load the drivers, the slice and the bench's switches once."""

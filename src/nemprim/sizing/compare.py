@@ -4,8 +4,9 @@ The hand calculations take their capacitances from the sizing code and do the re
 negative level is CC1 sharing its charge with everything that sits at ground when the drive falls (the
 driven bit line, the data line, NVSS and the clamp, the losses of design review R1 that are
 capacitive), and the boost is the divider of CC0 against CS and the devices on VDDH, without the well
-that the signed-off runs leave out. A bench figure further than a factor of two from either is a
-failure, which catches a factor of 2 and a swapped sign.
+that the signed-off runs leave out. The boost is compared above VDD, where a missing or doubled boost
+shows as a factor of two. A bench figure outside 1/RATIO to RATIO times its estimate is a failure,
+which catches a factor of 2 and a swapped sign.
 """
 
 import argparse
@@ -19,7 +20,7 @@ from .bitcell import VDD
 VALUES = Path("build/signoff/nbl_slice/spec/values.csv")
 CORNER, TEMPERATURE = "tt", -40
 WHERE = f"{CORNER} temp={TEMPERATURE}"
-RATIO = 2.0
+RATIO = 1.5
 
 # SG13G2 Process Specification, section 2.12: MIM area and perimeter capacitance
 MIM_AREA_FF_UM2 = 1.5
@@ -57,10 +58,11 @@ def hand_level_mv(corner=CORNER, temperature=TEMPERATURE):
 
 
 def hand_boost_v(corner=CORNER, temperature=TEMPERATURE):
+    """VDDH's rise above VDD when ODEN lifts CC0's bottom plate by VDD."""
     found = detector.vddh_loads(corner, temperature)
     cc0 = detector.CC0_UNITS * unit_ff(detector.UNIT_WIDTH, detector.UNIT_LENGTH)
     cs = detector.CS_UNITS * unit_ff(detector.UNIT_WIDTH, detector.UNIT_LENGTH)
-    return VDD * (1 + cc0 / (cc0 + cs + found.devices_ff))
+    return VDD * cc0 / (cc0 + cs + found.devices_ff)
 
 
 def within(bench, estimate, ratio=RATIO):
@@ -81,7 +83,7 @@ def main(argv=None):
         return 1
     rows = [
         ("nbl_level_mv", hand_level_mv(), level),
-        ("vddh_peak_v", hand_boost_v(), peak),
+        ("vddh_boost_v", hand_boost_v(), peak - VDD),
     ]
     print(f"write bench at {WHERE} on the schematic against the hand calculation, from {args.values}")
     print("figure        hand     bench    bench/hand")

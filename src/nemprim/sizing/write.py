@@ -144,7 +144,7 @@ def simulate(corner, temperature, data, wordline=VWL, mode="unassisted", negen_d
 
 def window(timing=TIMING):
     t = timing
-    return measure.Window(t.wordline_on, t.wordline_off, t.select_on, t.select_off, t.controls_off)
+    return measure.Window(t.wordline_on, t.wordline_off, t.select_on, t.select_off, t.controls_off, t.boost_on)
 
 
 def judge(waves, corner, temperature, data, wordline, mode, timing=TIMING):

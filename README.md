@@ -23,7 +23,7 @@ commands do everything:
 | command | does |
 |---|---|
 | `make slice` | creates the virtual environment `.venv` on first use and builds every layout and netlist into `build/` |
-| `make test` | runs pytest, the ring-continuity check and the leaf testbenches, then `signoff run signoff/nbl_slice.toml` on what was built, then prints the pending list |
+| `make test` | runs pytest, the ring-continuity check and the leaf testbenches, then `signoff run signoff/nbl_slice.toml` on what was built, fails when a planted fault's run did not finish, compares the write bench with the hand calculations and prints the pending list |
 
 `.ci/run` installs the system packages it needs and runs both.
 
@@ -59,7 +59,7 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `src/nemprim/tiles` | MOS tiles generated from the kit's PCells through `klayout -zz`, cached in `build/tiles` |
 | `src/nemprim/prims` | `stack`, `pair`, `tap_row`, `guard_ring`, `bitcell` and its tiling |
 | `src/nemprim/export` | GDS and pin list writers, and the laygo2 design exporter |
-| `src/nemprim/checks` | the ring-continuity check |
+| `src/nemprim/checks` | the ring-continuity check, and the check that every planted fault's run finished |
 | `src/nemprim/blocks` | the composed slice and array netlists, `nbl_slice` and `nbl_array` |
 | `src/nemprim/benches` | the slice's write and Monte Carlo benches, their stress searches, the `make mc` report and the runner of the leaf testbenches |
 | `src/nemprim/ngspice.py` | ngspice's shared library driven from Python, one circuit loaded once for many analyses |
