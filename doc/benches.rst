@@ -1,9 +1,11 @@
-Write benches of the slice
-==========================
+Benches of the slice
+====================
 
 Two benches judge the slice's writes: ``write`` at every corner and temperature, and ``mc_write`` over
-the kit's mismatch samples. Both are command benches of ``signoff/nbl_slice.toml``, Python modules in
-``src/nemprim/benches`` that drive ngspice and print their figures as ``name = value``. Until the
+the kit's mismatch samples. Three more measure what the selective assist costs and what the slice
+needs to read: ``energy``, ``leakage`` and ``sensing``, for the stretch rows write_energy,
+idle_leakage and wordline_time. All are command benches of ``signoff/nbl_slice.toml``, Python modules
+in ``src/nemprim/benches`` that drive ngspice and print their figures as ``name = value``. Until the
 slice's layout exists, signoff judges each row on the schematic, as the item ROW/schematic.
 
 Design
@@ -20,7 +22,8 @@ The circuit is signoff's header (models, corner, temperature, seed) and its netl
 its leaves. The slice's inputs are driven through two kit inverters each, a last stage of 2.0/0.13
 PMOS over 1.0/0.13 NMOS, as a row or control driver of the array would be. The word line drivers' last
 stage runs from a word line supply, which sets the word line level. Ideal sources appear only at the
-drivers' inputs, at the bench's switches and as the supply. The kit devices stand in the same order as
+drivers' inputs, at the bench's switches and as the supplies. The slice has a supply source of its
+own, apart from the drivers', so that its current can be read. The kit devices stand in the same order as
 in the earlier benches, which ran one ngspice process per transient, so a seed draws the same mismatch
 sample. The control timing is ``nemprim.sizing.timing.TIMING`` (doc/sizing.rst), with one word line
 pulse T_WL of 5.0 ns.
@@ -33,6 +36,9 @@ the two data values of one run, so switches to two sources force those storage n
 operating point is found and open with the precharge release. A top-level element that names a
 subcircuit's inner net by its flattened path joins that net in ngspice, which is how the switches
 reach the cells. For the static trip a third pair of switches holds the floating bit line at VDD.
+The sense amplifier's output latch starts with DOUT low, also by ``.ic``. An operating point leaves
+that latch at its metastable point, where it draws about 1.4 uA until it falls out several ns into
+the run.
 
 ``Layout`` finds every net the bench uses in the netlist it is given, by connectivity: the storage
 nodes of each cell as the far side of the pass gate whose gate is its word line and whose other side
@@ -151,6 +157,92 @@ figure for a detector that breaks a good write.
 ``make mc N=40`` runs what CI runs, tt at -40 and 85 C, through ``signoff sim`` and writes a short report
 with the missed count and its quiet and late writes, the assist rate per write and the distribution
 of boundary_mv. ``make mc N=500`` adds sf at -40 C and runs outside CI.
+
+energy
+------
+
+A run, once per corner, measures the energy that the slice draws from its own supply over one whole
+write cycle of TIMING, from the precharge release to the end of the precharge that follows, with the
+drivers' supplies apart. It measures three writes of each data value: the nominal write at VWL with
+the detector working, which stays quiet, the word line stress of the write bench (the same search)
+rescued by the detector, and the nominal write at VWL on the always-on variant ``nbl_slice_always``,
+whose trigger fires the same CC1 on every write when SEL rises. Each figure is the mean of the two
+data values.
+
++-------------------+------------------------------------------------------------------------------+
+| figure            | meaning                                                                      |
++===================+==============================================================================+
+| write_good_fj     | the nominal write with the detector quiet                                    |
++-------------------+------------------------------------------------------------------------------+
+| write_assisted_fj | the stressed write that the detector rescued                                 |
++-------------------+------------------------------------------------------------------------------+
+| write_always_fj   | the nominal write of the always-on variant                                   |
++-------------------+------------------------------------------------------------------------------+
+| write_ratio       | (0.86 write_good_fj + 0.14 write_assisted_fj) / write_always_fj, the mean    |
+|                   | selective write at the highest assist rate that the assist_rate row allows   |
++-------------------+------------------------------------------------------------------------------+
+| write_ratio_quiet | write_good_fj / write_always_fj, the ratio when no write needs the assist    |
++-------------------+------------------------------------------------------------------------------+
+
+signoff hands a command bench the netlist of its own cell alone, and the write_energy row is about
+nbl_slice. The always-on variant is therefore read from the composed netlist that ``make slice``
+built in the same tree, and the bench prints a line that says so. It is its own cell in the
+configuration, but its netlist stays the schematic even in a run on the extracted selective slice,
+until the bench can be given both.
+
+leakage
+-------
+
+A run, at every corner and both temperatures, gives idle_na, the mean current from the slice's supply
+over the last nanosecond of a 5 ns run of the idle slice: every word line low, PCH_B low and
+precharging, every other control low and the cells in a checkerboard. A plain operating point would
+leave the cells at their metastable point, because ngspice holds ``.ic`` only for a transient's
+operating point, so the cells are set by ``.ic`` and released. The run fails when a cell has left the
+checkerboard at the end or the current still moves by more than 1 % over the last nanosecond.
+
+sensing
+-------
+
+A run is one mismatch sample at tt, with the kit's statistical models, and reads all 64 cells in one
+transient. Column 0 is forced to hold 0 and the other columns hold the checkerboard, so every stored
+value is known, and the bench fails the run when a cell does not hold it as its row is read. The 16
+rows are read in turn. Each read releases the precharge, raises the word line at VWL 0.5 ns later for
+2.5 ns and turns the precharge on again for 1 ns. The 0.5 ns is the write cycle's word line delay. With
+less, the read starts while PCH_B is still rising and coupling the floating bit lines up through the
+precharge devices. The sense amplifier, the column mux and the assist stay off, so the bench reads
+each column's bit line split directly and every cell sees the same load.
+
+The split of a cell is the bit line on its high side less the one it discharges, against the time
+since its word line's input edge, on a 5 ps grid. At each time the 64 splits give a mean mu and a
+sigma. With a sense amplifier offset of 30 mV sigma, as in the paper's equation (2), the read fails
+with the probability that the offset exceeds the split, and that probability reaches the 6 sigma
+point when mu / sqrt(sigma^2 + (30 mV)^2) reaches 6. twl_ns is the first time at which it does. A
+sample that never reaches it within the 2.5 ns window gives the window length, past the row's limit,
+and says so.
+
++----------------+-------------------------------------------------------------------------------+
+| figure         | meaning                                                                       |
++================+===============================================================================+
+| twl_ns         | the word line time for a 6 sigma read, from the word line's input edge        |
++----------------+-------------------------------------------------------------------------------+
+| split_mean_mv  | the splits' mean at twl_ns                                                    |
++----------------+-------------------------------------------------------------------------------+
+| split_sigma_mv | the splits' sigma at twl_ns                                                   |
++----------------+-------------------------------------------------------------------------------+
+| gaussian       | 0 when the 64 splits at twl_ns are clearly not Gaussian, a Jarque-Bera        |
+|                | statistic above 13.8 (chi-square with two degrees of freedom at 0.001), else  |
+|                | 1                                                                             |
++----------------+-------------------------------------------------------------------------------+
+
+Three things make the figure kinder than a read through the sense amplifier. The selected column
+carries the mux and the sense amplifier's input, which the bench leaves off: with COL0 selected, column
+0's nominal twl went from 0.252 to 0.306 ns at a 10 ps step, in a probe run of 2026-12-22 that is not
+committed. The word line drivers are kit devices with
+their own mismatch, which moves a whole row's splits together, about as much as the cells' own spread
+in the first sample. The 64 splits are therefore not independent. The Jarque-Bera test also misses a
+symmetric pair of clusters, which it scores under 13.8. At the bench's 50 ps step the nominal twl_ns
+lies 1.1 % under that of a 5 ps step, and 0.4 % under it in the first sample, in probe runs of the
+same day.
 
 Comparison with the earlier benches
 -----------------------------------
@@ -271,6 +363,77 @@ on none, so the assist rate was 0 per write at both temperatures. The static bou
 215.4 mV (mean 171.4) at -40 C and from 162.3 to 283.5 mV (mean 234.3) at 85 C. A sample took 11.2
 analyses on average.
 
+Energy, leakage and sensing
+---------------------------
+
+Made by ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 15:36 UTC, on the schematic netlists. All
+three rows are stretch rows, printed and gating nothing.
+
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+| corner | temp | write_good_fj | write_assisted_fj | write_always_fj | write_ratio | write_ratio_quiet |
+|        | (C)  |               |                   |                 |             |                   |
++========+======+===============+===================+=================+=============+===================+
+| tt     | 27   | 92.1          | 206.2             | 139.1           | 0.777       | 0.662             |
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+| ss     | -40  | 83.9          | 201.1             | 136.8           | 0.733       | 0.613             |
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+| ff     | 85   | 99.4          | 216.9             | 145.9           | 0.794       | 0.681             |
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+| fs     | 85   | 99.3          | 214.8             | 142.5           | 0.810       | 0.697             |
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+| sf     | -40  | 88.2          | 207.2             | 136.8           | 0.766       | 0.645             |
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+| ss_bcs | -40  | 82.8          | 128.2             | 134.9           | 0.661       | 0.614             |
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+| ff_wcs | 85   | 104.6         | 223.6             | 148.1           | 0.818       | 0.706             |
++--------+------+---------------+-------------------+-----------------+-------------+-------------------+
+
+write_ratio meets the row's 0.81 at five corners and misses it at fs (0.8101) and ff_wcs (0.8185),
+where the nominal write costs most against the always-on one. The ratio assumes the highest assist
+rate that the assist_rate row allows. The 80 samples of mc_write gave a rate of 0, where the ratio is
+write_ratio_quiet, 0.61 to 0.71. A rescued write costs about twice a nominal one, because the
+detector's boost and the generator both work in it and the stressed word line lengthens the write.
+At ss_bcs the detector stayed quiet on both stressed writes (design review C1), so write_assisted_fj
+there is an unrescued write.
+
++--------+--------------------+-------------------+
+| corner | idle_na at -40 C   | idle_na at 85 C   |
++========+====================+===================+
+| tt     | 0.286              | 25.6              |
++--------+--------------------+-------------------+
+| ss     | 0.074              | 2.42              |
++--------+--------------------+-------------------+
+| ff     | 1.45               | 175.8             |
++--------+--------------------+-------------------+
+| fs     | 0.364              | 39.3              |
++--------+--------------------+-------------------+
+| sf     | 0.386              | 36.1              |
++--------+--------------------+-------------------+
+| ss_bcs | 0.074              | 2.42              |
++--------+--------------------+-------------------+
+| ff_wcs | 1.45               | 175.8             |
++--------+--------------------+-------------------+
+
+idle_leakage meets its 100 nA at every condition but ff at 85 C, in both passive corners, with
+175.8 nA. The passives do not move it. By the hand calculation below, at tt 85 C the 64 cells carry
+about two fifths of the idle current, and the detector, the generator and the column muxes most of
+the rest.
+
++--------+--------+---------------+----------------+----------+
+| sample | twl_ns | split_mean_mv | split_sigma_mv | gaussian |
++========+========+===============+================+==========+
+| 1      | 0.300  | 343.8         | 48.8           | 1        |
++--------+--------+---------------+----------------+----------+
+| 2      | 0.306  | 355.4         | 51.1           | 1        |
++--------+--------+---------------+----------------+----------+
+| 3      | 0.301  | 338.7         | 47.8           | 1        |
++--------+--------+---------------+----------------+----------+
+| 4      | 0.311  | 387.8         | 57.3           | 1        |
++--------+--------+---------------+----------------+----------+
+
+wordline_time is met in all four samples, the slowest 0.311 ns against 1.0 ns. About 0.2 ns of it
+is the word line driver's delay from its input edge.
+
 Faults
 ------
 
@@ -299,24 +462,53 @@ detection. The design is not changed to catch it.
 Hand calculations
 -----------------
 
-``python -m nemprim.sizing.compare`` reads the bench's figures at tt -40 C from signoff's
-spec/values.csv and compares them with two hand calculations. The negative level is CC1 (six units of
-2.15 fF from the MIM figures of the SG13G2 Process Specification, section 2.12) sharing its charge
-with the driven bit line, DL, NVSS and the clamp of the sizing code's load table. The boost is the
-rise of VDDH above VDD, VDD CC0 / (CC0 + CS + C_devices), without the well estimate, which the
-signed-off runs leave out. It is compared above VDD, where no boost at all or a doubled one is a
-factor of two away. A bench figure outside 1/1.5 to 1.5 times its hand figure fails ``make test``, and
-tests/test_compare.py fails the comparison at half and 2.1 times the hand boost.
+``python -m nemprim.sizing.compare`` sets five bench figures against hand calculations, and ``make
+test`` fails when a bench figure lies outside 1/1.5 to 1.5 times its hand figure, which catches a
+factor of 2 and a swapped sign.
 
-+--------------+-----------+---------+------------+
-| figure       | hand      | bench   | bench/hand |
-+==============+===========+=========+============+
-| nbl_level_mv | -205.677  | -217.056| 1.055      |
-+--------------+-----------+---------+------------+
-| vddh_boost_v | 0.514     | 0.497   | 0.967      |
-+--------------+-----------+---------+------------+
+The negative level is CC1 (six units of 2.15 fF from the MIM figures of the SG13G2 Process
+Specification, section 2.12) sharing its charge with the driven bit line, DL, NVSS and the clamp of
+the sizing code's load table. The boost is the rise of VDDH above VDD, VDD CC0 / (CC0 + CS +
+C_devices), without the well estimate, which the signed-off runs leave out. It is compared above VDD,
+where no boost at all or a doubled one is a factor of two away, and tests/test_compare.py fails the
+comparison at half and 2.1 times the hand boost.
 
-The bench figures are those of the signoff run of 14:14 UTC above.
+The nominal write's energy is C VDD^2 of what the write charges from VDD once: the driven bit line
+and DL, the bit lines of the three half-selected columns, which their cells' read current empties
+during the pulse, the driven sense node and CC0's bottom plate. The capacitances are the load table's
+and eight units of CC0. The hand figure leaves out the gates that the slice's own logic drives and
+the short-circuit current of that logic.
+
+The idle current is ``nemprim.sizing.idle``: the level of every net of the idle slice, labelled by
+reading each leaf schematic, and for every kit device with a voltage across it the current of that
+device alone at those levels in a DC run, its gate and junction currents included. Nine nets that sit
+between two off devices or under an on device that passes VDD to an off one settle where the currents
+on them balance, from the same single-device runs.
+
+The mean split is ``nemprim.sizing.sensing``: the read current of one bitcell in a DC run at VWL with
+both bit lines at VDD, 16.8 uA at tt 27 C, times the time since the word line arrived, over the
+floating bit line's device capacitance of the load table, 5.02 fF. The schematic has no wiring. The
+word line's arrival, 0.204 ns after its input edge, comes from a small transient of the bench's word
+line driver into one row, because most of twl_ns is that delay.
+
++---------------+---------------------+----------+----------+------------+
+| figure        | bench, where        | hand     | bench    | bench/hand |
++===============+=====================+==========+==========+============+
+| nbl_level_mv  | write, tt -40 C     | -205.677 | -217.056 | 1.055      |
++---------------+---------------------+----------+----------+------------+
+| vddh_boost_v  | write, tt -40 C     | 0.514    | 0.497    | 0.967      |
++---------------+---------------------+----------+----------+------------+
+| write_good_fj | energy, tt 27 C     | 71.77    | 92.08    | 1.283      |
++---------------+---------------------+----------+----------+------------+
+| idle_na       | leakage, tt 85 C    | 25.572   | 25.572   | 1.000      |
++---------------+---------------------+----------+----------+------------+
+| split_mean_mv | sensing, sample 1,  | 322.8    | 343.8    | 1.065      |
+|               | at twl_ns 0.300 ns  |          |          |            |
++---------------+---------------------+----------+----------+------------+
+
+The bench figures are those of the signoff run of 15:36 UTC above. The idle current agrees to four
+figures because the bench's settled slice is the same DC problem that the hand sum solves device by
+device. At -40 C the two give 0.286 nA.
 
 Budgets
 -------
@@ -349,6 +541,12 @@ which costs time, so the difference is the machine.
 +--------------------------------------------+----------------------------------------------------+
 | spec check (14 write runs, 80 samples,     | A: 647 s. B: 339 s                                 |
 | the SNM bench)                             |                                                    |
++--------------------------------------------+----------------------------------------------------+
+| one energy run, leakage run and sensing    | 33.8 s, 2.5 s and 16.4 s mean in ``signoff run``   |
+| sample                                     | of 2026-12-22 15:36 UTC (C)                        |
++--------------------------------------------+----------------------------------------------------+
+| spec check with the energy, leakage and    | C: 371 s                                           |
+| sensing benches                            |                                                    |
 +--------------------------------------------+----------------------------------------------------+
 | faults check (four faults)                 | A: 1942 s. B: 1087 s                               |
 +--------------------------------------------+----------------------------------------------------+

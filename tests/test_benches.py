@@ -305,3 +305,12 @@ def test_a_probe_that_does_not_raise_the_trip_fails():
     cell.static_trip = lambda data, rise=0.0: 0.6
     with pytest.raises(stress.SearchError, match="does not raise"):
         stress.failing_stress(cell, 1)
+
+
+def test_figures_print_only_when_every_one_has_a_value(capsys):
+    from nemprim.benches.slice import print_figures
+    assert print_figures("write", {"time_ns": 2.5, "quiet": 0}) == 0
+    assert capsys.readouterr().out == "time_ns = 2.5\nquiet = 0\n"
+    assert print_figures("write", {"time_ns": 2.5, "nbl_level_mv": math.nan}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "nbl_level_mv has no value" in captured.err

@@ -53,12 +53,35 @@ def test_boost_above_vdd_against_the_hand_figure(factor, inside):
 def test_comparison_fails_on_a_half_or_doubled_boost(tmp_path, monkeypatch, peak, passes):
     # the level's hand figure needs the extracted bit line, which pytest runs before
     monkeypatch.setattr(compare, "hand_level_mv", lambda: -205.0)
+    monkeypatch.setattr(compare, "hand_write_good_fj", lambda: 72.0)
+    monkeypatch.setattr(compare.idle, "hand_idle_na", lambda corner, temperature: 25.0)
+    monkeypatch.setattr(compare.sensing, "hand_split_mv", lambda time_ns: 330.0)
+    reads = tmp_path / "sensing.log"
+    reads.write_text("twl_ns = 0.30\nsplit_mean_mv = 344.0\n")
+    energy = tmp_path / "command.log"
+    energy.write_text("write_good_fj = 92.0\n")
     path = tmp_path / "values.csv"
     path.write_text(f"row,where,value,unit,netlist\nnbl_level,tt temp=-40,-217.13,mV,schematic\n"
-                    f"vddh_peak,tt temp=-40,{peak},V,schematic\n")
-    assert compare.main([str(path)]) == (0 if passes else 1)
+                    f"vddh_peak,tt temp=-40,{peak},V,schematic\nidle_leakage,tt temp=85,25.6,nA,schematic\n")
+    assert compare.main([str(path), "--energy", str(energy), "--sensing", str(reads)]) == (0 if passes else 1)
 
 
 def test_mim_unit_by_hand():
     # 1.14 x 1.15 um: 1.5 fF/um2 of area and 40 aF/um of edge
     assert compare.unit_ff(1.14, 1.15) == pytest.approx(1.9665 + 0.1832, abs=1e-3)
+
+
+def test_logged_figure_is_read_from_a_bench_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("note: the always-on variant is the schematic\nwrite_good_fj = 92.0834\nwrite_ratio = 0.78\n")
+    assert compare.logged_figure(log, "write_good_fj") == pytest.approx(92.0834)
+
+
+@pytest.mark.parametrize("text", ["", "write_good_fj = x\n", "write_good_fj = 1\nwrite_good_fj = 2\n"])
+def test_a_missing_or_garbled_bench_log_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(compare.CompareError):
+        compare.logged_figure(log, "write_good_fj")
+    with pytest.raises(compare.CompareError):
+        compare.logged_figure(tmp_path / "absent.log", "write_good_fj")

@@ -123,3 +123,9 @@ def test_the_reports_of_a_finished_signoff_run_pass(capsys):
     assert fault_runs.main([str(CASES / "finished" / "report.json"), "--config", str(CASES / "faults.toml")]) == 0
     out = capsys.readouterr().out
     assert "finished detector_pair_min_width: not caught" in out and "4 fault runs, 0 unfinished" in out
+
+
+def test_the_report_of_a_fault_run_that_timed_out_fails(capsys):
+    case = CASES / "timed_out"
+    assert fault_runs.main([str(case / "report.json"), "--config", str(case / "faults.toml")]) == 1
+    assert "unfinished detector_pair_min_width: signoff had not finished after 60 minutes" in capsys.readouterr().out

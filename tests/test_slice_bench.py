@@ -1,30 +1,21 @@
-import os
-from pathlib import Path
-
 import pytest
 
 from nemprim import blocks
 from nemprim.benches import slice as bench
 from nemprim.benches.slice import BenchError, Layout, Slice
 
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+from conftest import corner_header
 
 
 @pytest.fixture(scope="module")
-def composed(tmp_path_factory, tech):
-    path = tmp_path_factory.mktemp("slice") / "nbl_slice.sim.spice"
-    path.write_text(blocks.nbl_slice(tech).netlist(leaves=True))
-    return path
+def composed(composed_slice):
+    return composed_slice
 
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory, composed):
     folder = tmp_path_factory.mktemp("typical")
-    header = folder / "header.spice"
-    header.write_text("\n".join([
-        "* tt 27 C", f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt", f".lib {MODELS / 'cornerCAP.lib'} cap_typ",
-        ".temp 27", ".param vdd=0.9", ""]))
-    return Slice(header, composed, folder, 0.9)
+    return Slice(corner_header(folder), composed, folder, 0.9)
 
 
 def test_layout_finds_probes_cells_and_stressed_gates(composed):

@@ -1,28 +1,17 @@
-import os
-from pathlib import Path
-
 import numpy
 import pytest
 
-from nemprim import blocks
 from nemprim.benches import slice as bench
 from nemprim.benches.slice import Slice
 
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-# the boost drive's edge is fastest at ff, where the vddh_peak row is named
-FAST = ("* ff -40 C", f".lib {MODELS / 'cornerMOSlv.lib'} mos_ff", f".lib {MODELS / 'cornerCAP.lib'} cap_bcs",
-        ".temp -40", ".param vdd=0.9", "")
+from conftest import corner_header
 
 
 @pytest.fixture(scope="module")
-def fast(tmp_path_factory, tech):
+def fast(tmp_path_factory, composed_slice):
+    # the boost drive's edge is fastest at ff, where the vddh_peak row is named
     folder = tmp_path_factory.mktemp("fast")
-    netlist = folder / "nbl_slice.sim.spice"
-    netlist.write_text(blocks.nbl_slice(tech).netlist(leaves=True))
-    header = folder / "header.spice"
-    header.write_text("\n".join(FAST))
-    return Slice(header, netlist, folder, 0.9)
+    return Slice(corner_header(folder, "ff", "bcs", -40), composed_slice, folder, 0.9)
 
 
 def test_vddh_peak_before_the_word_line_counts(fast):

@@ -12,12 +12,16 @@ line level. Ideal sources appear only at the drivers' inputs, at the hold and fo
 and as the supply.
 """
 
+import math
 import os
 import re
+import sys
 from pathlib import Path
 
+import numpy
+
 from .. import blocks, netlist
-from ..measure import waveform
+from ..measure import energy, waveform
 from ..measure import write as measure
 from ..ngspice import Session
 from ..sizing.timing import EDGE, TIMING
@@ -45,6 +49,8 @@ SETTLED_NS = 0.5
 # nets read from the slice; the bench finds each by its name wherever it sits in the hierarchy
 PROBES = {"bl": "bl0", "blb": "blb0", "xl": "xl", "xr": "xr", "nvss": "nvss", "negen": "negen_b",
           "vddh": "vddh"}
+# the always-on variant has a trigger in place of the detector, and no VDDH
+ALWAYS_PROBES = {name: label for name, label in PROBES.items() if name != "vddh"}
 
 DRIVER = """.subckt bench_driver in out supply vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -60,6 +66,13 @@ CONTROLS = ("PCH_B", "COL0", "COL1", "COL2", "COL3", "WREN", "D", "ODEN", "SEL",
 SWITCH = ".model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13"
 # the run starts this long before the precharge release, from the operating point of the idle slice
 LEAD_NS = 0.1
+SUPPLY_CURRENT = "vvdd_slice#branch"
+# the idle slice's run, the stretch at its end that the current is averaged over, and how far the
+# current may move over that stretch
+IDLE_NS = 5.0
+IDLE_MEAN_NS = 1.0
+IDLE_STEP_PS = 100
+IDLE_SETTLED = 0.01
 
 
 class BenchError(RuntimeError):
@@ -79,6 +92,17 @@ def environment():
     return header, netlist_path, folder, float(os.environ["SIGNOFF_VDD"])
 
 
+def print_figures(bench, figures):
+    """Print each figure as name = value and return 0, or return 1 and print none when one has no value."""
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"{bench} bench: {name} has no value", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def driven_bitline(data):
     """The bit line that the write driver pulls low."""
     return "xs.blb0" if data == 1 else "xs.bl0"
@@ -87,14 +111,15 @@ def driven_bitline(data):
 class Layout:
     """Where the bench's nets and the stressed device sit in the slice's netlist, found by connectivity."""
 
-    def __init__(self, path):
+    def __init__(self, path, cell="nbl_slice", probes=PROBES):
         try:
-            devices = netlist.flatten(netlist.read(path), "nbl_slice", instance="xs")
+            devices = netlist.flatten(netlist.read(path), cell, instance="xs")
         except netlist.NetlistError as error:
             raise BenchError(str(error)) from None
         self.devices = devices
         nets = sorted({net for device in devices for net in device.nodes})
-        self.probes = {name: self._net(nets, label) for name, label in PROBES.items()}
+        self.probes = {name: self._net(nets, label) for name, label in probes.items()}
+        self.latch = (self._net(nets, "dout"), self._net(nets, "dout_b"))
         self.cells = {}
         for row in range(blocks.ROWS):
             for col in range(blocks.COLUMNS):
@@ -103,7 +128,7 @@ class Layout:
 
     def _net(self, nets, label):
         """The shallowest net named label, so that a labelled top-level net wins over a leaf's port."""
-        found = [net for net in nets if net.rsplit(".", 1)[-1] == label]
+        found = [net for net in nets if net.rsplit(".", 1)[-1].lower() == label]
         if not found:
             raise BenchError(f"the slice's netlist has no net {label}")
         depth = min(net.count(".") for net in found)
@@ -123,12 +148,21 @@ class Layout:
 
 
 class Slice:
-    def __init__(self, header, netlist_path, folder, vdd, timing=TIMING):
+    """The slice, or with always=True its always-on variant, with its drivers in one ngspice instance.
+
+    With forced=False no switch holds the written column, and every cell starts in the checkerboard,
+    for the idle slice.
+    """
+
+    def __init__(self, header, netlist_path, folder, vdd, timing=TIMING, always=False, forced=True):
         self.header = Path(header)
         self.netlist = Path(netlist_path)
         self.folder = Path(folder)
         self.vdd = vdd
         self.timing = timing
+        self.cell = "nbl_slice_always" if always else "nbl_slice"
+        self.probes = ALWAYS_PROBES if always else PROBES
+        self.forced = forced
         self.trips = {}
         self.writes = {}
         self.session = None
@@ -156,7 +190,7 @@ class Slice:
         """Load the drivers, the slice and the bench's switches once."""
         if self.session is not None:
             return
-        self.layout = Layout(self.netlist)
+        self.layout = Layout(self.netlist, self.cell, self.probes)
         try:
             self.session = Session(self.folder / "session")
             self.session.load(self.deck())
@@ -174,17 +208,26 @@ class Slice:
     def deck(self):
         """The drivers and the slice, in the order of the earlier decks, then the bench's switches."""
         vdd = self.vdd
+        # the slice has a supply of its own, so that its current is read apart from the drivers'
         lines = ["slice write bench", f".include {self.header}", f".include {self.netlist}", DRIVER,
-                 f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vwlsup wlsup 0 pwl{self._level(self.vwl)}"]
+                 f"vvdd vdd 0 {vdd}", f"vvdd_slice vdd_slice 0 {vdd}", "vvss vss 0 0",
+                 f"vwlsup wlsup 0 pwl{self._level(self.vwl)}"]
         for row in range(blocks.ROWS):
-            lines.append(f"vin_wl{row} in_wl{row} 0 pwl{self._level(0)}" if row == 0 else f"vin_wl{row} in_wl{row} 0 0")
+            lines.append(f"vin_wl{row} in_wl{row} 0 pwl{self._level(0)}")
             lines.append(f"xdrv_wl{row} in_wl{row} WL{row} wlsup vdd vss bench_driver")
         for name in CONTROLS:
             node = f"in_{name.lower()}"
             held = name in ("D", "COL1", "COL2", "COL3", "SAE")
             lines.append(f"vin_{name.lower()} {node} 0 0" if held else f"vin_{name.lower()} {node} 0 pwl{self._level(0)}")
             lines.append(f"xdrv_{name.lower()} {node} {name} vdd vdd vss bench_driver")
-        lines.append("xs " + " ".join(blocks.slice_ports()) + " nbl_slice")
+        ports = ["vdd_slice" if port == "VDD" else port for port in blocks.slice_ports()]
+        lines.append("xs " + " ".join(ports) + f" {self.cell}")
+        if not self.forced:
+            lines.append(".ic " + " ".join(f"v({q})={level} v({qb})={vdd - level}"
+                                           for (q, qb), level in self.pattern().items()) + " " + self.latch_state())
+            lines.append(".options klu noopiter")
+            lines.append(".end")
+            return "\n".join(lines) + "\n"
 
         # The written column starts in the state of each data value, forced while the operating point
         # is found. ngspice names an inner net of a subcircuit by its flattened path, and a top-level
@@ -203,15 +246,23 @@ class Slice:
                   f"shold_bl {self.layout.probes['bl']} hold hold_bl 0 bench_switch",
                   f"shold_blb {self.layout.probes['blb']} hold hold_blb 0 bench_switch"]
 
-        background = []
-        for (row, col), (q, qb) in self.layout.cells.items():
-            if col:
-                level = vdd * ((row + col) % 2)
-                background.append(f"v({q})={level} v({qb})={vdd - level}")
-        lines.append(".ic " + " ".join(background))
+        background = [f"v({q})={level} v({qb})={vdd - level}" for (q, qb), level in self.pattern().items()
+                      if (q, qb) not in {self.layout.cells[row, 0] for row in range(blocks.ROWS)}]
+        lines.append(".ic " + " ".join(background) + " " + self.latch_state())
         lines.append(".options klu noopiter rshunt=1e12")
         lines.append(".end")
         return "\n".join(lines) + "\n"
+
+    def latch_state(self):
+        """DOUT low at the start. The sense amplifier's output latch holds its state while SAE is low,
+        and an operating point leaves it at its metastable point, where it draws a crowbar current
+        until it falls out, several ns into the run."""
+        dout, dout_b = self.layout.latch
+        return f"v({dout})=0 v({dout_b})={self.vdd}"
+
+    def pattern(self):
+        """The checkerboard of the stored nodes, q's level by (q, qb)."""
+        return {nodes: self.vdd * ((row + col) % 2) for (row, col), nodes in self.layout.cells.items()}
 
     def _pulse(self, on, off):
         high = self.vdd
@@ -264,7 +315,9 @@ class Slice:
         for side, (device, _) in self.layout.pass_gates.items():
             rise = stress if side == data else 0.0
             self.session.command(f"alter {netlist.alter_path(device, 'delvto')} = {self.base_delvto[side] + rise}")
+        # delete clears the save list with the last run's stop condition, so the list is given again
         self.session.command("delete all")
+        self.session.command("save time " + " ".join(self._signals().values()))
 
     def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
         """One write of data at the word line level, without assist or with the detector working.
@@ -360,3 +413,52 @@ class Slice:
         stopped = any("condition met" in line for line in printed)
         lost = any(re.search(pattern, line, re.IGNORECASE) for line in printed for pattern in LOST_STEP)
         return waves, stopped, lost
+
+    def cycle_energy(self, data, wordline, mode="detector", stress=0.0):
+        """A write and the energy in fJ that the slice draws from VDD over the whole cycle, from the
+        precharge release to the end of the precharge that follows, drivers apart."""
+        self.open()
+        self._apply(data, wordline, mode, stress)
+        t = self.timing
+        start, stop = self.at(t.precharge_off), self.at(t.precharge_on + t.precharge)
+        title = f"write {data} at {wordline:.4f} V, {mode}, pass gate {stress:+.4f} V, whole cycle"
+        waves, _, lost = self._run(title, f"tran {MAXIMUM_STEP_PS / 2}p {stop}n 0 {MAXIMUM_STEP_PS}p",
+                                   extra=(SUPPLY_CURRENT,))
+        if lost:
+            raise BenchError(f"{title}: ngspice lost its timestep")
+        write = measure.judge(waves, data, self.window(), self.vdd)
+        # ngspice counts a source's current into its positive node, so a supply that delivers is negative
+        drawn = -waves[SUPPLY_CURRENT]
+        return write, energy.charge(waves.time, drawn, start * 1e-9, stop * 1e-9) * self.vdd * 1e15
+
+    def idle_current_na(self):
+        """The slice's mean current from VDD over the last IDLE_MEAN_NS of IDLE_NS of the idle slice, in nA.
+
+        Every word line is low, PCH_B is low and precharging, and the other controls are idle. A
+        plain operating point lets the cells settle at their metastable point, because ngspice holds
+        .ic only for a transient's operating point, so the cells are set by .ic and released. A cell
+        that is not in the checkerboard at the end, or a current still moving by more than
+        IDLE_SETTLED of itself over the last stretch, fails the run.
+        """
+        if self.forced:
+            raise BenchError("the idle current needs the slice without forcing switches (forced=False)")
+        self.open()
+        try:
+            self.session.command("save all")
+            self.session.analysis(f"tran {IDLE_STEP_PS / 2}p {IDLE_NS}n 0 {IDLE_STEP_PS}p")
+            time = self.session.vector("time")
+            current = -self.session.vector(SUPPLY_CURRENT)
+            levels = {net: float(self.session.vector(net)[-1]) for nodes in self.pattern() for net in nodes}
+        except SpiceError as error:
+            raise BenchError(f"idle slice: {error}") from None
+        start = (IDLE_NS - IDLE_MEAN_NS) * 1e-9
+        drawn = energy.charge(time, current, start, IDLE_NS * 1e-9) / (IDLE_MEAN_NS * 1e-9)
+        first = float(numpy.interp(start, time, current))
+        if abs(current[-1] - first) > IDLE_SETTLED * abs(drawn):
+            raise BenchError(f"the idle current moved from {first * 1e9:.2f} to {current[-1] * 1e9:.2f} nA "
+                             f"over the last {IDLE_MEAN_NS} ns; the slice has not settled")
+        for (q, qb), level in self.pattern().items():
+            if abs(levels[q] - level) > 0.1 * self.vdd or abs(levels[qb] - (self.vdd - level)) > 0.1 * self.vdd:
+                raise BenchError(f"the idle operating point left {q} at {levels[q]:.3f} V and {qb} at "
+                                 f"{levels[qb]:.3f} V, not in the checkerboard")
+        return drawn * 1e9

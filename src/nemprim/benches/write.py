@@ -5,12 +5,11 @@ figures as name = value. A write that fails is a figure. The bench exits non-zer
 only when ngspice fails, a search finds no failing point or a failing write did not fail.
 """
 
-import math
 import sys
 
 from ..measure import write as measure
 from . import stress
-from .slice import BenchError, Slice, environment
+from .slice import BenchError, Slice, environment, print_figures
 
 DATA = (0, 1)
 
@@ -51,12 +50,7 @@ def main():
     except (BenchError, measure.WriteError) as error:
         print(f"write bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            print(f"write bench: {name} has no value", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return print_figures("write", figures)
 
 
 if __name__ == "__main__":

@@ -51,7 +51,8 @@ def judge(waves, data, window, vdd=VDD):
 
     A run may end before the pulse does once the cell has flipped for good. A write that has not
     flipped by the end of the pulse is timed to the end of the run, past the window. The VDDH peak is
-    taken over the whole time ODEN is high, which begins before the word line rises.
+    taken over the whole time ODEN is high, which begins before the word line rises. A circuit
+    without the detector, the always-on variant, has no VDDH and no peak.
     """
     if data not in (0, 1):
         raise WriteError(f"data: {data!r} is neither 0 nor 1")
@@ -78,7 +79,8 @@ def judge(waves, data, window, vdd=VDD):
         (negen - start) / ns if negen is not None else math.nan,
         waves.extreme(driven, start, end) * 1000,
         waves.extreme("nvss", start, closing) * 1000,
-        waves.extreme("vddh", min(window.boost_on * ns, finish), closing, lowest=False),
+        (waves.extreme("vddh", min(window.boost_on * ns, finish), closing, lowest=False)
+         if "vddh" in waves.signals else math.nan),
         waves.at(floating, min(window.select_on * ns, finish)) * 1000,
         waves.at(floating, min(window.select_off * ns, finish)) * 1000,
         (finish - start) / ns,

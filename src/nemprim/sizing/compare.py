@@ -1,4 +1,6 @@
-"""The write bench's level and VDDH peak against a hand calculation and the sizing estimate, at tt -40 C.
+"""The benches' figures against hand calculations: the write bench's level and boost at tt -40 C, the
+energy bench's nominal write at tt 27 C, the leakage bench's idle current at tt 85 C and the sensing
+bench's mean bit line split of its first mismatch sample at tt 27 C, at that sample's twl_ns.
 
 The hand calculations take their capacitances from the sizing code and do the rest on paper: the
 negative level is CC1 sharing its charge with everything that sits at ground when the drive falls (the
@@ -14,12 +16,19 @@ import csv
 import sys
 from pathlib import Path
 
-from . import assist, detector, loads
+from ..spice import SpiceError, parse_figures
+from . import assist, detector, idle, loads, sensing
 from .bitcell import VDD
 
 VALUES = Path("build/signoff/nbl_slice/spec/values.csv")
+ENERGY_LOG = Path("build/signoff/nbl_slice/spec/energy/tt/command.log")
+SENSING_LOG = Path("build/signoff/nbl_slice/spec/sensing/tt_sample_1/command.log")
 CORNER, TEMPERATURE = "tt", -40
 WHERE = f"{CORNER} temp={TEMPERATURE}"
+# the energy bench runs at the corners alone, and tt is at 27 C
+ENERGY_TEMPERATURE = 27
+# the leakage bench runs at -40 and 85 C, and the hot end carries the larger share of off current
+LEAKAGE_TEMPERATURE = 85
 RATIO = 1.5
 
 # SG13G2 Process Specification, section 2.12: MIM area and perimeter capacitance
@@ -46,6 +55,17 @@ def bench_figure(path, row, where=WHERE):
         raise CompareError(f"{path}: {row} at {where} is {rows[0]['value']!r}, not a number") from None
 
 
+def logged_figure(path, name):
+    """A figure that a command bench printed in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path} is missing; signoff's spec check writes it")
+    try:
+        return parse_figures(path.read_text(), (name,))[name]
+    except SpiceError as error:
+        raise CompareError(f"{path}: {error}") from None
+
+
 def unit_ff(width, length):
     return MIM_AREA_FF_UM2 * width * length + MIM_PERIMETER_FF_UM * 2 * (width + length)
 
@@ -65,6 +85,16 @@ def hand_boost_v(corner=CORNER, temperature=TEMPERATURE):
     return VDD * cc0 / (cc0 + cs + found.devices_ff)
 
 
+def hand_write_good_fj(corner="tt", temperature=ENERGY_TEMPERATURE):
+    """A nominal write charges from VDD, once each, the driven bit line and DL, the three half-selected
+    columns' bit lines that the read current of their cells empties during the pulse, the driven sense
+    node and the boost capacitor's bottom plate."""
+    node_loads = loads.loads(corner, temperature)
+    lines = 4 * node_loads["bl0"].total_ff + node_loads["dl"].total_ff + node_loads["xl"].total_ff
+    boost = detector.CC0_UNITS * unit_ff(detector.UNIT_WIDTH, detector.UNIT_LENGTH)
+    return (lines + boost) * VDD ** 2
+
+
 def within(bench, estimate, ratio=RATIO):
     if bench == 0 or estimate == 0 or (bench > 0) != (estimate > 0):
         return False
@@ -74,18 +104,29 @@ def within(bench, estimate, ratio=RATIO):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nemprim.sizing.compare")
     parser.add_argument("values", nargs="?", default=str(VALUES))
+    parser.add_argument("--energy", default=str(ENERGY_LOG))
+    parser.add_argument("--sensing", default=str(SENSING_LOG))
     args = parser.parse_args(argv)
     try:
         level = bench_figure(args.values, "nbl_level")
         peak = bench_figure(args.values, "vddh_peak")
+        good = logged_figure(args.energy, "write_good_fj")
+        leaking = bench_figure(args.values, "idle_leakage", f"{CORNER} temp={LEAKAGE_TEMPERATURE}")
+        read_ns = logged_figure(args.sensing, "twl_ns")
+        split = logged_figure(args.sensing, "split_mean_mv")
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
     rows = [
         ("nbl_level_mv", hand_level_mv(), level),
         ("vddh_boost_v", hand_boost_v(), peak - VDD),
+        ("write_good_fj", hand_write_good_fj(), good),
+        ("idle_na", idle.hand_idle_na(CORNER, LEAKAGE_TEMPERATURE), leaking),
+        ("split_mean_mv", sensing.hand_split_mv(read_ns), split),
     ]
-    print(f"write bench at {WHERE} on the schematic against the hand calculation, from {args.values}")
+    print(f"benches on the schematic against the hand calculations: the write bench at {WHERE} and the "
+          f"leakage bench at {CORNER} {LEAKAGE_TEMPERATURE} C from {args.values}, the energy bench at "
+          f"{CORNER} {ENERGY_TEMPERATURE} C from {args.energy}, the sensing bench from {args.sensing}")
     print("figure        hand     bench    bench/hand")
     failed = []
     for name, hand, bench in rows:
