@@ -93,6 +93,14 @@ def test_ports_take_the_given_nets():
     assert devices[0].nodes == ("bit", "row", "xc.q", "0")
 
 
+def test_flattened_device_sizes_in_um():
+    devices = netlist.flatten(netlist.read(ROOT / "netlist" / "bitcell.spice"), "bitcell", "xc")
+    gate = next(device for device in devices if device.path == "xc.xpgl")
+    assert gate.length_um("l") == pytest.approx(0.13) and gate.length_um("W") > 0
+    with pytest.raises(netlist.NetlistError, match="xc.xpgl has no nf"):
+        gate.length_um("nf")
+
+
 @pytest.mark.parametrize("top, message", [
     ("calls_unknown", "XI calls buffer, which is neither a subcircuit"),
     ("calls_short", "XI gives 3 nodes to inverter, which has 4 ports"),

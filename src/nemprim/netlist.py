@@ -46,13 +46,7 @@ class Instance:
 
     def length_um(self, parameter):
         """A length parameter such as w or l in um."""
-        text = self.parameters.get(parameter.lower())
-        if text is None:
-            raise NetlistError(f"{self.where}: {self.name} has no {parameter}")
-        try:
-            return to_um(text)
-        except NetlistError as error:
-            raise NetlistError(f"{self.where}: {parameter} of {self.name}: {error}") from None
+        return _length_um(self.parameters, parameter, f"{self.where}: {self.name}")
 
 
 @dataclass(frozen=True)
@@ -87,6 +81,10 @@ class Leaf:
     parameters: dict
     value: str = ""
 
+    def length_um(self, parameter):
+        """A length parameter such as w or l in um."""
+        return _length_um(self.parameters, parameter, self.path)
+
 
 class PassGate(NamedTuple):
     device: Leaf
@@ -108,6 +106,16 @@ def value(text):
 def to_um(text):
     """A length in um, from 0.15u, 150n or 1.5e-7."""
     return _scaled(text, -6, "length")
+
+
+def _length_um(parameters, parameter, owner):
+    text = parameters.get(parameter.lower())
+    if text is None:
+        raise NetlistError(f"{owner} has no {parameter}")
+    try:
+        return to_um(text)
+    except NetlistError as error:
+        raise NetlistError(f"{owner}: {parameter}: {error}") from None
 
 
 def to_um2(text):

@@ -66,7 +66,6 @@ def main():
         if not ALWAYS_NETLIST.is_file():
             raise BenchError(f"{ALWAYS_NETLIST} is missing; make slice writes it")
         always = Slice(header, ALWAYS_NETLIST, folder / "always", vdd, always=True)
-        selective.open()
         figures, notes = run(selective, always)
     except (BenchError, measure.WriteError, energy.EnergyError) as error:
         print(f"energy bench: {error}", file=sys.stderr)

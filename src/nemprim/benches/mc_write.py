@@ -2,9 +2,9 @@
 
 The sample writes both data values at VWL with the detector working, and repeats a write that fired
 the detector without it to learn whether the cell needed the assist. assisted is the share of these
-two writes that fired, so that its mean over samples is the assist rate per write. It then searches the driven-side
-pass gate's threshold to the write's failing point for both data values and repeats each failing
-write with the assist. A failing write that the detector does not rescue within T_WL is missed,
+two writes that fired, so that its mean over samples is the assist rate per write. It then searches
+the driven-side pass gate's threshold to the write's failing point for both data values and repeats
+each failing write with the assist. A failing write that the detector does not rescue within T_WL is missed,
 quiet when the detector never fired and late when it fired too late. boundary_mv is static here: VWL
 less the DC write-trip level, the worse data value.
 """

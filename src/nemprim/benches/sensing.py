@@ -99,11 +99,7 @@ def transient(bench, step_ps=MAXIMUM_STEP_PS, rows=ROWS):
     nets += [bench.layout.cells[row, col][0] for row in rows for col in range(blocks.COLUMNS)]
     stop = reads[-1].wordline_off + EDGE
     try:
-        for target, value in sources(bench, reads).items():
-            if target.startswith("@"):
-                bench.session.command(f"alter {target} = [{value.strip('()')}]")
-            else:
-                bench.session.command(f"alter {target} {value}")
+        bench.alter(sources(bench, reads))
         bench.session.command("delete all")
         # ngspice cuts a command line near 1 kB, so the saves go in short commands
         for start in range(0, len(nets), 8):

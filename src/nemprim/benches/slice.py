@@ -246,8 +246,9 @@ class Slice:
                   f"shold_bl {self.layout.probes['bl']} hold hold_bl 0 bench_switch",
                   f"shold_blb {self.layout.probes['blb']} hold hold_blb 0 bench_switch"]
 
+        forced = {self.layout.cells[row, 0] for row in range(blocks.ROWS)}
         background = [f"v({q})={level} v({qb})={vdd - level}" for (q, qb), level in self.pattern().items()
-                      if (q, qb) not in {self.layout.cells[row, 0] for row in range(blocks.ROWS)}]
+                      if (q, qb) not in forced]
         lines.append(".ic " + " ".join(background) + " " + self.latch_state())
         lines.append(".options klu noopiter rshunt=1e12")
         lines.append(".end")
@@ -304,14 +305,17 @@ class Slice:
             settings["@vhold_blb[pwl]"] = self._level(vdd if data == 0 else 0)
         return settings
 
-    def _apply(self, data, wordline, mode, stress, ramp=None):
-        self.open()
-        for target, value in self._sources(data, wordline, mode, ramp).items():
+    def alter(self, settings):
+        """Set sources: a PWL source by its @name[pwl] vector, any other by its dc = value."""
+        for target, value in settings.items():
             if target.startswith("@"):
-                value = "[" + value.strip("()") + "]"
-                self.session.command(f"alter {target} = {value}")
+                self.session.command(f"alter {target} = [{value.strip('()')}]")
             else:
                 self.session.command(f"alter {target} {value}")
+
+    def _apply(self, data, wordline, mode, stress, ramp=None):
+        self.open()
+        self.alter(self._sources(data, wordline, mode, ramp))
         for side, (device, _) in self.layout.pass_gates.items():
             rise = stress if side == data else 0.0
             self.session.command(f"alter {netlist.alter_path(device, 'delvto')} = {self.base_delvto[side] + rise}")
@@ -459,6 +463,6 @@ class Slice:
                              f"over the last {IDLE_MEAN_NS} ns; the slice has not settled")
         for (q, qb), level in self.pattern().items():
             if abs(levels[q] - level) > 0.1 * self.vdd or abs(levels[qb] - (self.vdd - level)) > 0.1 * self.vdd:
-                raise BenchError(f"the idle operating point left {q} at {levels[q]:.3f} V and {qb} at "
+                raise BenchError(f"the idle run left {q} at {levels[q]:.3f} V and {qb} at "
                                  f"{levels[qb]:.3f} V, not in the checkerboard")
         return drawn * 1e9

@@ -219,16 +219,6 @@ def check_cover(source, leaf, cell, levels):
         raise IdleError(f"{leaf} has idle levels for nets it does not have: {', '.join(extra)}")
 
 
-def size_um(device, parameter):
-    text = device.parameters.get(parameter)
-    if text is None:
-        raise netlist.NetlistError(f"{device.path} has no {parameter}")
-    try:
-        return netlist.to_um(text)
-    except netlist.NetlistError as error:
-        raise netlist.NetlistError(f"{parameter} of {device.path}: {error}") from None
-
-
 def slice_devices(path=SLICE, levels=LEVELS):
     """Every kit MOS device of the slice with the idle level of each terminal."""
     path = Path(path)
@@ -263,7 +253,7 @@ def slice_devices(path=SLICE, levels=LEVELS):
         terminal_levels = tuple(leaf_level(labels[node.lower()], instance)
                                 for node in leaves[leaf][local_path])
         nets = tuple(net.lower() for net in device.nodes)
-        devices.append(Device(device.path, leaf, device.model, size_um(device, "w"), size_um(device, "l"),
+        devices.append(Device(device.path, leaf, device.model, device.length_um("w"), device.length_um("l"),
                               nets, terminal_levels))
     return devices
 
