@@ -285,8 +285,9 @@ VDDH at 1.4065 V, against 3.660 ns, 2.807 ns and 1.4069 V of the new bench. The 
 earlier ones, and the rows stay met with the margins below.
 
 vddh_peak_v in this table is taken from ODEN's rise in both columns. The earlier write bench at tt and
-ss -40 C, run again on 2026-12-22 with only that window changed, gives the same 1.3930 and 1.3958 V,
-because at those corners the peak comes after the word line rises.
+ss -40 C, run again on 2026-12-22 with only that window changed (a probe run on the headers of the
+signoff run of 14:14 UTC, not committed), gives the same 1.3930 and 1.3958 V, because at those corners
+the peak comes after the word line rises.
 
 Results on the schematic
 ------------------------
