@@ -184,6 +184,16 @@ data values.
 | write_ratio_quiet | write_good_fj / write_always_fj, the ratio when no write needs the assist    |
 +-------------------+------------------------------------------------------------------------------+
 
+The ratios rest on three premises: the nominal write flips without firing the detector, the stressed
+write fires it and is rescued, and the always-on write fires and flips. When one fails, the bench
+prints no write_ratio and no write_ratio_quiet, names each failed premise on its error output, leaves
+the three energies in a note and exits 1, so signoff counts the run as giving no value. A detector
+that stops firing can then not make the write_energy row easier to meet.
+
+The bench prints the kind of netlist that signoff gave it, ``note: netlist schematic`` or ``note:
+netlist extracted``, read from the two lines that signoff heads the netlist with. The hand
+calculations below choose their basis by it.
+
 signoff hands a command bench the netlist of its own cell alone, and the write_energy row is about
 nbl_slice. The always-on variant is therefore read from the composed netlist that ``make slice``
 built in the same tree, and the bench prints a line that says so. It is its own cell in the
@@ -218,7 +228,7 @@ sigma. With a sense amplifier offset of 30 mV sigma, as in the paper's equation 
 with the probability that the offset exceeds the split, and that probability reaches the 6 sigma
 point when mu / sqrt(sigma^2 + (30 mV)^2) reaches 6. twl_ns is the first time at which it does. A
 sample that never reaches it within the 2.5 ns window gives the window length, past the row's limit,
-and says so.
+and says so. Like the energy bench, it prints the kind of netlist that signoff gave it.
 
 +----------------+-------------------------------------------------------------------------------+
 | figure         | meaning                                                                       |
@@ -367,8 +377,10 @@ analyses on average.
 Energy, leakage and sensing
 ---------------------------
 
-Made by ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 15:36 UTC, on the schematic netlists. All
-three rows are stretch rows, printed and gating nothing.
+The energy figures are from ``signoff run signoff/nbl_slice.toml --only spec`` of 2026-12-22
+21:21 UTC, and the leakage and sensing figures from ``signoff run signoff/nbl_slice.toml`` of 15:36 UTC,
+all on the schematic netlists. The later run gave the same leakage and sensing figures. All three rows
+are stretch rows, printed and gating nothing.
 
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
 | corner | temp | write_good_fj | write_assisted_fj | write_always_fj | write_ratio | write_ratio_quiet |
@@ -384,18 +396,24 @@ three rows are stretch rows, printed and gating nothing.
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
 | sf     | -40  | 88.2          | 207.2             | 136.8           | 0.766       | 0.645             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
-| ss_bcs | -40  | 82.8          | 128.2             | 134.9           | 0.661       | 0.614             |
+| ss_bcs | -40  | (82.8)        | (128.2, quiet)    | (134.9)         | none        | none              |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
 | ff_wcs | 85   | 104.6         | 223.6             | 148.1           | 0.818       | 0.706             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
 
-write_ratio meets the row's 0.81 at five corners and misses it at fs (0.8101) and ff_wcs (0.8185),
-where the nominal write costs most against the always-on one. The ratio assumes the highest assist
-rate that the assist_rate row allows. The 80 samples of mc_write gave a rate of 0, where the ratio is
-write_ratio_quiet, 0.61 to 0.71. A rescued write costs about twice a nominal one, because the
-detector's boost and the generator both work in it and the stressed word line lengthens the write.
-At ss_bcs the detector stayed quiet on both stressed writes (design review C1), so write_assisted_fj
-there is an unrescued write.
+write_ratio meets the row's 0.81 at four of the six corners that give it and misses it at fs (0.8101)
+and ff_wcs (0.8185), where the nominal write costs most against the always-on one. The ratio assumes
+the highest assist rate that the assist_rate row allows. The 80 samples of mc_write gave a rate of 0,
+where the ratio is write_ratio_quiet, 0.61 to 0.71. A rescued write costs about twice a nominal one,
+because the detector's boost and the generator both work in it and the stressed word line lengthens
+the write.
+
+At ss_bcs the detector stayed quiet on both stressed writes (design review C1), so the bench gives no
+ratio there and exits 1 with "no write ratio, because the stressed write of 0 at 0.705 V left the
+detector quiet", and the same for data 1. signoff prints the write_energy row as not measured in one
+of seven runs, a note of a stretch row. The energies in brackets are the bench's note. The earlier
+bench printed 0.661 there, an unrescued write standing in for a rescued one, where rescued writes give
+about 0.74.
 
 +--------+--------------------+-------------------+
 | corner | idle_na at -40 C   | idle_na at 85 C   |
@@ -465,20 +483,76 @@ Hand calculations
 
 ``python -m nemprim.sizing.compare`` sets five bench figures against hand calculations, and ``make
 test`` fails when a bench figure lies outside 1/1.5 to 1.5 times its hand figure, which catches a
-factor of 2 and a swapped sign.
+factor of 2 and a swapped sign. tests/test_compare.py fails each of the five at half and 2.1 times its
+hand figure.
+
+Each hand figure is made on the basis of the run that it is set against. A schematic has no wiring, so
+against a schematic run a hand figure takes the devices' capacitance alone. Against a run on an
+extracted netlist it adds the sizing code's wiring estimates: the extracted bitcell's bit line wiring
+times the 16 rows, four cell widths of the same wire for each of DL, NVSS and XL, and the 1.36 fF strap
+on VDDH. The comparison reads the kind from each run. signoff's values.csv gives it in its netlist
+column (``schematic``, or ``layout`` for an extracted run), and the energy and sensing benches print
+it in their logs. A value of any other kind, two values of one kind, or a log that names no kind or
+two fails the comparison.
+
++---------------+---------------------------------------------+---------------------------------------+
+| figure        | basis on the schematic                      | added on an extracted netlist         |
++===============+=============================================+=======================================+
+| nbl_level_mv  | the devices on BL0, DL, NVSS and the clamp  | bit line wiring, the DL and NVSS runs |
++---------------+---------------------------------------------+---------------------------------------+
+| vddh_boost_v  | CC0, CS and the devices on VDDH             | the VDDH strap                        |
++---------------+---------------------------------------------+---------------------------------------+
+| write_good_fj | the devices on the lines, the logic's gates | bit line wiring and the DL run; the   |
+|               | and junctions, CC0, CS and VDDH's devices   | logic's wiring is not estimated       |
++---------------+---------------------------------------------+---------------------------------------+
+| idle_na       | device currents, no capacitance             | nothing                               |
++---------------+---------------------------------------------+---------------------------------------+
+| split_mean_mv | the devices on the floating BL0             | bit line wiring                       |
++---------------+---------------------------------------------+---------------------------------------+
 
 The negative level is CC1 (six units of 2.15 fF from the MIM figures of the SG13G2 Process
 Specification, section 2.12) sharing its charge with the driven bit line, DL, NVSS and the clamp of
 the sizing code's load table. The boost is the rise of VDDH above VDD, VDD CC0 / (CC0 + CS +
 C_devices), without the well estimate, which the signed-off runs leave out. It is compared above VDD,
-where no boost at all or a doubled one is a factor of two away, and tests/test_compare.py fails the
-comparison at half and 2.1 times the hand boost.
+where no boost at all or a doubled one is a factor of two away.
 
-The nominal write's energy is C VDD^2 of what the write charges from VDD once: the driven bit line
-and DL, the bit lines of the three half-selected columns, which their cells' read current empties
-during the pulse, the driven sense node and CC0's bottom plate. The capacitances are the load table's
-and eight units of CC0. The hand figure leaves out the gates that the slice's own logic drives and
-the short-circuit current of that logic.
+The nominal write's energy is ``nemprim.sizing.energy``, what VDD gives three groups of nodes once per
+cycle. At tt 27 C on the schematic:
+
++-------+----------------------------------------------------------------------------------+--------+
+| group | nodes                                                                            | fJ     |
++=======+==================================================================================+========+
+| lines | the driven bit line, the bit lines of the three half-selected columns, which     | 26.6   |
+|       | their cells' read current empties during the pulse, and DL, at the load table's  |        |
+|       | device capacitance                                                               |        |
++-------+----------------------------------------------------------------------------------+--------+
+| logic | WSEL_B and WSEL of column 0, the read select of the undriven side and its        | 44.7   |
+|       | inverse, the driven side's enable FL or FR, and the detector's ODEN_B, E2, E3,   |        |
+|       | BOOST, RESTORE_B and SEL_B, 55.2 fF in all, each taken to VDD once               |        |
++-------+----------------------------------------------------------------------------------+--------+
+| boost | VDD (CC0 (VDD - Vc) + C (dV - Vc)): CC0's bottom plate while the drive rises,    | 19.8   |
+|       | and VDDH filled back to VDD after the drive falls                                |        |
++-------+----------------------------------------------------------------------------------+--------+
+
+In the logic a gate counts its oxide over W L, at 2.45 nm for NMOS and 2.65 nm for PMOS, and its
+overlap of 0.36 or 0.35 fF/um on both sides. A drain or source counts its junction of 0.95 or
+0.85 fF/um2 over W times 0.34 um and one overlap (SG13G2 Process Specification, sections 2.1 to 2.3).
+In the boost, C is everything on VDDH, dV the divider's rise VDD CC0 / C, and Vc the lower of dV and
+MPD's clamp overdrive from the detector sizing, 0.189 V at tt 27 C. The clamp carries off what the
+divider lifts above it before the drive falls, and VDD gives that back.
+
+The hand figure leaves out the dips of the floating and unselected bit lines (80 to 120 mV), the
+glitch of the undriven side's read select inverse to about 0.2 V as COL0 leads FL, the stack nodes
+inside the NAND gates, the partial swing of NL or NR in the write driver, and every gate's crowbar
+current. The sense amplifier and the generator do not switch in a nominal write. These were read from
+a transient of the bench's nominal write at tt 27 C with the inner nodes saved, run with the bench's
+Slice at a 20 ps step on 2026-12-22 and not committed, which drew 93.80 and 90.59 fJ for the two
+data values. It also showed that XL and XR move by less than 0.1 V, because the driven side's read
+select stays off, so the sense node that the earlier hand figure counted is not counted.
+
+The earlier hand figure, 71.77 fJ, took the load table's wiring estimate on lines that the schematic
+bench does not have. On the devices alone it would have been 46.65 fJ, a ratio of 1.97 to the bench,
+and the wiring stood in for the logic that it left out.
 
 The idle current is ``nemprim.sizing.idle``: the level of every net of the idle slice, labelled by
 reading each leaf schematic, and for every kit device with a voltage across it the current of that
@@ -488,28 +562,30 @@ on them balance, from the same single-device runs.
 
 The mean split is ``nemprim.sizing.sensing``: the read current of one bitcell in a DC run at VWL with
 both bit lines at VDD, 16.8 uA at tt 27 C, times the time since the word line arrived, over the
-floating bit line's device capacitance of the load table, 5.02 fF. The schematic has no wiring. The
-word line's arrival, 0.204 ns after its input edge, comes from a small transient of the bench's word
-line driver into one row, because most of twl_ns is that delay.
+floating bit line's device capacitance of the load table, 5.02 fF. The word line's arrival, 0.204 ns
+after its input edge, comes from a small transient of the bench's word line driver into one row,
+because most of twl_ns is that delay.
 
-+---------------+---------------------+----------+----------+------------+
-| figure        | bench, where        | hand     | bench    | bench/hand |
-+===============+=====================+==========+==========+============+
-| nbl_level_mv  | write, tt -40 C     | -205.677 | -217.056 | 1.055      |
-+---------------+---------------------+----------+----------+------------+
-| vddh_boost_v  | write, tt -40 C     | 0.514    | 0.497    | 0.967      |
-+---------------+---------------------+----------+----------+------------+
-| write_good_fj | energy, tt 27 C     | 71.77    | 92.08    | 1.283      |
-+---------------+---------------------+----------+----------+------------+
-| idle_na       | leakage, tt 85 C    | 25.572   | 25.572   | 1.000      |
-+---------------+---------------------+----------+----------+------------+
-| split_mean_mv | sensing, sample 1,  | 322.8    | 343.8    | 1.065      |
-|               | at twl_ns 0.300 ns  |          |          |            |
-+---------------+---------------------+----------+----------+------------+
++---------------+---------------------+-----------+----------+----------+------------+
+| figure        | bench, where        | netlist   | hand     | bench    | bench/hand |
++===============+=====================+===========+==========+==========+============+
+| nbl_level_mv  | write, tt -40 C     | schematic | -252.101 | -217.056 | 0.861      |
++---------------+---------------------+-----------+----------+----------+------------+
+| vddh_boost_v  | write, tt -40 C     | schematic | 0.514    | 0.497    | 0.967      |
++---------------+---------------------+-----------+----------+----------+------------+
+| write_good_fj | energy, tt 27 C     | schematic | 91.10    | 92.08    | 1.011      |
++---------------+---------------------+-----------+----------+----------+------------+
+| idle_na       | leakage, tt 85 C    | schematic | 25.572   | 25.572   | 1.000      |
++---------------+---------------------+-----------+----------+----------+------------+
+| split_mean_mv | sensing, sample 1,  | schematic | 322.8    | 343.8    | 1.065      |
+|               | at twl_ns 0.300 ns  |           |          |          |            |
++---------------+---------------------+-----------+----------+----------+------------+
 
-The bench figures are those of the signoff run of 15:36 UTC above. The idle current agrees to four
-figures because the bench's settled slice is the same DC problem that the hand sum solves device by
-device. At -40 C the two give 0.286 nA.
+The bench figures are those of the signoff run of 21:21 UTC above. On the devices alone the level's
+hand figure lies 35 mV below the bench, where the wiring estimate had put it 11 mV above. The
+lossless sharing leaves out the losses of design review R1 that are not capacitive. The idle
+current agrees to four figures because the bench's settled slice is the same DC problem that the hand
+sum solves device by device. At -40 C the two give 0.286 nA.
 
 Budgets
 -------

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from nemprim import blocks
@@ -66,3 +68,21 @@ def test_unknown_mode_and_end_fail(typical):
 def test_time_axis_starts_before_the_precharge_release(typical):
     assert typical.at(typical.timing.precharge_off) == pytest.approx(bench.LEAD_NS)
     assert typical.window().wordline_on == pytest.approx(bench.LEAD_NS + typical.timing.wordline_delay)
+
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "signoff_netlists"
+
+
+@pytest.mark.parametrize("name, kind", [("schematic_slice.spice", "schematic"), ("extracted_bitcell.spice", "extracted")])
+def test_netlist_kind_from_the_lines_signoff_heads_it_with(name, kind):
+    assert bench.netlist_kind(FIXTURES / name) == kind
+
+
+@pytest.mark.parametrize("text", ["", "* The cells of bench energy\n", "* nbl_slice\n.subckt nbl_slice\n",
+                                  "* The cells of bench energy\n* nbl_slice, drawn by hand\n",
+                                  "* The cells of bench energy\n.subckt precharge BL BLB PCH_B VDD\n"])
+def test_a_netlist_of_untold_kind_fails(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match="schematic or an extracted"):
+        bench.netlist_kind(path)

@@ -16,7 +16,7 @@ from .. import blocks
 from ..measure import sensing as measure
 from ..sizing.timing import EDGE
 from ..spice import SpiceError
-from .slice import MAXIMUM_STEP_PS, BenchError, Slice, environment, print_figures
+from .slice import MAXIMUM_STEP_PS, BenchError, Slice, environment, netlist_kind, print_figures
 
 READ_WINDOW_NS = 2.5
 GRID_PS = 5
@@ -136,11 +136,14 @@ def run(bench, step_ps=MAXIMUM_STEP_PS):
 
 def main():
     try:
-        bench = Slice(*environment())
+        found = environment()
+        kind = netlist_kind(found[1])
+        bench = Slice(*found)
         result, figures = run(bench)
     except (BenchError, measure.SensingError) as error:
         print(f"sensing bench: {error}", file=sys.stderr)
         return 1
+    print(f"note: netlist {kind}, {found[1]}")
     for note in result.notes():
         print(note)
     return print_figures("sensing", figures)

@@ -73,6 +73,9 @@ IDLE_NS = 5.0
 IDLE_MEAN_NS = 1.0
 IDLE_STEP_PS = 100
 IDLE_SETTLED = 0.01
+# the two lines that signoff heads a bench's netlist with, the second naming the cell and how it was made
+NETLIST_TITLE = re.compile(r"\* The cells of bench \S+")
+NETLIST_KINDS = {"extracted": re.compile(r"\* \S+, extracted by \S.*"), "schematic": re.compile(r"\* \S+")}
 
 
 class BenchError(RuntimeError):
@@ -90,6 +93,16 @@ def environment():
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     return header, netlist_path, folder, float(os.environ["SIGNOFF_VDD"])
+
+
+def netlist_kind(path):
+    """Whether signoff gave a bench the schematic or an extracted netlist, from the netlist's first lines."""
+    lines = Path(path).read_text().splitlines()[:2]
+    if len(lines) == 2 and NETLIST_TITLE.fullmatch(lines[0].strip()):
+        for kind, pattern in NETLIST_KINDS.items():
+            if pattern.fullmatch(lines[1].strip()):
+                return kind
+    raise BenchError(f"{path} does not say whether it is a schematic or an extracted netlist")
 
 
 def print_figures(bench, figures):

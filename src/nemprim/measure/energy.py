@@ -4,6 +4,9 @@ import numpy
 
 # the assist_rate row's maximum, signoff/nbl_slice.limits.toml; a test keeps the two equal
 ASSIST_RATE = 0.14
+# ngspice and Python may parse a run's stop time to neighbouring doubles, so an end this close to the
+# run's last point is taken as that point
+END_TOLERANCE = 1e-6
 
 
 class EnergyError(ValueError):
@@ -20,6 +23,8 @@ def charge(time, current, start, stop):
         raise EnergyError("the current or its time axis holds a value that is not finite")
     if numpy.any(numpy.diff(time) < 0):
         raise EnergyError("the time axis runs backwards")
+    if time[-1] < stop <= time[-1] * (1 + END_TOLERANCE):
+        stop = time[-1]
     if not time[0] <= start < stop <= time[-1]:
         raise EnergyError(f"the window {start:.4g} to {stop:.4g} s is not inside the run, "
                           f"{time[0]:.4g} to {time[-1]:.4g} s")
