@@ -23,9 +23,9 @@ its leaves. The slice's inputs are driven through two kit inverters each, a last
 PMOS over 1.0/0.13 NMOS, as a row or control driver of the array would be. The word line drivers' last
 stage runs from a word line supply, which sets the word line level. Ideal sources appear only at the
 drivers' inputs, at the bench's switches and as the supplies. The slice has a supply source of its
-own, apart from the drivers', so that its current can be read. The kit devices stand in the same order as
-in the earlier benches, which ran one ngspice process per transient, so a seed draws the same mismatch
-sample. The control timing is ``nemprim.sizing.timing.TIMING`` (doc/sizing.rst), with one word line
+own, apart from the drivers', so that its current can be read. The kit devices stand in the order of
+the slice's netlist, except in mc_write, which writes the cells that its writes cannot reach last
+(mc_write, below). The control timing is ``nemprim.sizing.timing.TIMING`` (doc/sizing.rst), with one word line
 pulse T_WL of 5.0 ns.
 
 Every analysis starts from an operating point, without ``uic``, so no node starts at 0 V. The
@@ -39,6 +39,14 @@ reach the cells. For the static trip a third pair of switches holds the floating
 The sense amplifier's output latch starts with DOUT low, also by ``.ic``. An operating point leaves
 that latch at its metastable point, where it draws about 1.4 uA until it falls out several ns into
 the run.
+
+One operating point per run, handed to every transient, was considered and not done. ngspice takes
+initial conditions only from the netlist's ``.ic`` and ``.nodeset`` lines, so handing an operating
+point to a transient means loading the circuit again, and a load costs more than the operating point
+it would save. In a probe of the reduced slice of mc_write's sample 2 at tt -40 C, run on 2026-12-22
+beside a CI run and not committed, the load took 1.0 s, the operating point 0.19 s and 87 iterations,
+and the nominal write of 0 0.94 s and 530 iterations. The operating points of one run also differ,
+because D, the forced cell states and the stressed pass gate's delvto change between analyses.
 
 ``Layout`` finds every net the bench uses in the netlist it is given, by connectivity: the storage
 nodes of each cell as the far side of the pass gate whose gate is its word line and whose other side
@@ -124,6 +132,21 @@ failing write did not fail.
 +---------------------+-----------------------------------------------------------------------------+
 | transients          | the analyses of the run, ramps included                                     |
 +---------------------+-----------------------------------------------------------------------------+
+| cut_level_mv,       | at tt -40 C alone, the guard of mc_write's reduced slice: the largest       |
+| cut_flip_ps,        | differences of the driven bit line's lowest level and of the flip time      |
+| cut_outcomes        | between the whole and the reduced slice, and how many flip or fire outcomes |
+|                     | differ, over both rescued pass-gate writes                                  |
++---------------------+-----------------------------------------------------------------------------+
+
+At tt -40 C the write bench runs its two rescued pass-gate writes again on the reduced slice after all
+its other runs, at the stresses that it found on the whole slice. A flip that only one of the two
+slices made counts as an outcome and not as a time. The stretch rows cut_level, cut_flip and
+cut_outcomes of ``signoff/nbl_slice.toml`` print the three figures, and three ``[[goal]]`` entries
+bound them at 3 mV, 20 ps and 0. A goal that fails fails the run whatever the pending list holds, so a
+cut that no longer holds stops CI (design review U4). They are stretch rows because signoff judges a
+row on the extracted netlist first, and a binding row of the project's own would fail its parent item
+for the slice's missing layout with no pending row allowed to stand for it. When the layout exists,
+the goals name the extracted figures.
 
 mc_write
 --------
@@ -147,12 +170,77 @@ its outcome is decided.
 +-----------------+----------------------------------------------------------------------------------+
 | unassisted_fail | 1 when a write at VWL failed without assist                                      |
 +-----------------+----------------------------------------------------------------------------------+
+| band            | the assisted writes that flipped within 20 ps of the end of T_WL, which count as |
+|                 | late                                                                             |
++-----------------+----------------------------------------------------------------------------------+
 | boundary_mv     | static here, VWL less the static trip of the worse data value; the bench prints  |
 |                 | a line that says so                                                              |
 +-----------------+----------------------------------------------------------------------------------+
 
 A write at VWL that flips without the assist but not with it is an error, because the bench has no
 figure for a detector that breaks a good write.
+
+mc_write runs the reduced slice of ``nemprim.benches.reduced``. Its figures are outcomes of writes to
+cell 0 of column 0, which the 45 cells of columns 1 to 3 in rows 1 to 15 cannot change through their
+state, because they share neither column 0's bit lines nor word line 0. The reduced slice leaves out
+the four inverter devices of each of those cells and holds its two storage nets at the checkerboard
+level with bench sources. It keeps their pass gates, whose junctions and leakage load the
+half-selected bit lines. Every other device and every parasitic element stays, the other 15 cells of
+column 0 and the three half-selected cells of word line 0 among them. In the schematic, where a cell
+is one instance of ``bitcell``, the reduced slice calls ``bitcell_gates``, a copy of the subcircuit
+with its two pass gates alone. In an extracted netlist the inverter devices' lines are dropped. The log
+names the 45 cut instances, and the write bench keeps the whole slice.
+
+The bench finds the 45 cells by connectivity, in the schematic and in an extracted netlist alike. A
+cell is two nets, each driven by an nmos and a pmos whose gates sit on the other, with six devices on
+them, two of which are nmos pass gates on one word line to two bit lines. A netlist in which the
+bench finds other than 45 such cells fails the run and names the cells it found.
+
+The kit draws each device's mismatch in netlist order. mc_write therefore writes the slice with the
+45 cells last and every other device in its order, for the whole and the reduced slice alike, so that
+each kept device draws the same mismatch in both. tests/test_reduced.py reads the same delvto in both
+for a pass gate of cell 0, a pull-down of row 15, MPDL and the generator's clamp at seed 7. The new
+order changed the draw of every seed once, so a sample of a run before this change is not the same
+sample after it.
+
+An assisted write that flips within 20 ps of the end of T_WL counts as late, and band counts the
+writes that fell there.
+
+The cut was compared sample by sample with ``python -m nemprim.benches.cut_check`` on the 80 samples
+that CI runs, the headers and netlists of ``signoff run signoff/nbl_slice.toml --only spec`` of
+2026-12-22 20:53 UTC on commit 5e3801e, on the schematic. Each sample ran every write and search on the
+whole and on the reduced slice, both in the new order, eight runs at once. A first cut left the 45
+cells out whole. The half-selected bit lines then fell far faster, and the comparison failed: the
+failing pass-gate stress moved by one 10 mV step in four samples, and at the same stress a slow rescued
+write flipped up to 105 ps apart. Keeping the pass gates removed both.
+
++-----------------------------------------------+-------------------------+------------------------+
+| figure                                        | cells left out whole    | pass gates kept        |
++===============================================+=========================+========================+
+| samples whose figures differ (missed, quiet,  | 0                       | 0                      |
+| late, band, assisted, unassisted_fail)        |                         |                        |
++-----------------------------------------------+-------------------------+------------------------+
+| samples whose failing stress differs          | 4 (13, 23 and 39 at     | 0                      |
+|                                               | -40 C, 37 at 85 C)      |                        |
++-----------------------------------------------+-------------------------+------------------------+
+| largest flip difference, same stress          | 105 ps (sample 14 at    | 0.21 ps                |
+|                                               | -40 C)                  |                        |
++-----------------------------------------------+-------------------------+------------------------+
+| largest difference of a write's level         | 1.5 mV at the same      | 0.014 mV               |
+|                                               | stress                  |                        |
++-----------------------------------------------+-------------------------+------------------------+
+| largest difference of a static trip           | 4.0 mV                  | 4.0 mV                 |
++-----------------------------------------------+-------------------------+------------------------+
+| mean sample, whole and reduced                | 24.8 s and 12.1 s       | 23.9 s and 14.6 s      |
++-----------------------------------------------+-------------------------+------------------------+
+
+With the pass gates kept every write and search gave the same outcome, every write's level lay within
+0.014 mV and every flip within 0.21 ps. The static trip is a listed miss: in 22 of the 80 samples it
+moved by 3.2 to 4.0 mV, past the 3 mV tolerance, and no sample moved it by more than one ramp step.
+The trip is read off a ramp of 9 mV/ns at a largest step of 0.5 ns, 4.5 mV of word line per step,
+and the two slices take different steps. It enters only boundary_mv, which no row bounds, and the seed
+of the pass-gate search, whose failing point was the same in all 80 samples. doc/cut_check.txt is the
+comparison's report, sample by sample. The extracted slice is compared when its layout exists.
 
 ``make mc N=40`` runs what CI runs, tt at -40 and 85 C, through ``signoff sim`` and writes a short report
 with the missed count and its quiet and late writes, the assist rate per write and the distribution

@@ -9,7 +9,8 @@ points, not results of the project's own benches.
 
 Cases S1 to S4 came later from reading the plan and the specification, and T1 to T5 from a third
 reading after the first slice benches existed. No deck was run for them, and their severity is the
-project's own judgement. C1 came from a probe of the write bench at a crossing of the ranges.
+project's own judgement. C1 came from a probe of the write bench at a crossing of the ranges, and U1
+to U4 from a fourth reading after mc_write was allowed to leave out the cells its writes cannot reach.
 
 Each row gives the failing case, its severity, the fix now in the plan (for S1 to S4 and T1 to T5 the
 rule the part follows) and the test or run that covers it.
@@ -280,6 +281,48 @@ Findings
        2026-12-22 06:31 UTC the detector stayed quiet on the word line stress of both data values at
        ss_bcs -40 C, so nbl_level and write_time fail there, on signoff/pending, and the crossings and
        study issue mends it.
+   * - U1. The cut only wins back the core that the fifth fault takes.
+     - With five faults the detector fault gets one core, so at half cost a sample takes about 18 s and
+       the run about 27 min, and an extracted sample 1.5 times slower nears signoff's 60 minute time-out.
+     - high
+     - The faults check's budget is 30 min with five faults, extracted, measured with five fault runs
+       side by side before the fifth fault lands, and CI's total is written as build, spec and faults.
+     - Partly, and the half cost is missed. mc_write runs the reduced slice (doc/benches.rst,
+       mc_write). In a paired whole-process timing of sample 2 at tt -40 C the reduced sample took
+       0.645 of the whole one (11.8 s against 18.2 s, medians of five pairs), against at most 0.5,
+       because the pass gates of the 45 cells stay (U2). CI_U1 The run with five faults on the
+       extracted slice comes with the detector's layout.
+   * - U2. A cut checked at corners without mismatch misses the failure already met.
+     - A 100 ps step flipped a failing write of one mismatch sample and changed nothing at the corners.
+     - high
+     - A cut is checked over the 80 samples that CI runs, each with the same outcomes, and that sample
+       stays a test case.
+     - Done on the schematic. ``python -m nemprim.benches.cut_check`` ran the 80 samples on both
+       slices (doc/benches.rst, mc_write). Cutting the 45 cells whole moved the failing stress in four
+       samples and a flip by 105 ps, so the reduced slice keeps their pass gates, and then every
+       outcome matched and every flip lay within 0.21 ps. The static trip moved by up to 4.0 mV in
+       22 samples, a listed miss of the ramp's 4.5 mV step. tests/test_mc_step.py keeps sample
+       2's failing write at the bench's 50 ps and shows that 100 ps flips it (tests/cases/mc_step). The
+       extracted comparison waits for the slice's layout.
+   * - U3. The cut's bias hides a late miss.
+     - The reduced slice flipped 8 ps early at ss -40 C, so a write 6 ps late on the whole slice can
+       pass on the reduced one, and removing devices changes every later device's mismatch draw.
+     - medium
+     - The unreached cells are written last in both netlists, the cut is compared sample by sample,
+       and a write that flips within 20 ps of the end of T_WL counts as late, with the count printed.
+     - Done. tests/test_reduced.py shows four kept devices drawing the same delvto in both slices, and
+       tests/test_benches.py counts a flip 1 ps inside the band as late and 1 ps outside as not. mc_write
+       prints band.
+   * - U4. A failing guard hides behind pending rows.
+     - The guard voids the write bench at tt -40 C, whose rows stand on signoff/pending, so signoff ends
+       OPEN and mc_write keeps running a cut that no longer holds.
+     - medium
+     - The write bench prints the reduced-slice differences as figures, and a row of the project's
+       own bounds them where the locked pending list cannot list it.
+     - Done. At tt -40 C the write bench prints cut_level_mv, cut_flip_ps and cut_outcomes, the stretch
+       rows cut_level, cut_flip and cut_outcomes print them and three goals bound them at 3 mV, 20 ps
+       and 0, so a failing guard fails the goals check. The rows are stretch rows because a binding
+       row would fail its parent item for the missing layout (doc/benches.rst, write). CI_U4
 
 Status
 ------

@@ -6,6 +6,7 @@ import pytest
 
 from nemprim.benches import mc_write, stress, write as write_bench
 from nemprim.measure import write as measure
+from nemprim.sizing.timing import TIMING
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,9 +20,11 @@ class Cell:
     """A stand-in for benches.slice.Slice: a cell that flips above a word line threshold that each
     volt of driven-side pass gate threshold raises by one, and a detector that may or may not fire."""
 
-    def __init__(self, threshold=0.62, trip=0.615, detects=True, rescues=True, level=-140.0):
+    def __init__(self, threshold=0.62, trip=0.615, detects=True, rescues=True, level=-140.0, rescue_ns=2.0):
         self.vdd = 0.9
         self.vwl = 0.84
+        self.timing = TIMING
+        self.rescue_ns = rescue_ns
         self.threshold = threshold
         self.trip = trip
         self.detects = detects
@@ -38,7 +41,7 @@ class Cell:
         if mode == "detector" and not flips:
             if not self.detects:
                 return result(data, False, end=600.0)
-            return result(data, self.rescues, True, 1.5, self.level, 2.0, end=500.0)
+            return result(data, self.rescues, True, 1.5, self.level, self.rescue_ns, end=500.0)
         return result(data, flips, end=950.0)
 
 
@@ -102,14 +105,29 @@ def test_write_bench_keeps_a_nominal_write_that_fails():
     (Cell(threshold=0.86, trip=0.85, rescues=False), 0, 4), (Cell(threshold=0.86, trip=0.85, detects=False), 4, 0),
 ])
 def test_mc_sample_tells_a_quiet_from_a_late_miss(cell, quiet, late):
-    figures = mc_write.run(cell)
+    figures, _ = mc_write.run(cell)
     assert (figures["quiet"], figures["late"], figures["missed"]) == (quiet, late, int(quiet + late > 0))
 
 
 def test_mc_sample_counts_an_assist_and_an_unassisted_failure():
-    weak = mc_write.run(Cell(threshold=0.86, trip=0.85))
+    weak, _ = mc_write.run(Cell(threshold=0.86, trip=0.85))
     assert weak["assisted"] == 1 and weak["unassisted_fail"] == 1 and weak["boundary_mv"] < 0
     assert weak["missed"] == 0
+
+
+@pytest.mark.parametrize("margin_ps, late", [(1.0, 1), (-1.0, 0)])
+def test_mc_sample_counts_a_flip_just_inside_the_band_as_late(margin_ps, late):
+    # the band is the last 20 ps of T_WL; a rescue flipping 1 ps inside it is late, 1 ps before it is not
+    flip = TIMING.wordline_pulse - mc_write.LATE_BAND_NS + margin_ps / 1000
+    figures, _ = mc_write.run(Cell(rescue_ns=flip))
+    assert (figures["late"], figures["band"], figures["missed"]) == (2 * late, 2 * late, late)
+
+
+def test_mc_sample_records_every_write_and_search_in_order():
+    _, record = mc_write.run(Cell(threshold=0.86, trip=0.85))
+    labels = [label for label, _ in record]
+    assert labels == [f"data {data} {step}" for data in (0, 1) for step in
+                      ("at VWL, detector", "at VWL, unassisted", "static trip", "failing stress", "rescue")]
 
 
 class OneWeakSide(Cell):
@@ -127,9 +145,9 @@ class OneWeakSide(Cell):
 
 @pytest.mark.parametrize("weak_data", [0, 1])
 def test_mc_sample_gives_the_share_of_its_writes_that_fired(weak_data):
-    figures = mc_write.run(OneWeakSide(weak_data))
+    figures, _ = mc_write.run(OneWeakSide(weak_data))
     assert figures["assisted"] == 0.5 and figures["unassisted_fail"] == 1 and figures["missed"] == 0
-    assert mc_write.run(Cell())["assisted"] == 0
+    assert mc_write.run(Cell())[0]["assisted"] == 0
 
 
 def test_level_window_matches_the_limits():

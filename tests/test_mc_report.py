@@ -9,21 +9,21 @@ def sample(folder, name, text):
     (path / "command.log").write_text(text)
 
 
-GOOD = ("boundary_mv is static\nmissed = 0\nquiet = 0\nlate = 0\nassisted = {assisted}\nunassisted_fail = 0\n"
+GOOD = ("boundary_mv is static\nmissed = 0\nquiet = 0\nlate = 0\nband = 0\nassisted = {assisted}\nunassisted_fail = 0\n"
         "boundary_mv = {boundary}\n")
 
 
 def test_tally_counts_misses_errors_and_the_assist_rate(tmp_path):
     sample(tmp_path, "tt_temp_-40_sample_1", GOOD.format(assisted=0.5, boundary=150.0))
     sample(tmp_path, "tt_temp_-40_sample_2", GOOD.format(assisted=0, boundary=210.0))
-    sample(tmp_path, "tt_temp_-40_sample_3", "missed = 1\nquiet = 1\nlate = 1\nassisted = 0\nunassisted_fail = 1\nboundary_mv = -5\n")
+    sample(tmp_path, "tt_temp_-40_sample_3", "missed = 1\nquiet = 1\nlate = 1\nband = 1\nassisted = 0\nunassisted_fail = 1\nboundary_mv = -5\n")
     sample(tmp_path, "tt_temp_-40_sample_4", "mc_write bench: the assisted write did not flip the cell\n")
-    sample(tmp_path, "tt_temp_-40_sample_5", "missed = 0\nquiet = 0\nlate = 0\nassisted = x\nunassisted_fail = 0\nboundary_mv = 3\n")
+    sample(tmp_path, "tt_temp_-40_sample_5", "missed = 0\nquiet = 0\nlate = 0\nband = 0\nassisted = x\nunassisted_fail = 0\nboundary_mv = 3\n")
     tally = mc_report.collect(tmp_path, mc_report.Condition("tt", -40))
     assert (tally.samples, tally.errors, tally.missed, tally.assisted) == (5, 2, 1, 0.5)
     assert tally.boundaries == [150.0, 210.0, -5.0]
     text = "\n".join(tally.lines())
-    assert "missed 1 (writes missed: 1 quiet, 1 late)" in text and "assist rate 0.167 per write" in text
+    assert "missed 1 (writes missed: 1 quiet, 1 late, 1 of them within the last 20 ps of T_WL)" in text and "assist rate 0.167 per write" in text
     assert "least -5.0" in text
 
 

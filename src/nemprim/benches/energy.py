@@ -80,7 +80,8 @@ def main():
     print(f"note: the always-on variant is the schematic {ALWAYS_NETLIST}")
     if causes:
         # the energies go into a note, so that a failed run leaves them on record without a figure
-        print("note: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
+        # flushed first, so that the causes are the last lines of the log, which signoff quotes
+        print("note: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()), flush=True)
         for cause in causes:
             print(f"energy bench: no write ratio, because {cause}", file=sys.stderr)
         return 1

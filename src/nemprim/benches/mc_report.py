@@ -2,7 +2,7 @@
 
 N of 40 runs what CI runs, tt at -40 and 85 C. A larger N runs outside CI at tt and at sf -40 C,
 where the write margin is smallest. The report gives, per corner and temperature, the missed count
-with its quiet and late writes, the assist rate per write at VWL, the share of samples that fail without assist and the distribution of the static
+with its quiet and late writes, the late writes that flipped within 20 ps of the end of T_WL, the assist rate per write at VWL, the share of samples that fail without assist and the distribution of the static
 boundary_mv. A sample without figures is an error and is counted as such, never as a pass.
 """
 
@@ -16,7 +16,7 @@ from pathlib import Path
 from ..spice import parse_figures, SpiceError
 
 CONFIG = "signoff/nbl_slice.toml"
-FIGURES = ("missed", "quiet", "late", "assisted", "unassisted_fail", "boundary_mv")
+FIGURES = ("missed", "quiet", "late", "band", "assisted", "unassisted_fail", "boundary_mv")
 CI_SAMPLES = 40
 
 
@@ -41,6 +41,7 @@ class Tally:
     missed: int = 0
     quiet: int = 0
     late: int = 0
+    band: int = 0
     assisted: float = 0.0
     unassisted_fail: int = 0
     boundaries: list = None
@@ -53,6 +54,7 @@ class Tally:
         self.missed += int(figures["missed"])
         self.quiet += int(figures["quiet"])
         self.late += int(figures["late"])
+        self.band += int(figures["band"])
         self.assisted += float(figures["assisted"])
         self.unassisted_fail += int(figures["unassisted_fail"])
         self.boundaries = (self.boundaries or []) + [figures["boundary_mv"]]
@@ -66,7 +68,8 @@ class Tally:
         tenth = values[max(0, int(0.1 * len(values)) - 1)]
         return [
             f"{name}: {self.samples} samples, {self.errors} in error",
-            f"  missed {self.missed} (writes missed: {self.quiet} quiet, {self.late} late), "
+            f"  missed {self.missed} (writes missed: {self.quiet} quiet, {self.late} late, "
+            f"{self.band} of them within the last 20 ps of T_WL), "
             f"assist rate {self.assisted / judged:.3f} per write, "
             f"unassisted failures {self.unassisted_fail}",
             f"  static boundary_mv: least {values[0]:.1f}, tenth percentile {tenth:.1f}, "

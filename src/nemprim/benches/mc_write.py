@@ -7,28 +7,51 @@ the driven-side pass gate's threshold to the write's failing point for both data
 each failing write with the assist. A failing write that the detector does not rescue within T_WL is missed,
 quiet when the detector never fired and late when it fired too late. boundary_mv is static here: VWL
 less the DC write-trip level, the worse data value.
+
+The bench runs the reduced slice of nemprim.benches.reduced, which leaves out the 45 cells that these
+writes cannot reach. The reduced slice flips a few ps early, so an assisted write that flips within
+LATE_BAND_NS of the end of T_WL counts as late, and band is the number of writes that fell there.
 """
 
 import sys
+from pathlib import Path
 
 from ..measure import write as measure
-from . import stress
-from .slice import BenchError, Slice, environment
+from . import reduced, stress
+from .slice import BenchError, Slice, environment, print_figures
 
 DATA = (0, 1)
+LATE_BAND_NS = 0.020
 
 
 def run(bench):
+    """The sample's figures, and the record of every write and search in the order they ran."""
     vwl = bench.vwl
-    quiet = late = fired = unassisted_fail = 0
+    pulse = bench.timing.wordline_pulse
+    quiet = late = band = fired = unassisted_fail = 0
     boundaries = []
+    record = []
+
+    def assisted_late(write):
+        """Whether a write that fired flipped too late, counting the band before T_WL's end as late."""
+        nonlocal band
+        if not write.flipped:
+            return True
+        if write.flip_ns > pulse - LATE_BAND_NS:
+            band += 1
+            return True
+        return False
+
     for data in DATA:
         write = bench.transient(data, vwl, "detector")
+        record.append((f"data {data} at VWL, detector", write))
         if write.fired:
             fired += 1
-            if not bench.transient(data, vwl).flipped:
+            alone = bench.transient(data, vwl)
+            record.append((f"data {data} at VWL, unassisted", alone))
+            if not alone.flipped:
                 unassisted_fail = 1
-                late += not write.flipped
+                late += assisted_late(write)
             elif not write.flipped:
                 raise measure.WriteError(f"data {data} at VWL flips without the assist but not with it")
         elif not write.flipped:
@@ -36,26 +59,48 @@ def run(bench):
             quiet += 1
 
         trip = bench.static_trip(data)
+        record.append((f"data {data} static trip", trip))
         boundaries.append((vwl - (trip if trip is not None else bench.vdd)) * 1000)
 
         rise, _ = stress.failing_stress(bench, data)
+        record.append((f"data {data} failing stress", rise))
         rescue = bench.transient(data, vwl, "detector", stress=rise)
+        record.append((f"data {data} rescue", rescue))
         quiet += not rescue.fired
-        late += rescue.fired and not rescue.flipped
-    return {"missed": int(quiet + late > 0), "quiet": quiet, "late": late, "assisted": fired / len(DATA),
-            "unassisted_fail": unassisted_fail, "boundary_mv": min(boundaries), "transients": bench.runs}
+        late += rescue.fired and assisted_late(rescue)
+    figures = {"missed": int(quiet + late > 0), "quiet": quiet, "late": late, "band": band,
+               "assisted": fired / len(DATA), "unassisted_fail": unassisted_fail,
+               "boundary_mv": min(boundaries), "transients": bench.runs}
+    return figures, record
+
+
+def slice_under_test(header, netlist_path, folder, vdd, whole=False):
+    """The slice with the unreached cells last (whole) or left out, written into folder, and its cut."""
+    try:
+        cut = reduced.cut(netlist_path, reduced=not whole, vdd=vdd)
+    except reduced.CutError as error:
+        raise BenchError(f"the reduced slice: {error}") from None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ("whole.spice" if whole else "reduced.spice")
+    path.write_text(cut.text)
+    return Slice(header, path, folder, vdd, cut=None if whole else cut), cut
 
 
 def main():
     try:
-        figures = run(Slice(*environment()))
+        header, netlist_path, folder, vdd = environment()
+        bench, cut = slice_under_test(header, netlist_path, folder, vdd)
+        figures, _ = run(bench)
     except (BenchError, measure.WriteError) as error:
         print(f"mc_write bench: {error}", file=sys.stderr)
         return 1
+    print(f"note: left out {len(cut.instances)} instances that share neither column 0's bit lines nor WL0: "
+          f"{' '.join(cut.instances)}")
+    if cut.held:
+        print("note: held at their cells' levels: " + " ".join(f"{net}={level:g}" for net, level in cut.held.items()))
     print("boundary_mv is static: VWL less the DC write-trip level")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return print_figures("mc_write", figures)
 
 
 if __name__ == "__main__":

@@ -3,8 +3,8 @@
 signoff sets SIGNOFF_HEADER (models, seed, temperature, vdd), SIGNOFF_NETLIST (nbl_slice and its
 leaves, schematic or extracted) and SIGNOFF_DIR. A run loads the circuit once and changes its sources
 and the stressed pass gate's delvto with alter between analyses. Every analysis starts from the
-operating point of the idle slice. The kit devices stand in the same order as in the earlier
-benches' decks, so a seed draws the same mismatch sample.
+operating point of the idle slice. The kit draws each device's mismatch in netlist order, so a seed
+draws the same sample only from a netlist with the same devices in the same order.
 
 The slice's inputs are driven through two kit inverters each, of the strength of a real row or
 control driver. The word line drivers' last stage runs from the word line supply, which sets the word
@@ -124,7 +124,7 @@ def driven_bitline(data):
 class Layout:
     """Where the bench's nets and the stressed device sit in the slice's netlist, found by connectivity."""
 
-    def __init__(self, path, cell="nbl_slice", probes=PROBES):
+    def __init__(self, path, cell="nbl_slice", probes=PROBES, kept=None):
         try:
             devices = netlist.flatten(netlist.read(path), cell, instance="xs")
         except netlist.NetlistError as error:
@@ -134,9 +134,9 @@ class Layout:
         self.probes = {name: self._net(nets, label) for name, label in probes.items()}
         self.latch = (self._net(nets, "dout"), self._net(nets, "dout_b"))
         self.cells = {}
-        for row in range(blocks.ROWS):
-            for col in range(blocks.COLUMNS):
-                self.cells[row, col] = tuple(self._storage(f"WL{row}", f"xs.{side}{col}") for side in ("bl", "blb"))
+        every = [(row, col) for row in range(blocks.ROWS) for col in range(blocks.COLUMNS)]
+        for row, col in (every if kept is None else kept):
+            self.cells[row, col] = tuple(self._storage(f"WL{row}", f"xs.{side}{col}") for side in ("bl", "blb"))
         self.pass_gates = {data: self._gate("WL0", driven_bitline(data)) for data in (0, 1)}
 
     def _net(self, nets, label):
@@ -167,7 +167,7 @@ class Slice:
     for the idle slice.
     """
 
-    def __init__(self, header, netlist_path, folder, vdd, timing=TIMING, always=False, forced=True):
+    def __init__(self, header, netlist_path, folder, vdd, timing=TIMING, always=False, forced=True, cut=None):
         self.header = Path(header)
         self.netlist = Path(netlist_path)
         self.folder = Path(folder)
@@ -176,6 +176,8 @@ class Slice:
         self.cell = "nbl_slice_always" if always else "nbl_slice"
         self.probes = ALWAYS_PROBES if always else PROBES
         self.forced = forced
+        # a reduced netlist of nemprim.benches.reduced, whose kept cells and held nets the bench needs
+        self.cut = cut
         self.trips = {}
         self.writes = {}
         self.session = None
@@ -203,7 +205,7 @@ class Slice:
         """Load the drivers, the slice and the bench's switches once."""
         if self.session is not None:
             return
-        self.layout = Layout(self.netlist, self.cell, self.probes)
+        self.layout = Layout(self.netlist, self.cell, self.probes, self.cut.kept if self.cut else None)
         try:
             self.session = Session(self.folder / "session")
             self.session.load(self.deck())
@@ -235,6 +237,9 @@ class Slice:
             lines.append(f"xdrv_{name.lower()} {node} {name} vdd vdd vss bench_driver")
         ports = ["vdd_slice" if port == "VDD" else port for port in blocks.slice_ports()]
         lines.append("xs " + " ".join(ports) + f" {self.cell}")
+        # inner nets of left-out cells that still carry parasitics, at the level their cell would hold
+        for index, (net, level) in enumerate(sorted(self.cut.held.items()) if self.cut else ()):
+            lines.append(f"vcut{index} {net} 0 {level}")
         if not self.forced:
             lines.append(".ic " + " ".join(f"v({q})={level} v({qb})={vdd - level}"
                                            for (q, qb), level in self.pattern().items()) + " " + self.latch_state())
