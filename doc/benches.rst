@@ -146,7 +146,13 @@ bound them at 3 mV, 20 ps and 0. A goal that fails fails the run whatever the pe
 cut that no longer holds stops CI (design review U4). They are stretch rows because signoff judges a
 row on the extracted netlist first, and a binding row of the project's own would fail its parent item
 for the slice's missing layout with no pending row allowed to stand for it. When the layout exists,
-the goals name the extracted figures.
+the goals must be given the extracted figures.
+
+The guard is weak. At tt -40 C without mismatch the first cut, which left the 45 cells out whole, gave
+0.36 mV and 2.9 ps in ``signoff sim signoff/nbl_slice.toml write --corner tt --schematic`` of
+2026-12-22, well inside the bounds, and failed only under mismatch (mc_write, below). The kept cut
+gives about 1e-5 mV and 1e-6 ps there. A cut that changes the slice's physics at one corner is caught,
+one that shows only in some mismatch samples needs the sample-by-sample comparison again.
 
 mc_write
 --------
@@ -721,8 +727,38 @@ which costs time, so the difference is the machine.
 |                                            | empty HOME, exit 0 (spec 636 s, faults 1914 s)     |
 +--------------------------------------------+----------------------------------------------------+
 
-These miss the budget of the bench-cost work, at most 15 s for a sample and 30 s for a write run on
-the schematic, and 15 min for the faults check. A profile of ngspice on the slice (``perf`` over four
+mc_write's reduced slice was timed in two ways. In a paired whole-process timing on an idle machine,
+five pairs in turn of sample 2 at tt -40 C run by ``python -m nemprim.benches.cut_check --one``, the
+reduced sample took a median of 11.8 s and the whole one 18.2 s, a ratio of 0.645 against the wanted
+0.5. The slice has 581 kit transistors, the reduced one 401, and the bench's drivers add 104 to both,
+so the time follows the count. The kept pass gates (mc_write, above) hold the ratio there. In
+``.ci/run`` on a clean clone of 6806ea8 with an empty HOME on 2026-12-22 from 22:32 UTC, which ran the
+whole flow but ended SIGNOFF FAIL on the cut_flip goal, since fixed (signoff read a difference of
+9e-7 ps as a lost unit prefix until the write bench listed it as printed):
+
++--------------------------------------------+----------------------------------------------------+
+| item                                       | measured                                           |
++============================================+====================================================+
+| one mc_write sample, reduced slice         | 14.0 s mean (11.1 to 23.9 s), eight runs at once   |
++--------------------------------------------+----------------------------------------------------+
+| one write run                              | 42.4 s mean (36.6 to 57.2 s)                       |
++--------------------------------------------+----------------------------------------------------+
+| mean sample over mean write run            | 0.33, against 0.35 wanted (0.46 in the CI run of   |
+|                                            | 7d5a38f, whole slice)                              |
++--------------------------------------------+----------------------------------------------------+
+| spec check                                 | 275 s (369 s on 7d5a38f)                           |
++--------------------------------------------+----------------------------------------------------+
+| faults check, four faults on two cores     | 531 s (993 s on 7d5a38f); the detector fault ran   |
+| each                                       | all 80 samples, 13.1 s mean                        |
++--------------------------------------------+----------------------------------------------------+
+| whole ``.ci/run``                          | 16 min 38 s (26 min on 7d5a38f)                    |
++--------------------------------------------+----------------------------------------------------+
+
+The faults check with five faults on one core each, and the extracted slice, are measured when the
+detector's layout lands (design review U1).
+
+The earlier figures miss the budget of the bench-cost work, at most 15 s for a sample and 30 s for a
+write run on the schematic, and 15 min for the faults check. A profile of ngspice on the slice (``perf`` over four
 transients) put about 60 % of the time into the PSP model's evaluation, about 13 us per device and Newton
 iteration for the 574 kit devices of the slice and its drivers. A sample holds eleven analyses: the
 nominal write of each data value, three static-trip ramps, and for each data value two transients

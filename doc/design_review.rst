@@ -252,8 +252,11 @@ Findings
      - Not met. In ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 06:31 UTC an mc_write sample
        took 47.3 s and a write run 75.1 s on the schematic with eight runs at once, 1.84 and 1.56
        times faster than the earlier benches timed side by side, and the faults check 32 min. The
-       whole ``.ci/run`` took 47 min on a clean clone. doc/benches.rst, Budgets, gives the reason: eleven analyses per sample of 250 to 500 Newton
-       iterations each, at about 13 us per PSP device and iteration.
+       whole ``.ci/run`` took 47 min on a clean clone. doc/benches.rst, Budgets, gives the reason:
+       eleven analyses per sample of 250 to 500 Newton iterations each, at about 13 us per PSP device
+       and iteration. With mc_write on the reduced slice (U1) a sample took 14.0 s and a write run
+       42.4 s in ``.ci/run`` of 6806ea8, the faults check 531 s and the whole run 16 min 38 s, eight
+       runs at once on the schematic. The sample now meets the 15 s, the write run still misses 30 s.
    * - T4. No run judged the release form.
      - make corners ran ``--only spec``, which ends in SIGNOFF PARTIAL, and the whole run uses the
        short form, so an error at sf -40 C or in row 7 would pass every gate that exists.
@@ -290,8 +293,11 @@ Findings
      - Partly, and the half cost is missed. mc_write runs the reduced slice (doc/benches.rst,
        mc_write). In a paired whole-process timing of sample 2 at tt -40 C the reduced sample took
        0.645 of the whole one (11.8 s against 18.2 s, medians of five pairs), against at most 0.5,
-       because the pass gates of the 45 cells stay (U2). CI_U1 The run with five faults on the
-       extracted slice comes with the detector's layout.
+       because the pass gates of the 45 cells stay (U2). In ``.ci/run`` of 6806ea8 on a clean clone
+       the mean sample took 14.0 s against 42.4 s for a write run (0.33, 0.35 wanted), the spec check
+       275 s and the faults check 531 s with four faults on two cores each, the detector fault running
+       all 80 samples. The run with five faults on the extracted slice comes with the detector's
+       layout.
    * - U2. A cut checked at corners without mismatch misses the failure already met.
      - A 100 ps step flipped a failing write of one mismatch sample and changed nothing at the corners.
      - high
@@ -322,7 +328,9 @@ Findings
      - Done. At tt -40 C the write bench prints cut_level_mv, cut_flip_ps and cut_outcomes, the stretch
        rows cut_level, cut_flip and cut_outcomes print them and three goals bound them at 3 mV, 20 ps
        and 0, so a failing guard fails the goals check. The rows are stretch rows because a binding
-       row would fail its parent item for the missing layout (doc/benches.rst, write). CI_U4
+       row would fail its parent item for the missing layout (doc/benches.rst, write). In ``.ci/run``
+       of 6806ea8 the guard printed 9e-6 mV, 9e-7 ps and 0, and the goal on cut_flip failed because
+       signoff read 9e-7 ps as a lost unit prefix, which the write bench's as_printed now answers.
 
 Status
 ------

@@ -214,6 +214,9 @@ def test_the_guard_rows_and_goals_share_their_bounds():
     for name, bound in goals().items():
         assert rows[name]["max"] == bound and rows[name]["corners"] == ["tt"] and rows[name]["at"] == {"temp": [-40]}
     assert cut_check.LEVEL_MV == goals()["cut_level"] and cut_check.FLIP_PS == goals()["cut_flip"]
+    # a guard that agrees prints differences near zero, which signoff would read as a missing unit prefix
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert set(benches["write"]["as_printed"]) == {"cut_level_mv", "cut_flip_ps"}
 
 
 @pytest.mark.parametrize("sign", [1, -1])

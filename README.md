@@ -62,11 +62,11 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `src/nemprim/export` | GDS and pin list writers, and the laygo2 design exporter |
 | `src/nemprim/checks` | the ring-continuity check, and the check that every planted fault's run finished |
 | `src/nemprim/blocks` | the composed slice and array netlists, `nbl_slice` and `nbl_array` |
-| `src/nemprim/benches` | the slice's write, Monte Carlo, energy, leakage and sensing benches, the write benches' stress searches, the `make mc` report and the runner of the leaf testbenches |
+| `src/nemprim/benches` | the slice's write, Monte Carlo, energy, leakage and sensing benches, the write benches' stress searches, Monte Carlo's reduced slice and its sample-by-sample comparison with the whole one (`python -m nemprim.benches.cut_check`), the `make mc` report and the runner of the leaf testbenches |
 | `src/nemprim/ngspice.py` | ngspice's shared library driven from Python, one circuit loaded once for many analyses |
 | `src/nemprim/netlist.py` | the SPICE netlist reader, flattening as ngspice names nets, and the pass-gate finder by connectivity |
 | `src/nemprim/measure` | the largest-square SNM measure, also the SNM bench's post script |
-| `src/nemprim/sizing` | hand sizing as code |
+| `src/nemprim/sizing` | hand sizing as code, and the hand calculations that `make test` sets against the benches |
 | `netlist` | hand-written schematics of the cells and the slice's leaves, the reference for LVS and benches |
 | `benches` | ngspice decks |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
