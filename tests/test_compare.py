@@ -112,7 +112,7 @@ def compared(tmp_path, monkeypatch, bench, kind="schematic"):
 
     monkeypatch.setattr(compare, "hand_level_mv", hand("nbl_level_mv"))
     monkeypatch.setattr(compare, "hand_boost_v", hand("vddh_boost_v"))
-    monkeypatch.setattr(compare, "hand_write_good_fj", hand("write_good_fj"))
+    monkeypatch.setattr(compare.energy, "hand_write_good_fj", hand("write_good_fj"))
     monkeypatch.setattr(compare.idle, "hand_idle_na", hand("idle_na"))
     monkeypatch.setattr(compare.sensing, "hand_split_mv", hand("split_mean_mv"))
     column = {"schematic": "schematic", "extracted": "layout"}[kind]

@@ -47,7 +47,7 @@ class Difference:
 
 
 def run_sample(folder, out, whole):
-    """One sample on one slice: its figures, its record, its analyses and its wall seconds."""
+    """One sample on one slice: its figures, its record and its wall seconds."""
     folder = Path(folder)
     header, cells = folder / "header.spice", folder / "cells.spice"
     for path in (header, cells):

@@ -79,8 +79,8 @@ def main():
     print(f"note: netlist {kind}, {netlist_path}")
     print(f"note: the always-on variant is the schematic {ALWAYS_NETLIST}")
     if causes:
-        # the energies go into a note, so that a failed run leaves them on record without a figure
-        # flushed first, so that the causes are the last lines of the log, which signoff quotes
+        # the energies go on record as a note, not as figures, and are flushed so that the causes
+        # come last in the log, where signoff quotes them
         print("note: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()), flush=True)
         for cause in causes:
             print(f"energy bench: no write ratio, because {cause}", file=sys.stderr)

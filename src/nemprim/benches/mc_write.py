@@ -8,8 +8,8 @@ each failing write with the assist. A failing write that the detector does not r
 quiet when the detector never fired and late when it fired too late. boundary_mv is static here: VWL
 less the DC write-trip level, the worse data value.
 
-The bench runs the reduced slice of nemprim.benches.reduced, which leaves out the 45 cells that these
-writes cannot reach. The reduced slice flips a few ps early, so an assisted write that flips within
+The bench runs the reduced slice of nemprim.benches.reduced, which cuts the 45 cells that these
+writes cannot reach down to their pass gates. The reduced slice flips a few ps early, so an assisted write that flips within
 LATE_BAND_NS of the end of T_WL counts as late, and band is the number of writes that fell there.
 """
 
@@ -75,7 +75,8 @@ def run(bench):
 
 
 def slice_under_test(header, netlist_path, folder, vdd, whole=False):
-    """The slice with the unreached cells last (whole) or left out, written into folder, and its cut."""
+    """The slice with the unreached cells last (whole) or cut down to their pass gates, written into
+    folder, and its cut."""
     try:
         cut = reduced.cut(netlist_path, reduced=not whole, vdd=vdd)
     except reduced.CutError as error:
@@ -95,7 +96,8 @@ def main():
     except (BenchError, measure.WriteError) as error:
         print(f"mc_write bench: {error}", file=sys.stderr)
         return 1
-    print(f"note: left out {len(cut.instances)} instances that share neither column 0's bit lines nor WL0: "
+    print(f"note: cut down to their pass gates, {len(cut.instances)} instances that share neither column 0's "
+          f"bit lines nor WL0: "
           f"{' '.join(cut.instances)}")
     if cut.held:
         print("note: held at their cells' levels: " + " ".join(f"{net}={level:g}" for net, level in cut.held.items()))

@@ -176,7 +176,7 @@ class Slice:
         self.cell = "nbl_slice_always" if always else "nbl_slice"
         self.probes = ALWAYS_PROBES if always else PROBES
         self.forced = forced
-        # a reduced netlist of nemprim.benches.reduced, whose kept cells and held nets the bench needs
+        # the cut of nemprim.benches.reduced, whose kept cells and held nets the bench needs
         self.cut = cut
         self.trips = {}
         self.writes = {}
@@ -237,7 +237,7 @@ class Slice:
             lines.append(f"xdrv_{name.lower()} {node} {name} vdd vdd vss bench_driver")
         ports = ["vdd_slice" if port == "VDD" else port for port in blocks.slice_ports()]
         lines.append("xs " + " ".join(ports) + f" {self.cell}")
-        # inner nets of left-out cells that still carry parasitics, at the level their cell would hold
+        # storage nets of the cut-down cells, at the level that their inverters would hold
         for index, (net, level) in enumerate(sorted(self.cut.held.items()) if self.cut else ()):
             lines.append(f"vcut{index} {net} 0 {level}")
         if not self.forced:

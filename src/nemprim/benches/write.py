@@ -44,7 +44,7 @@ def run(bench, reduced=None):
     """The bench's figures, with the guard's when a reduced slice is given, which runs last."""
     vwl = bench.vwl
     nominal = [bench.transient(data, vwl, "detector", until="cycle") for data in DATA]
-    assisted, separations, boundaries, rises, stressed = [], [], [], [], []
+    assisted, separations, boundaries, stressed = [], [], [], []
     for data in DATA:
         level, _ = stress.failing_wordline(bench, data)
         rescue = bench.transient(data, level, "detector", until="cycle")
@@ -53,9 +53,9 @@ def run(bench, reduced=None):
         separations.append(nominal[data].floating_end_mv - rescue.floating_end_mv)
 
         rise, _ = stress.failing_stress(bench, data)
-        stressed.append((data, rise, bench.transient(data, vwl, "detector", stress=rise, until="cycle")))
-        assisted.append(stressed[-1][2])
-        rises.append(rise * 1000)
+        write = bench.transient(data, vwl, "detector", stress=rise, until="cycle")
+        stressed.append((data, rise, write))
+        assisted.append(write)
     guarded_figures = {}
     if reduced is not None:
         # loading the reduced slice removes the whole one's circuit, so nothing runs on bench after it
@@ -70,7 +70,7 @@ def run(bench, reduced=None):
         "late": sum(write.fired and not write.flipped for write in assisted),
         "separation_mv": min(separations),
         "boundary_mv": min(boundaries),
-        "pass_gate_stress_mv": min(rises),
+        "pass_gate_stress_mv": min(rise for _, rise, _ in stressed) * 1000,
         "false_assist": int(any(write.fired for write in nominal)),
         "transients": bench.runs,
         **guarded_figures,

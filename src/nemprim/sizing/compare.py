@@ -103,10 +103,7 @@ def unit_ff(width, length):
 
 def hand_level_mv(corner=CORNER, temperature=TEMPERATURE, extracted=False):
     units, width, length = assist.cc1_units()
-    if extracted:
-        node_loads = {key: load.total_ff for key, load in loads.loads(corner, temperature).items()}
-    else:
-        node_loads = loads.device_loads(corner, temperature)
+    node_loads = loads.basis(corner, temperature, extracted)
     load = sum(node_loads[key] for key in ("bl0", "dl", "nvss", "nvss_clamp"))
     return assist.lossless_mv(units * unit_ff(width, length), load)
 
@@ -118,12 +115,6 @@ def hand_boost_v(corner=CORNER, temperature=TEMPERATURE, extracted=False):
     cc0 = detector.CC0_UNITS * unit_ff(detector.UNIT_WIDTH, detector.UNIT_LENGTH)
     cs = detector.CS_UNITS * unit_ff(detector.UNIT_WIDTH, detector.UNIT_LENGTH)
     return VDD * cc0 / (cc0 + cs + found.devices_ff + (found.wiring_ff if extracted else 0.0))
-
-
-def hand_write_good_fj(corner="tt", temperature=ENERGY_TEMPERATURE, extracted=False):
-    """The driven line, three half-selected bit lines and DL, the slice's logic and the boost; see
-    nemprim.sizing.energy."""
-    return energy.hand_write_good_fj(corner, temperature, extracted)
 
 
 def within(bench, estimate, ratio=RATIO):
@@ -153,7 +144,8 @@ def main(argv=None):
         return 1
     rows = [("nbl_level_mv", kind, hand_level_mv(extracted=kind == "extracted"), value) for kind, value in levels]
     rows += [("vddh_boost_v", kind, hand_boost_v(extracted=kind == "extracted"), value - VDD) for kind, value in peaks]
-    rows.append(("write_good_fj", energy_kind, hand_write_good_fj(extracted=energy_kind == "extracted"), good))
+    rows.append(("write_good_fj", energy_kind,
+                 energy.hand_write_good_fj("tt", ENERGY_TEMPERATURE, extracted=energy_kind == "extracted"), good))
     # the idle current is a sum of device currents, and has no wiring to leave out
     rows += [("idle_na", kind, idle.hand_idle_na(CORNER, LEAKAGE_TEMPERATURE), value) for kind, value in leaking]
     rows.append(("split_mean_mv", sensing_kind, sensing.hand_split_mv(read_ns, wiring=sensing_kind == "extracted"),

@@ -27,7 +27,7 @@ VACUUM_FF_UM = 8.854e-3
 OXIDE_PERMITTIVITY = 3.9
 OXIDE_NM = {"sg13_lv_nmos": 2.45, "sg13_lv_pmos": 2.65}
 MILLER_FF_UM = {"sg13_lv_nmos": 0.36, "sg13_lv_pmos": 0.35}
-JUNCTION_FF_UM2 = {"sg13_lv_nmos": 0.95, "sg13_lv_pmos": 0.85}
+JUNCTION_FF_UM2 = {"sg13_lv_nmos": loads.JUNCTION_N_FF_UM2, "sg13_lv_pmos": 0.85}
 DIFFUSION_LENGTH_UM = loads.DIFFUSION_LENGTH_UM
 
 # nodes of the selective slice that a nominal write of each data value takes from ground to VDD and
@@ -132,10 +132,7 @@ def hand_write_good(corner=CORNER, temperature=TEMPERATURE, extracted=False):
     bench the lines get the wiring estimate of the load table and VDDH its wiring estimate. The logic's
     own wiring is not estimated.
     """
-    if extracted:
-        node_loads = {key: load.total_ff for key, load in loads.loads(corner, temperature).items()}
-    else:
-        node_loads = loads.device_loads(corner, temperature)
+    node_loads = loads.basis(corner, temperature, extracted)
     lines = sum(count * node_loads[key] for key, count in LINES)
     logic = sum(logic_ff(data) for data in (0, 1)) / 2
     found = detector.vddh_loads(corner, temperature)
@@ -144,4 +141,5 @@ def hand_write_good(corner=CORNER, temperature=TEMPERATURE, extracted=False):
 
 
 def hand_write_good_fj(corner=CORNER, temperature=TEMPERATURE, extracted=False):
+    """The driven line, three half-selected bit lines and DL, the slice's logic and the boost, in fJ."""
     return hand_write_good(corner, temperature, extracted).total_fj

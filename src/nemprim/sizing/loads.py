@@ -405,6 +405,14 @@ def loads(corner, temperature, wires=None):
     return found
 
 
+def basis(corner, temperature, extracted=False):
+    """Each node's capacitance in fF on a bench's basis: the devices alone for a schematic bench, with
+    the wiring estimate for one on an extracted netlist."""
+    if extracted:
+        return {key: load.total_ff for key, load in loads(corner, temperature).items()}
+    return device_loads(corner, temperature)
+
+
 INTRINSIC = [f"c{a}{b}" for a in TERMINALS for b in TERMINALS]
 OPERATING = INTRINSIC + ["cjd", "cjs", "cgdol", "cgsol", "cjdbot", "cjsbot"]
 
