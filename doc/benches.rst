@@ -4,7 +4,8 @@ Benches of the slice
 Two benches judge the slice's writes: ``write`` at every corner and temperature, and ``mc_write`` over
 the kit's mismatch samples. Three more measure what the selective assist costs and what the slice
 needs to read: ``energy``, ``leakage`` and ``sensing``, for the stretch rows write_energy,
-idle_leakage and wordline_time. All are command benches of ``signoff/nbl_slice.toml``, Python modules
+idle_leakage and wordline_time. Two pattern benches, ``array_checkerboard`` and ``array_march``,
+write and read the 16 by 16 array. All are command benches of ``signoff/nbl_slice.toml``, Python modules
 in ``src/nemprim/benches`` that drive ngspice and print their figures as ``name = value``. Until the
 slice's layout exists, signoff judges each row on the schematic, as the item ROW/schematic.
 
@@ -347,6 +348,164 @@ in the first sample. The 64 splits are therefore not independent. The Jarque-Ber
 symmetric pair of clusters, which it scores under 13.8. At the bench's 50 ps step the nominal twl_ns
 lies 1.1 % under that of a 5 ps step, and 0.4 % under it in the first sample, in probe runs of the
 same day.
+
+Array pattern benches
+---------------------
+
+``array_checkerboard`` and ``array_march`` write and read the 16 by 16 array, the composed
+``nbl_array`` netlist of four slices that share the word lines and controls, at transistor level. Both
+are ``python -m nemprim.benches.array PATTERN`` and run once per corner. The word count comes from
+``SIGNOFF_PATTERN_WORDS``, which the locked rows set to 16 in the short form that CI runs (tt at 27 C,
+ss at -40 C, ff at 85 C) and to 64 in the release form (``make corners``, every corner at -40 and
+85 C).
+
+A word is one column of each slice in one row, and its bit b is D[b] and DOUT[b]. Addresses count the
+columns fastest, so word (row, column) has address 4 row + column and the up order runs through a
+row's columns before the next row. The short form tests the 16 words of rows 0, 1, 14 and 15. The
+other rows hold a checkerboard, the level of each cell's BL-side storage node q being (row + physical
+column) mod 2, where a cell's physical column is 4 slice + column.
+
++--------------------+---------------------------------------------------------+----------------+
+| bench              | pattern                                                 | cycles         |
++====================+=========================================================+================+
+| array_checkerboard | write the checkerboard, read it, write its inverse,     | 4 per word     |
+|                    | read it, each in the up order                           |                |
++--------------------+---------------------------------------------------------+----------------+
+| array_march        | MATS+ with a closing read: up(w0), up(r0, w1),          | 6 per word     |
+|                    | down(r1, w0), up(r0)                                    |                |
++--------------------+---------------------------------------------------------+----------------+
+
+``nemprim.benches.patterns`` holds the model of the addressing that gives each cycle's word and data,
+each read's expected bits and the state that the pattern leaves in every cell. A word under test starts
+in the inverse of its first write, so that every first write flips its cells, and a read expects what
+the model holds. Every cell starts from its state by ``.ic``, and each output latch with DOUT low.
+
+One transient runs every cycle of the pattern, one word per array cycle of 7.2 ns from
+``TIMING.cycle``: the write bench's cycle from the precharge release to the end of the next precharge.
+A write cycle is the write bench's with the detector working (PCH_B, COL, WREN and ODEN from 0.5 ns,
+the word line from 1.0 to 6.0 ns, SEL from 1.4 to 3.4 ns), and D changes at the start of the cycle,
+while the precharge is on. A read cycle releases the precharge and raises COL and the word line at the
+same times, raises SAE at TIMING's amplifier time, 1.0 ns after the word line, and lowers it with the
+controls at 6.1 ns. The bench reads DOUT[3:0] 50 ps before the end of each read cycle, when the latch
+has held its value for over a nanosecond.
+
+The array's inputs are driven as the write bench drives the slice, through two kit inverters from an
+ideal source. Each data bit has the write bench's driver. The word lines and the other controls reach
+all four slices, so their drivers are four times as wide, and every slice sees the drive it has in the
+write bench. The word line drivers' last stage runs from the word line supply at VWL. The bench finds
+every cell's storage nets by connectivity, as the far side of the pass gate whose gate is the cell's
+word line and whose other side is its bit line, and names the bit lines and latches by their path in
+the schematic. The extracted array will need its bit lines and DOUT latches labelled.
+
++--------------+-------------------------------------------------------------------------------+
+| figure       | meaning                                                                       |
++==============+===============================================================================+
+| errors       | read_errors plus state_errors, the row's figure                               |
++--------------+-------------------------------------------------------------------------------+
+| read_errors  | DOUT bits that differ from the model's, a level further than a tenth of VDD   |
+|              | from its rail counting as wrong                                               |
++--------------+-------------------------------------------------------------------------------+
+| state_errors | cells of all 256 whose q or qb at the end of the run is not within a tenth of |
+|              | VDD of the state that the pattern leaves, so a disturbed cell that is never   |
+|              | read counts                                                                   |
++--------------+-------------------------------------------------------------------------------+
+| split_min_mv | the smallest bit line split at SAE over all reads and bits, the selected      |
+|              | column's bit line on the stored 1's side less the other, taken when SAE       |
+|              | crosses half VDD                                                              |
++--------------+-------------------------------------------------------------------------------+
+
+The log names the first failing read and the first failing cell. A run whose time axis stops short,
+or that loses a DOUT sample or a final state, has no value and exits 1. The bench writes every DOUT
+sample, final state and split to ``record.json`` in its folder. The test
+``tests/test_patterns.py`` counts a planted wrong bit once in the DOUT samples of a march run, kept in
+``tests/cases/array_dout``.
+
+Both patterns write the same value into every bit of a word: the checkerboard because a slice is four
+columns wide, so its bit b lands on a physical column of the same parity for every b, and the march by
+its definition. A fault that swaps two data bits or two DOUT outputs between slices therefore passes
+both benches.
+
+The short form on the schematic, from ``signoff sim signoff/nbl_slice.toml array_checkerboard
+array_march --schematic --at pattern_words=16`` at tt, and with ``--corner ss,ff`` at ss and ff, on
+2026-12-23. The ss and ff runs shared the machine with eight other runs on its eight cores, so their
+times are long. The 64-word runs are ``--at pattern_words=64`` at tt, the same day.
+
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| corner | temp | words | bench              | errors | split_min_mv | ngspice time (s)  |
+|        | (C)  |       |                    |        |              |                   |
++========+======+=======+====================+========+==============+===================+
+| tt     | 27   | 16    | array_checkerboard | 0      | 898.2        | 388               |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| tt     | 27   | 16    | array_march        | 0      | 898.2        | 536               |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| ss     | -40  | 16    | array_checkerboard | 0      | 780.0        | 526               |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| ss     | -40  | 16    | array_march        | 0      | 780.0        | 689               |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| ff     | 85   | 16    | array_checkerboard | 0      | 918.2        | 538               |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| ff     | 85   | 16    | array_march        | 0      | 918.7        | 691               |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| tt     | 27   | 64    | array_checkerboard | 0      | 898.2        | 1688              |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+| tt     | 27   | 64    | array_march        | 0      | 898.2        | 2350              |
++--------+------+-------+--------------------+--------+--------------+-------------------+
+
+Every read and every final state was right. The split at SAE is nearly the whole supply: on the
+schematic a bit line carries only the junctions of its 16 cells, its precharge and its mux, and the
+cell discharges it within half a nanosecond of the word line, well before SAE at 1.0 ns. The
+precharge release couples both bit lines 50 to 80 mV above VDD first. The split will shrink with the
+extracted array's wiring, which is where the sensing bench's figure (twl_ns) matters.
+
+Simulator settings
+~~~~~~~~~~~~~~~~~~
+
+The bench runs KLU with a 200 ps maximum step and ngspice's default tolerances. In probe runs of
+eight cycles at tt 27 C, not committed and made while each shared input still had four drivers, a
+500 ps or 1 ns step, a relative tolerance of 2e-3 or 3e-3, trtol = 20, the Gear method or a different
+first step changed the run time by less than 10 %, and a 20 ps step took 2.5 times as long. A cycle
+holds about 100 time points, most of them set by the control edges, where ngspice cuts its step to a
+tenth of the gap to the next breakpoint. Each point takes about four Newton iterations of the 2,324
+PSP devices of the array and the 116 of its drivers.
+
+The settings were set against reference runs with a 25 ps maximum step and default tolerances on the
+same headers and netlists, the ss -40 C and ff 85 C runs above. A reference run is
+``python -m nemprim.benches.array PATTERN --reference`` with the run's ``SIGNOFF_*`` files, and
+``python -m nemprim.benches.array_compare CHOSEN/record.json REFERENCE/record.json`` compares the two.
+The reference runs of 2026-12-23 took 895 to 1311 s of ngspice, on a shared machine.
+
++--------+--------------------+---------------+----------------+----------------------------+
+| corner | bench              | DOUT bits     | final states   | largest split difference   |
+|        |                    | that differ   | that differ    | at SAE                     |
++========+====================+===============+================+============================+
+| ss -40 | array_checkerboard | 0 of 128      | 0 of 256       | 0.35 % (780.9 against      |
+|        |                    |               |                | 783.6 mV)                  |
++--------+--------------------+---------------+----------------+----------------------------+
+| ff 85  | array_checkerboard | 0 of 128      | 0 of 256       | 0.99 % (920.8 against      |
+|        |                    |               |                | 930.0 mV)                  |
++--------+--------------------+---------------+----------------+----------------------------+
+| ss -40 | array_march        | 0 of 192      | 0 of 256       | 0.35 % (780.9 against      |
+|        |                    |               |                | 783.6 mV)                  |
++--------+--------------------+---------------+----------------+----------------------------+
+| ff 85  | array_march        | 0 of 192      | 0 of 256       | 0.99 % (923.0 against      |
+|        |                    |               |                | 932.2 mV)                  |
++--------+--------------------+---------------+----------------+----------------------------+
+
+The settings hold, with every split within 1 % where 10 % is allowed. The comparison says little about
+the read's timing while the split is nearly the whole supply, and it is to be made again on the
+extracted array.
+
+The reference was meant to run at 20 ps, and every 20 ps run failed. ngspice lost its timestep at a
+control edge between 131.6 and 151.7 ns into each of the four runs, naming the word line supply's
+branch, with ngspice's default sparse solver and again with KLU. With Gear integration the four runs
+stopped at 131.6 and 135.6 ns. In probes of the checkerboard's first 20 cycles at ss -40 C the stop
+at 131.6 ns came back with itl4 = 50, with minbreak = 1e-15, with abstol = 1e-11 and with a supply of
+its own for each word line driver, where ngspice named the supply of the idle WL15. Gear integration
+and a 25 ps step ran through those 20 cycles, and a run of eight cycles that ends at 57.6 ns ran
+through at 20 ps. Every failing run stopped past 119 ns, beyond which a double holds the time in
+steps of 2.6e-23 s, about an eighth of ngspice's smallest step at a 20 ps maximum step (2e-22 s). No
+probe showed that this is the cause. The probes ran from scripts that are not committed, and their
+logs are not kept.
 
 Comparison with the earlier benches
 -----------------------------------
@@ -756,6 +915,13 @@ whole flow but ended SIGNOFF FAIL on the cut_flip goal, since fixed (signoff rea
 
 The faults check with five faults on one core each, and the extracted slice, are measured when the
 detector's layout lands (design review U1).
+
+The array benches cost about 6 s of one core per 7.2 ns cycle on the schematic, about 430 Newton
+iterations of the 2,440 kit devices of the array and its drivers. A short-form run at tt 27 C took
+388 s of ngspice for the checkerboard and 536 s for the march in ``signoff sim`` of 2026-12-23, with
+one other run beside each, within the 13 min that the array issue allows. The 64-word runs at tt 27 C
+took 1688 s and 2350 s there, beside up to nine other runs, within the 90 minutes that the benches
+set.
 
 The earlier figures miss the budget of the bench-cost work, at most 15 s for a sample and 30 s for a
 write run on the schematic, and 15 min for the faults check. A profile of ngspice on the slice (``perf`` over four

@@ -169,7 +169,14 @@ Findings
        did not include reads. Checkerboard and march are two benches that run in parallel, each within
        the per-run budget. Fewer temperatures for the array rows would ease the table and are not
        used.
-     - Not yet covered, array pattern benches. The first slice-level work times them.
+     - array_checkerboard and array_march set every cell by .ic and run each word in the 7.2 ns
+       array cycle of TIMING (row S4), with KLU and a 200 ps maximum step. Against a 25 ps run with
+       default tolerances at ss -40 C and ff 85 C, reads included, they read the same DOUT bits, left
+       the same final states and gave every split at SAE within 1 % (doc/benches.rst, Simulator
+       settings). Every 20 ps run lost its timestep past 130 ns. The two benches run in parallel in
+       signoff. In ``signoff sim`` of 2026-12-23 at tt 27 C on the schematic, a short-form run took
+       6.5 min of one core for the checkerboard and 9.0 min for the march. The extracted array is
+       still to be timed.
    * - S1. A sample in which the assist fires but the write still fails passes missed_detection.
      - A mismatch sample fails its stressed write without assist. With the assist, the detector fires
        only when the floating bit line is near 0 V, which holds the low node low, and the cell does
@@ -211,9 +218,10 @@ Findings
      - One word line pulse width, at most 5 ns, holds for the write, mc_write and array benches and
        for the datasheet. The array cycle is that pulse plus the precharge, which replaces the cycle
        given in R10.
-     - Partly. One T_WL of 5.0 ns in nemprim.sizing.timing serves the write and mc_write benches, and
-       the array cycle there is T_WL plus 1.0 ns of precharge. The array benches and the datasheet are
-       still to come.
+     - Partly. One T_WL of 5.0 ns in nemprim.sizing.timing serves the write, mc_write and array
+       benches. The array benches give each word the write bench's cycle, T_WL with its setup, word
+       line delay and releases, then 1.0 ns of precharge, 7.2 ns in all (TIMING.cycle), so an assisted
+       write in the array has the whole T_WL. The datasheet is still to come.
    * - T1. A failing assisted write voids the run that should count it.
      - Under generator_cap_halved an assisted write that fires but does not flip within T_WL makes the
        write run an error, and signoff counts a crash as no catch. In mc_write a detector that fires
@@ -270,7 +278,9 @@ Findings
        signoff stops a run after 30 min unless the bench sets minutes.
      - medium
      - The array benches set minutes = 90.
-     - Not built yet, with the array benches.
+     - array_checkerboard and array_march set minutes = 90 in signoff/nbl_slice.toml. On all 64 words
+       at tt 27 C on the schematic they took 28 min (checkerboard) and 39 min (march) of one core in
+       ``signoff sim`` of 2026-12-23, on a shared machine. The extracted array is still to be timed.
    * - C1. The detector stays quiet at ss -40 C with small passives.
      - The write bench at ss -40 C with the bcs resistor and capacitor corners: the unassisted write
        of 0 at a word line of 0.705 V left the storage node at 0.72 V through the pulse, XR had fallen

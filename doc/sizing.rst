@@ -37,8 +37,9 @@ Timing
 ------
 
 ``nemprim.sizing.timing.TIMING`` holds the control timing that every bench and the datasheet use. Times
-are in ns from the start of a cycle. The word line pulse T_WL is 5.0 ns and the precharge 1.0 ns, so
-the array cycle is 6.0 ns. T_SEL, the sense window, is 2.0 ns.
+are in ns from the start of a cycle. The word line pulse T_WL is 5.0 ns and the precharge 1.0 ns. The
+array cycle adds the setup, the word line's delay and the two releases to them, and is 7.2 ns from one
+cycle's start to the next. T_SEL, the sense window, is 2.0 ns.
 
 +------+------------------------------------------------------+---------+
 | step | event                                                | time    |
@@ -59,9 +60,12 @@ the array cycle is 6.0 ns. T_SEL, the sense window, is 2.0 ns.
 +------+------------------------------------------------------+---------+
 | read | SAE rises                                            | 2.0     |
 +------+------------------------------------------------------+---------+
+| read | SAE falls with the controls                          | 6.1     |
++------+------------------------------------------------------+---------+
 
 SAE rises 1.0 ns after the word line in a read. That is a starting value, and the sensing bench will
-measure the split it leaves.
+measure the split it leaves. The output latch holds DOUT from SAE's fall until SAE rises in the next
+read, and the array benches read it at the end of the cycle.
 
 Devices
 -------

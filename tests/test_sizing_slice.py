@@ -32,7 +32,8 @@ def test_each_finding_just_past_its_limit(change, word):
 
 def test_word_line_pulse_and_array_cycle():
     assert TIMING.wordline_pulse <= 5.0
-    assert TIMING.cycle == pytest.approx(TIMING.wordline_pulse + TIMING.precharge)
+    assert TIMING.cycle == pytest.approx(7.2)
+    assert TIMING.cycle - TIMING.precharge_on == pytest.approx(TIMING.precharge)
     assert TIMING.boost_on < TIMING.wordline_on < TIMING.select_on < TIMING.select_off < TIMING.wordline_off
     assert TIMING.wordline_off < TIMING.controls_off < TIMING.precharge_on
     assert Timing(sense_delay=0.6).select_on == pytest.approx(TIMING.wordline_on + 0.6)

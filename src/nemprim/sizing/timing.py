@@ -60,8 +60,9 @@ class Timing:
 
     @property
     def cycle(self):
-        """The array cycle: the word line pulse plus precharge (design review S4)."""
-        return self.wordline_pulse + self.precharge
+        """The array cycle, from one precharge release to the next: the setup, the word line's delay
+        and pulse, the releases and the precharge (design review S4)."""
+        return self.precharge_on + self.precharge
 
     def rows(self):
         """The write and read cycle as (step, event, time in ns) rows."""
@@ -74,6 +75,7 @@ class Timing:
             ("7", "ODEN, WREN and COL fall", self.controls_off),
             ("7", "PCH_B falls", self.precharge_on),
             ("read", "SAE rises", self.amplifier_on),
+            ("read", "SAE falls with the controls", self.controls_off),
         ]
 
 

@@ -11,9 +11,9 @@ This release holds the technology module with its laygo2 grids, MOS tiles from t
 stack, pair, tap row and guard ring primitives with a representative cell of each, the ring-continuity
 check, the own 6T bitcell with its 2x2 tiling and its static noise margin bench, and the slice on the
 schematic: hand-written leaf schematics with a testbench each, the composed slice and array netlists,
-the hand sizing of every device and capacitor (doc/sizing.rst), and the write, Monte Carlo, energy,
-leakage and sensing benches that signoff judges on the schematic until the slice's layout exists
-(doc/benches.rst). The rest of
+the hand sizing of every device and capacitor (doc/sizing.rst), the write, Monte Carlo, energy,
+leakage and sensing benches of the slice and the checkerboard and march benches of the array, which
+signoff judges on the schematic until the layout exists (doc/benches.rst). The rest of
 the slice is listed in `signoff/pending`.
 
 ## Set-up
@@ -62,7 +62,7 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `src/nemprim/export` | GDS and pin list writers, and the laygo2 design exporter |
 | `src/nemprim/checks` | the ring-continuity check, and the check that every planted fault's run finished |
 | `src/nemprim/blocks` | the composed slice and array netlists, `nbl_slice` and `nbl_array` |
-| `src/nemprim/benches` | the slice's write, Monte Carlo, energy, leakage and sensing benches, the write benches' stress searches, Monte Carlo's reduced slice and its sample-by-sample comparison with the whole one (`python -m nemprim.benches.cut_check`), the `make mc` report and the runner of the leaf testbenches |
+| `src/nemprim/benches` | the slice's write, Monte Carlo, energy, leakage and sensing benches, the array's checkerboard and march benches with their model of the array's addressing and the comparison of their simulator settings (`python -m nemprim.benches.array_compare`), the write benches' stress searches, Monte Carlo's reduced slice and its sample-by-sample comparison with the whole one (`python -m nemprim.benches.cut_check`), the `make mc` report and the runner of the leaf testbenches |
 | `src/nemprim/ngspice.py` | ngspice's shared library driven from Python, one circuit loaded once for many analyses |
 | `src/nemprim/netlist.py` | the SPICE netlist reader, flattening as ngspice names nets, and the pass-gate finder by connectivity |
 | `src/nemprim/measure` | the largest-square SNM measure, also the SNM bench's post script |
