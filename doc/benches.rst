@@ -921,7 +921,9 @@ iterations of the 2,440 kit devices of the array and its drivers. A short-form r
 388 s of ngspice for the checkerboard and 536 s for the march in ``signoff sim`` of 2026-12-23, with
 one other run beside each, within the 13 min that the array issue allows. The 64-word runs at tt 27 C
 took 1688 s and 2350 s there, beside up to nine other runs, within the 90 minutes that the benches
-set.
+set. In ``.ci/run`` of 9f81eda on a clean clone with an empty HOME, which exited 0 in 24 min 6 s,
+the six short-form runs took 438 to 452 s (checkerboard) and 572 to 617 s (march) of ngspice, with
+eight runs at once. The spec check took 654 s there and the faults check 560 s.
 
 The earlier figures miss the budget of the bench-cost work, at most 15 s for a sample and 30 s for a
 write run on the schematic, and 15 min for the faults check. A profile of ngspice on the slice (``perf`` over four

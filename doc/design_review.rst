@@ -265,6 +265,9 @@ Findings
        and iteration. With mc_write on the reduced slice (U1) a sample took 14.0 s and a write run
        42.4 s in ``.ci/run`` of 6806ea8, the faults check 531 s and the whole run 16 min 38 s, eight
        runs at once on the schematic. The sample now meets the 15 s, the write run still misses 30 s.
+       With the array benches, ``.ci/run`` of 9f81eda on a clean clone with an empty HOME took
+       24 min 6 s, the spec check 654 s and the faults check 560 s. The array runs took 438 to 452 s
+       of ngspice for the checkerboard and 572 to 617 s for the march there.
    * - T4. No run judged the release form.
      - make corners ran ``--only spec``, which ends in SIGNOFF PARTIAL, and the whole run uses the
        short form, so an error at sf -40 C or in row 7 would pass every gate that exists.

@@ -231,3 +231,13 @@ def test_a_lost_or_garbled_final_state_fails():
     finals[9, 2, 3] = (0.0, math.nan)
     with pytest.raises(PatternError, match="not a finite level"):
         patterns.score(pattern, samples, finals, VDD)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: both patterns write one value into every bit of a word, "
+                                       "so outputs swapped between slices read right (doc/benches.rst)")
+@pytest.mark.parametrize("name", ["checkerboard", "march"])
+def test_outputs_swapped_between_slices_are_caught(name):
+    pattern = patterns.build(name, 16)
+    samples, finals = ideal(pattern)
+    swapped = [(sample[1], sample[0]) + sample[2:] for sample in samples]
+    assert patterns.score(pattern, swapped, finals, VDD).read_errors > 0
