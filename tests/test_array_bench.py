@@ -74,7 +74,7 @@ def test_data_changes_at_the_start_of_a_write_and_holds_through_reads():
 
 
 def test_pulses_and_levels():
-    assert array.pulses(1.0, [(1.0, 2.0)]) == [(0.0, 0.0), (1.0, 0.0), (1.0 + EDGE, 1.0), (2.0, 1.0),
+    assert array.pulse_points(1.0, [(1.0, 2.0)]) == [(0.0, 0.0), (1.0, 0.0), (1.0 + EDGE, 1.0), (2.0, 1.0),
                                                (2.0 + EDGE, 0.0)]
     assert array.levels(0.0, [(0.0, 0.0), (3.0, 0.9), (5.0, 0.9)]) == [(0.0, 0.0), (3.0, 0.0), (3.0 + EDGE, 0.9)]
     assert array.pwl([(0.0, 0.0), (1.5, 0.9)]) == "pwl(0n 0 1.5n 0.9)"
@@ -250,7 +250,9 @@ def test_missing_or_garbled_record_files_fail(tmp_path, capsys):
     garbled.write_text("{not json")
     short = tmp_path / "short.json"
     short.write_text(json.dumps({"pattern": "march"}))
-    for other in (tmp_path / "missing.json", garbled, short):
+    shapeless = tmp_path / "shapeless.json"
+    shapeless.write_text(json.dumps(record(finals=[0, 1])))
+    for other in (tmp_path / "missing.json", garbled, short, shapeless):
         assert array_compare.main([str(good), str(other)]) == 1
     assert array_compare.main([str(good), str(good)]) == 0
     assert "the settings hold" in capsys.readouterr().out

@@ -28,7 +28,8 @@ from ..ngspice import Session
 from ..sizing.timing import EDGE, TIMING
 from ..spice import SpiceError
 from . import patterns
-from .slice import DRIVER, VWL_DROP, BenchError, environment, netlist_kind, print_figures
+from .slice import (DRIVER, VWL_DROP, BenchError, environment, netlist_kind, print_figures, pulse_points,
+                    pwl_text)
 
 # chosen against a 25 ps run with default tolerances (doc/benches.rst, Simulator settings)
 MAXIMUM_STEP_PS = 200
@@ -88,14 +89,6 @@ def find_nets(path, cell="nbl_array"):
     return Nets(cells, bitlines, latches)
 
 
-def pulses(high, spans):
-    """PWL points that are high during each (on, off) span, in ns, and low between."""
-    points = [(0.0, 0.0)]
-    for on, off in spans:
-        points += [(on, 0.0), (on + EDGE, high), (off, high), (off + EDGE, 0.0)]
-    return points
-
-
 def levels(first, changes):
     """PWL points that start at first and step to each (time, level) in turn."""
     points = [(0.0, first)]
@@ -106,7 +99,7 @@ def levels(first, changes):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{moment:.6g}n {level:.6g}" for moment, level in points) + ")"
+    return f"pwl({pwl_text(points)})"
 
 
 def schedule(pattern, vdd, timing=TIMING):
@@ -128,7 +121,7 @@ def schedule(pattern, vdd, timing=TIMING):
                 data[bit].append((start, value * vdd))
         else:
             spans["SAE"].append((start + t.amplifier_on, start + t.controls_off))
-    found = {port: pulses(vdd, found) for port, found in spans.items()}
+    found = {port: pulse_points(vdd, found) for port, found in spans.items()}
     for bit, changes in data.items():
         found[f"D{bit}"] = levels(changes[0][1] if changes else 0.0, changes)
     return found
@@ -237,7 +230,7 @@ def sense_times(moments, sae, pattern, vdd, timing=TIMING):
 
 
 def measure(bench, moments, waves):
-    """The DOUT samples, final states and splits at SAE of a run, and their record."""
+    """The DOUT samples, final states and splits at SAE of a run."""
     pattern, vdd, timing = bench.pattern, bench.vdd, bench.timing
     period = timing.cycle
     samples = []
@@ -281,7 +274,7 @@ def words_from_environment():
     if not text:
         raise BenchError("SIGNOFF_PATTERN_WORDS is not set; the limits give each array row its word count")
     try:
-        return int(float(text)) if float(text).is_integer() else float(text)
+        return float(text)
     except ValueError:
         raise BenchError(f"SIGNOFF_PATTERN_WORDS is {text!r}, not a word count") from None
 

@@ -51,6 +51,9 @@ def load(path):
     keys = ("pattern", "words", "reads", "finals", "splits_mv")
     if not isinstance(found, dict) or any(key not in found for key in keys):
         raise RecordError(f"{path} lacks one of {', '.join(keys)}")
+    if not (isinstance(found["reads"], list) and isinstance(found["finals"], dict)
+            and isinstance(found["splits_mv"], list)):
+        raise RecordError(f"{path} does not hold its reads and splits as lists and its final states by cell")
     return found
 
 
@@ -110,8 +113,8 @@ def compare(chosen, reference):
         difference = abs(splits["chosen"][key] - split) / abs(split)
         if difference > worst:
             worst, where = difference, f"cycle {key[0]}, DOUT{key[1]}: {splits['chosen'][key]:.1f} against {split:.1f} mV"
-    return Comparison(len(reference["reads"]), len(reference["reads"][0]), read_differences, len(reference["finals"]), state_differences,
-                      len(splits["reference"]), worst, where)
+    return Comparison(len(reference["reads"]), len(reference["reads"][0]), read_differences,
+                      len(reference["finals"]), state_differences, len(splits["reference"]), worst, where)
 
 
 def main(argv=None):

@@ -9,8 +9,9 @@ quiet when the detector never fired and late when it fired too late. boundary_mv
 less the DC write-trip level, the worse data value.
 
 The bench runs the reduced slice of nemprim.benches.reduced, which cuts the 45 cells that these
-writes cannot reach down to their pass gates. The reduced slice flips a few ps early, so an assisted write that flips within
-LATE_BAND_NS of the end of T_WL counts as late, and band is the number of writes that fell there.
+writes cannot reach down to their pass gates. The reduced slice flips a few ps early, so an assisted
+write that flips within LATE_BAND_NS of the end of T_WL counts as late, and band is the number of
+writes that fell there.
 """
 
 import sys

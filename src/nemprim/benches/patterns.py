@@ -7,6 +7,7 @@ a row before the next row. Every state is the level of the cell's storage node q
 side, as a bit.
 """
 
+import math
 from dataclasses import dataclass
 
 from .. import blocks
@@ -165,7 +166,7 @@ def _level(value, what):
         level = float(value)
     except (TypeError, ValueError):
         raise PatternError(f"{what} is not a level: {value!r}") from None
-    if level != level or level in (float("inf"), float("-inf")):
+    if not math.isfinite(level):
         raise PatternError(f"{what} is not a finite level: {value!r}")
     return level
 

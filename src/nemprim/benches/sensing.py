@@ -16,7 +16,8 @@ from .. import blocks
 from ..measure import sensing as measure
 from ..sizing.timing import EDGE
 from ..spice import SpiceError
-from .slice import MAXIMUM_STEP_PS, BenchError, Slice, environment, netlist_kind, print_figures
+from .slice import (MAXIMUM_STEP_PS, BenchError, Slice, environment, netlist_kind, print_figures,
+                    pulse_points, pwl_text)
 
 READ_WINDOW_NS = 2.5
 GRID_PS = 5
@@ -54,11 +55,8 @@ def schedule(bench, rows=ROWS):
 
 
 def pulses(high, spans):
-    """PWL text that is high during each (on, off) span and low between, edges of EDGE."""
-    points = [(0.0, 0.0)]
-    for on, off in spans:
-        points += [(on, 0.0), (on + EDGE, high), (off, high), (off + EDGE, 0.0)]
-    return "( " + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + " )"
+    """PWL text for alter that is high during each (on, off) span and low between."""
+    return "( " + pwl_text(pulse_points(high, spans)) + " )"
 
 
 def stored(bench):

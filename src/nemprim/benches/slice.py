@@ -116,6 +116,19 @@ def print_figures(bench, figures):
     return 0
 
 
+def pulse_points(high, spans):
+    """PWL points in ns that are high during each (on, off) span and low between, edges of EDGE."""
+    points = [(0.0, 0.0)]
+    for on, off in spans:
+        points += [(on, 0.0), (on + EDGE, high), (off, high), (off + EDGE, 0.0)]
+    return points
+
+
+def pwl_text(points):
+    """The (time in ns, level) points as the value list of a PWL source."""
+    return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
+
+
 def driven_bitline(data):
     """The bit line that the write driver pulls low."""
     return "xs.blb0" if data == 1 else "xs.bl0"
