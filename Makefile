@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # the package is installed editable, so a copy of the project (a fault run) must put its own source first
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: slice drc lvs pex corners mc sizing leaves check-rings test clean
+.PHONY: slice drc lvs pex corners mc sizing leaves check-rings study crossings test clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,6 +33,18 @@ corners: slice
 N ?= 40
 mc: slice
 	$(PY) -m nemprim.benches.mc_report --samples $(N)
+
+# the detector study of doc/study.rst, outside CI; about 2 h on 8 cores
+study: slice
+	$(PY) -m nemprim.study.run sweep
+	$(PY) -m nemprim.study.run check
+	$(PY) -m nemprim.study.run shmoo
+	$(PY) -m nemprim.study.crossings
+	$(PY) -m nemprim.study.report
+
+crossings: slice
+	$(PY) -m nemprim.study.crossings
+	$(PY) -m nemprim.study.report
 
 check-rings: slice
 	$(PY) -m nemprim.checks.rings build/gds

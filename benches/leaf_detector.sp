@@ -14,18 +14,18 @@ xgoodr VDD GOODR ODEN SEL GOODR_N VDD 0 detector
 VVDD VDD 0 {vdd}
 
 * The write cycle of nemprim.sizing.timing with the word line at 1 ns: ODEN with the precharge release
-* at 0.5 ns, SEL open from 1.4 to 3.4 ns (T_SEL of 2 ns), ODEN down at 3.6 ns and precharge again at
-* 3.7 ns.
-VODEN ODEN 0 pwl(0 0 0.5n 0 0.55n {vdd} 3.6n {vdd} 3.65n 0)
-VSEL SEL 0 pwl(0 0 1.4n 0 1.45n {vdd} 3.4n {vdd} 3.45n 0)
+* at 0.5 ns, SEL open from 1.4 to 3.9 ns (T_SEL of 2.5 ns), ODEN down at 4.1 ns and precharge again at
+* 4.2 ns.
+VODEN ODEN 0 pwl(0 0 0.5n 0 0.55n {vdd} 4.1n {vdd} 4.15n 0)
+VSEL SEL 0 pwl(0 0 1.4n 0 1.45n {vdd} 3.9n {vdd} 3.95n 0)
 
 * The sources stand for the floating bit line as the read mux passes it. A cell that did not flip
 * discharges it at 0.6 V/ns, a good write leaves it 200 mV low. Being ideal, they take none of
 * the charge that the VDDH boost couples into XL and XR.
-VFAILL FAILL 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 3.7n 0 3.9n {vdd})
-VFAILR FAILR 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 3.7n 0 3.9n {vdd})
-VGOODL GOODL 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.2} 3.7n {vdd-0.2} 3.9n {vdd})
-VGOODR GOODR 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.2} 3.7n {vdd-0.2} 3.9n {vdd})
+VFAILL FAILL 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 4.2n 0 4.4n {vdd})
+VFAILR FAILR 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 4.2n 0 4.4n {vdd})
+VGOODL GOODL 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.2} 4.2n {vdd-0.2} 4.4n {vdd})
+VGOODR GOODR 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.2} 4.2n {vdd-0.2} 4.4n {vdd})
 
 * CC1 of four units, about 8.5 fF, and the generator's delay input, a round estimate
 CFAILL FAILL_N 0 10f
@@ -67,16 +67,16 @@ let vddh_min_v = vecmin(lows)
 let away = (abs(v(xfaill.vddh) - supply) gt 0.05) or (abs(v(xgoodl.vddh) - supply) gt 0.05)
 let away = away or (abs(v(xfailr.vddh) - supply) gt 0.05) or (abs(v(xgoodr.vddh) - supply) gt 0.05)
 let vddh_return_ns = (vecmax(time * away) - oden_s) * 1e9
-meas tran fail_l_reset find v(faill_n) at=4.5n
-meas tran fail_r_reset find v(failr_n) at=4.5n
+meas tran fail_l_reset find v(faill_n) at=5.0n
+meas tran fail_r_reset find v(failr_n) at=5.0n
 let fail_l_reset_v = fail_l_reset
 let fail_r_reset_v = fail_r_reset
 
 * NEGEN_B falls inside the SEL window and stays within 50 mV of vdd on a good write. VDDH stays
 * under the kit's 1.5 V, never sits 0.4 V under the sources of MH and MP2 at vdd, and is back
 * within the 1 ns of precharge.
-let pass_fail_l_fire_ns = fail_l_fire_ns ge 0 and fail_l_fire_ns le 2.0
-let pass_fail_r_fire_ns = fail_r_fire_ns ge 0 and fail_r_fire_ns le 2.0
+let pass_fail_l_fire_ns = fail_l_fire_ns ge 0 and fail_l_fire_ns le 2.5
+let pass_fail_r_fire_ns = fail_r_fire_ns ge 0 and fail_r_fire_ns le 2.5
 let pass_good_l_negen_min_v = good_l_negen_min_v ge (supply - 0.05)
 let pass_good_r_negen_min_v = good_r_negen_min_v ge (supply - 0.05)
 let pass_vddh_peak_v = vddh_peak_v gt supply and vddh_peak_v le 1.5

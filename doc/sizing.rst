@@ -39,7 +39,8 @@ Timing
 ``nemprim.sizing.timing.TIMING`` holds the control timing that every bench and the datasheet use. Times
 are in ns from the start of a cycle. The word line pulse T_WL is 5.0 ns and the precharge 1.0 ns. The
 array cycle adds the setup, the word line's delay and the two releases to them, and is 7.2 ns from one
-cycle's start to the next. T_SEL, the sense window, is 2.0 ns.
+cycle's start to the next. T_SEL, the sense window, is 2.5 ns, chosen by the detector study
+(doc/study.rst).
 
 +------+------------------------------------------------------+---------+
 | step | event                                                | time    |
@@ -50,7 +51,7 @@ cycle's start to the next. T_SEL, the sense window, is 2.0 ns.
 +------+------------------------------------------------------+---------+
 | 4    | SEL rises                                            | 1.4     |
 +------+------------------------------------------------------+---------+
-| 4    | SEL falls                                            | 3.4     |
+| 4    | SEL falls                                            | 3.9     |
 +------+------------------------------------------------------+---------+
 | 7    | WL falls                                             | 6.0     |
 +------+------------------------------------------------------+---------+
@@ -85,7 +86,7 @@ Devices
 |              | node precharge 0.5/0.13                                                      |
 +--------------+------------------------------------------------------------------------------+
 | detector     | MH three 0.15/1.0 in series, MPDL and MPDR 2.0/0.13, MR 1.0/0.13, MP2        |
-|              | 0.15/0.5, MN0 1.5/0.13, CC0 8 units, CS 3 units, first output inverter       |
+|              | 0.15/0.5, MN0 1.5/0.13, CC0 8 units, CS 2 units, first output inverter       |
 |              | 0.15/0.13 over 1.0/0.13                                                      |
 +--------------+------------------------------------------------------------------------------+
 | generator    | CC1 6 units, clamp 4.0/0.13, assist width from four 0.15/0.5 inverters       |
@@ -109,39 +110,43 @@ MPD's own threshold, sets the level that the detector senses from. CC0 is large 
 with a stated estimate of the VDDH well, which the signed-off runs leave out because the kit's Magic
 extraction gives no n-well capacitance.
 
-Made by ``python -m nemprim.sizing.detector`` on 2026-12-21 20:54 UTC. C_VDDH includes the two stated
-estimates that are not simulated: the VDDH well (5.0 x 3.0 um, 7.90 fF) and its wiring (20 um of
+Made by ``python -m nemprim.sizing.detector`` on 2026-12-23 05:28 UTC, with CC0 of 8 units and CS of
+2, the choice of the detector study (doc/study.rst). C_VDDH includes the two stated estimates that are
+not simulated: the VDDH well (5.0 x 3.0 um, 7.90 fF) and its wiring (20 um of
 Metal2, 1.36 fF from the area capacitances of the SG13G2 Process Specification, section 2.17).
 
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
 | corner | temp | MH     | MPD    | gap     | clamp   | divider  | headroom    | divider without  |
 |        | (C)  | (mV)   | (mV)   | (mV)    | (V)     | (V)      | (mV)        | the estimates (V)|
 +========+======+========+========+=========+=========+==========+=============+==================+
-| tt     | -40  | 419    | 273    | 147     | 1.173   | 1.293    | 120         | 1.414            |
+| tt     | -40  | 419    | 273    | 147     | 1.173   | 1.316    | 143         | 1.453            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| tt     | 85   | 349    | 108    | 241     | 1.008   | 1.292    | 284         | 1.411            |
+| tt     | 85   | 349    | 108    | 241     | 1.008   | 1.314    | 306         | 1.450            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ss     | -40  | 485    | 353    | 132     | 1.253   | 1.293    | 40          | 1.414            |
+| ss     | -40  | 485    | 353    | 132     | 1.253   | 1.316    | 62          | 1.453            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ss     | 85   | 417    | 196    | 222     | 1.095   | 1.292    | 196         | 1.411            |
+| ss     | 85   | 417    | 196    | 222     | 1.095   | 1.314    | 219         | 1.451            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ff     | -40  | 338    | 198    | 140     | 1.098   | 1.293    | 194         | 1.414            |
+| ff     | -40  | 338    | 198    | 140     | 1.098   | 1.315    | 217         | 1.453            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ff     | 85   | 265    | 28     | 237     | 0.928   | 1.291    | 363         | 1.411            |
+| ff     | 85   | 265    | 28     | 237     | 0.928   | 1.314    | 386         | 1.450            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| fs     | -40  | 452    | 313    | 139     | 1.213   | 1.293    | 80          | 1.414            |
+| fs     | -40  | 452    | 313    | 139     | 1.213   | 1.316    | 103         | 1.453            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| fs     | 85   | 383    | 152    | 231     | 1.052   | 1.292    | 240         | 1.412            |
+| fs     | 85   | 383    | 152    | 231     | 1.052   | 1.314    | 262         | 1.451            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| sf     | -40  | 379    | 236    | 143     | 1.136   | 1.293    | 157         | 1.414            |
+| sf     | -40  | 379    | 236    | 143     | 1.136   | 1.315    | 180         | 1.453            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| sf     | 85   | 307    | 68     | 239     | 0.968   | 1.291    | 323         | 1.411            |
+| sf     | 85   | 307    | 68     | 239     | 0.968   | 1.314    | 346         | 1.450            |
 +--------+------+--------+--------+---------+---------+----------+-------------+------------------+
 
 The gaps agree with the architecture's DC probe of the same sizes within 1.3 mV. The smallest headroom
-is 40 mV at ss -40 C, and it stays positive with a well of up to 12.3 fF. Without the estimates, as in
-the signed-off runs, the divider is 1.414 V and the schematic transient peaks at 1.33 to 1.38 V, under
-the 1.5 V of the vddh_peak row. The unit capacitance is checked against the Process Specification's
+is 62 mV at ss -40 C, and it stays positive with a well of up to 14.5 fF. Without the estimates, as in
+the signed-off runs, the divider is 1.453 V and the schematic transient peaks at 1.35 to 1.41 V, under
+the 1.5 V of the vddh_peak row. The same run gives the smallest headroom of every pair of 6 to 10
+units of CC0 over 1 to 3 of CS. The pairs with 11 mV or less (CC0 6 with CS 2 or 3, CC0 7 with CS 3)
+are those that fail the shmoo of doc/study.rst at ss_bcs -40 C, and CC0 7 over CS 2, with 33 mV,
+passes it. The unit capacitance is checked against the Process Specification's
 MIM figures, section 2.12, within 1 %.
 
 Loads
@@ -172,8 +177,8 @@ estimate of four cell widths (12.5 um) at the bit line's 0.141 fF/um.
 Write margin, separation and the negative level
 -----------------------------------------------
 
-Made by ``python -m nemprim.sizing.slice`` on 2026-12-21 23:10 UTC, with CC1 of six units. A run takes
-about 2 min on 8 cores.
+Made by ``python -m nemprim.sizing.slice`` on 2026-12-23 05:52 UTC, with CC1 of six units, CC0 of 8
+units, CS of 2 and T_SEL of 2.5 ns. A run takes about 2 min on 8 cores.
 The failing level is the highest word line level at which an unassisted write with the mux, driver and
 clamp in the path has not flipped the cell by the end of T_WL, searched to 5 mV for both data values;
 both gave the same level at every point. The margin is VWL less that level. The separation is the
@@ -190,25 +195,25 @@ generator_cap_halved fault.
 | corner | temp | failing | margin | separation | lossless | transient | half     | half      |
 |        | (C)  | WL (V)  | (mV)   | (mV)       | (mV)     | (mV)      | lossless | transient |
 +========+======+=========+========+============+==========+===========+==========+===========+
-| tt     | -40  | 0.658   | 182    | 437        | -206     | -187      | -116     | -97       |
+| tt     | -40  | 0.658   | 182    | 466        | -206     | -187      | -116     | -97       |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| tt     | 85   | 0.592   | 249    | 396        | -204     | -191      | -115     | -105      |
+| tt     | 85   | 0.592   | 249    | 404        | -204     | -191      | -115     | -105      |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ss     | -40  | 0.705   | 135    | 338        | -205     | -187      | -115     | -98       |
+| ss     | -40  | 0.705   | 135    | 375        | -205     | -187      | -115     | -98       |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ss     | 85   | 0.646   | 194    | 342        | -203     | -194      | -114     | -106      |
+| ss     | 85   | 0.646   | 194    | 390        | -203     | -194      | -114     | -106      |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ff     | -40  | 0.607   | 233    | 473        | -206     | -186      | -116     | -95       |
+| ff     | -40  | 0.607   | 233    | 476        | -206     | -186      | -116     | -95       |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ff     | 85   | 0.548   | 292    | 383        | -204     | -185      | -115     | -102      |
+| ff     | 85   | 0.548   | 292    | 381        | -204     | -185      | -115     | -102      |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| fs     | -40  | 0.607   | 233    | 411        | -206     | -194      | -116     | -103      |
+| fs     | -40  | 0.607   | 233    | 440        | -206     | -194      | -116     | -103      |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| fs     | 85   | 0.541   | 299    | 391        | -204     | -195      | -115     | -109      |
+| fs     | 85   | 0.541   | 299    | 395        | -204     | -195      | -115     | -109      |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| sf     | -40  | 0.705   | 135    | 455        | -205     | -177      | -116     | -90       |
+| sf     | -40  | 0.705   | 135    | 479        | -205     | -177      | -116     | -90       |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| sf     | 85   | 0.646   | 194    | 397        | -203     | -185      | -115     | -99       |
+| sf     | 85   | 0.646   | 194    | 408        | -203     | -185      | -115     | -99       |
 +--------+------+---------+--------+------------+----------+-----------+----------+-----------+
 
 The transient level lies 9 to 29 mV above the lossless one, within a sixth of it, because the clamp is
@@ -231,25 +236,25 @@ write, and the last column is when that write flips.
 | corner | temp | latest assist   | detector (ns) | assisted flip (ns)|
 |        | (C)  | (ns)            |               |                   |
 +========+======+=================+===============+===================+
-| tt     | -40  | 4.0 or later    | 1.55          | 2.10              |
+| tt     | -40  | 4.0 or later    | 1.53          | 2.07              |
 +--------+------+-----------------+---------------+-------------------+
-| tt     | 85   | 4.0 or later    | 1.42          | 1.89              |
+| tt     | 85   | 4.0 or later    | 1.43          | 1.91              |
 +--------+------+-----------------+---------------+-------------------+
-| ss     | -40  | 4.0 or later    | 2.42          | 3.19              |
+| ss     | -40  | 4.0 or later    | 2.27          | 3.05              |
 +--------+------+-----------------+---------------+-------------------+
-| ss     | 85   | 4.0 or later    | 1.97          | 2.63              |
+| ss     | 85   | 4.0 or later    | 1.93          | 2.59              |
 +--------+------+-----------------+---------------+-------------------+
-| ff     | -40  | 4.0 or later    | 1.15          | 1.54              |
+| ff     | -40  | 4.0 or later    | 1.16          | 1.56              |
 +--------+------+-----------------+---------------+-------------------+
-| ff     | 85   | 4.0 or later    | 1.13          | 1.48              |
+| ff     | 85   | 4.0 or later    | 1.16          | 1.51              |
 +--------+------+-----------------+---------------+-------------------+
-| fs     | -40  | 4.0 or later    | 1.61          | 2.16              |
+| fs     | -40  | 4.0 or later    | 1.56          | 2.10              |
 +--------+------+-----------------+---------------+-------------------+
 | fs     | 85   | 4.0 or later    | 1.44          | 1.92              |
 +--------+------+-----------------+---------------+-------------------+
 | sf     | -40  | 4.0 or later    | 1.53          | 2.08              |
 +--------+------+-----------------+---------------+-------------------+
-| sf     | 85   | 4.0 or later    | 1.43          | 1.91              |
+| sf     | 85   | 4.0 or later    | 1.45          | 1.94              |
 +--------+------+-----------------+---------------+-------------------+
 
 At the word line stress the assist is useful to the end of the searched range, because both pass gates
@@ -278,9 +283,10 @@ stated in the deck. Loads are round estimates given in each deck, and the source
 +--------------+----------------------------------------------------------------------------------+
 | sense_amp    | a 50 mV split resolved both ways, DOUT 1 in 0.59 ns and 0 in 0.71 ns after SAE   |
 +--------------+----------------------------------------------------------------------------------+
-| detector     | NEGEN_B falls 0.58 ns after SEL on a line falling at 0.6 V/ns on either side,    |
-|              | stays at 0.90 V on a good write that left the line 200 mV low, VDDH peaks at     |
-|              | 1.36 V, dips to 0.56 V when ODEN falls and is back within 0.66 ns                |
+| detector     | NEGEN_B falls 0.61 ns after SEL on a line falling at 0.6 V/ns on either side,    |
+|              | stays at 0.90 V on a good write that left the line 200 mV low for the 2.5 ns of  |
+|              | T_SEL, VDDH peaks at 1.38 V, dips to 0.54 V when ODEN falls and is back within   |
+|              | 0.65 ns (run of 2026-12-23 05:53 UTC, CC0 8 and CS 2 units)                      |
 +--------------+----------------------------------------------------------------------------------+
 | generator    | NVSS -322 mV on 25 fF, back within 10 mV of ground after 1.24 ns, 28 mV with     |
 |              | 100 uA drawn while the clamp is on                                               |

@@ -34,7 +34,6 @@ XCC0G VDDH BOOST cap_cmim w=1.14u l=1.15u
 XCC0H VDDH BOOST cap_cmim w=1.14u l=1.15u
 XCSA VDDH VSS cap_cmim w=1.14u l=1.15u
 XCSB VDDH VSS cap_cmim w=1.14u l=1.15u
-XCSC VDDH VSS cap_cmim w=1.14u l=1.15u
 
 * sensing pair
 XMPDL OUT XL VDDH VDDH sg13_lv_pmos w=2u l=0.13u

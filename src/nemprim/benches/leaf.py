@@ -15,6 +15,11 @@ PASS = "pass_"
 
 ECHO = re.compile(r'^\s*echo\s+"?\s*([A-Za-z_][A-Za-z0-9_]*)\s*=', re.IGNORECASE)
 INCLUDE = re.compile(r"^(\s*\.inc(?:lude)?\s+)(\S+)(.*)$", re.IGNORECASE)
+MOS_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE)
+CAP_LINE = re.compile(r"^\.lib\s+cornerCAP\.lib\s+cap_typ\s*$", re.IGNORECASE)
+TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
 
 
 class BenchError(RuntimeError):
@@ -44,6 +49,28 @@ def absolute_includes(text, folder):
                 raise BenchError(f"line {number} includes {name}, and {path} is not a file")
             line = f"{match.group(1)}{path}{match.group(3)}"
         lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def at_corner(text, process, passive, temperature):
+    """The deck at another corner: its one MOS corner line, its MIM corner line if it has one, and its
+    one temperature line replaced. The pass lines stay those written for tt at 27 C."""
+    if process not in PROCESSES:
+        raise BenchError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    if passive not in PASSIVES:
+        raise BenchError(f"passive corner {passive!r} is not one of {', '.join(PASSIVES)}")
+    lines = text.splitlines()
+    found = {name: [index for index, line in enumerate(lines) if pattern.match(line.strip())]
+             for name, pattern in (("mos", MOS_LINE), ("cap", CAP_LINE), ("temp", TEMP_LINE))}
+    for name in ("mos", "temp"):
+        if len(found[name]) != 1:
+            raise BenchError(f"the deck holds {len(found[name])} {name} lines, not one, so its corner cannot be set")
+    if len(found["cap"]) > 1:
+        raise BenchError("the deck holds more than one MIM corner line")
+    lines[found["mos"][0]] = f".lib cornerMOSlv.lib mos_{process}"
+    lines[found["temp"][0]] = f".temp {temperature:g}"
+    for index in found["cap"]:
+        lines[index] = f".lib cornerCAP.lib cap_{passive}"
     return "\n".join(lines) + "\n"
 
 
@@ -88,12 +115,15 @@ def read_output(deck, text, names):
     return judge(deck, values, names)
 
 
-def run_deck(path, **options):
+def run_deck(path, corner=None, **options):
+    """Run a deck at tt 27 C, or at corner, a (process, passive, temperature) triple."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if corner is not None:
+        text = at_corner(text, *corner)
     names = figure_names(text)
     if not names:
         raise BenchError("the deck prints no figures")

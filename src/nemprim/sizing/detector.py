@@ -39,8 +39,8 @@ RESTORE_DRIVER_PULL = Device("sg13_lv_nmos", 0.3, 0.13)
 UNIT_WIDTH = 1.14
 UNIT_LENGTH = 1.15
 CC0_UNITS = 8
-CS_UNITS = 3
-CC0_CHOICES = (6, 7, 8, 9)
+CS_UNITS = 2
+CC0_CHOICES = (6, 7, 8, 9, 10)
 CS_CHOICES = (1, 2, 3)
 
 # the architecture's DC probe of MPD 2/0.13 against three 0.15/1.0 in series, in mV

@@ -16,7 +16,7 @@ class Timing:
     wordline_delay: float = 0.5
     wordline_pulse: float = 5.0
     sense_delay: float = 0.4
-    sense_window: float = 2.0
+    sense_window: float = 2.5
     release: float = 0.1
     precharge: float = 1.0
     amplifier_delay: float = 1.0

@@ -51,6 +51,8 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `make corners` | `signoff run` with `--only spec`, every specification row at every corner and temperature |
 | `make mc N=40` | the Monte Carlo write bench at N samples through `signoff sim`, with a short report in `build/mc`; N of 40 is what CI runs, a larger N adds sf at -40 C |
 | `make check-rings` | the project's ring-continuity check on every built layout |
+| `make study` | the detector study of `doc/study.rst` outside CI: the sweep of CS and T_SEL, the check of the failure-point search, the shmoo of CC0 and CS, the crossings and the report, raw CSV in `build/study`, plots and summary in `doc/study` (about 2 h on 8 cores) |
+| `make crossings` | the crossings part of the study alone: the write, Monte Carlo, SNM and leaf benches at every process corner with the other passive corner |
 
 ## Folders
 
@@ -67,11 +69,12 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `src/nemprim/netlist.py` | the SPICE netlist reader, flattening as ngspice names nets, and the pass-gate finder by connectivity |
 | `src/nemprim/measure` | the largest-square SNM measure, also the SNM bench's post script |
 | `src/nemprim/sizing` | hand sizing as code, and the hand calculations that `make test` sets against the benches |
+| `src/nemprim/study` | the detector study: slice variants with other CS and CC0, the failure-point search, the study's jobs, their runner and report |
 | `netlist` | hand-written schematics of the cells and the slice's leaves, the reference for LVS and benches |
 | `benches` | ngspice decks |
-| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `signoff` | the sign-off configuration, the locked limits, the pending list and the crossings study's configuration |
 | `tests` | pytest tests, `tests/cases` for inputs that the project writes, `tests/fixtures` for files from elsewhere, `tests/faults` for the planted faults |
-| `doc` | the layout library, bitcell, sizing and bench manuals and the design review table |
+| `doc` | the layout library, bitcell, sizing, bench and study manuals and the design review table |
 
 ## Use
 
