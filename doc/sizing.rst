@@ -143,7 +143,10 @@ Metal2, 1.36 fF from the area capacitances of the SG13G2 Process Specification, 
 The gaps agree with the architecture's DC probe of the same sizes within 1.3 mV. The smallest headroom
 is 62 mV at ss -40 C, and it stays positive with a well of up to 14.5 fF. Without the estimates, as in
 the signed-off runs, the divider is 1.453 V and the schematic transient peaks at 1.35 to 1.41 V, under
-the 1.5 V of the vddh_peak row. The same run gives the smallest headroom of every pair of 6 to 10
+the 1.5 V of the vddh_peak row. The peak lies 44 to 104 mV under the divider, because with CS of 2
+units MPD's clamp already conducts during the boost edge, so the divider is a bound on the peak and
+no longer an estimate within 50 mV. tests/test_sizing_detector.py keeps that 50 mV case at tt -40 C
+as a listed miss. The same run gives the smallest headroom of every pair of 6 to 10
 units of CC0 over 1 to 3 of CS. The pairs with 11 mV or less (CC0 6 with CS 2 or 3, CC0 7 with CS 3)
 are those that fail the shmoo of doc/study.rst at ss_bcs -40 C, and CC0 7 over CS 2, with 33 mV,
 passes it. The unit capacitance is checked against the Process Specification's

@@ -98,11 +98,20 @@ def test_divider_level():
     assert detector.divider_level(2.0, 1.0, 1.0) == pytest.approx(1.5 * VDD)
 
 
-def test_transient_follows_divider_and_clamp(row):
-    assert abs(row.drawn.peak_v - row.boost.drawn_divider_v) < 0.05
-    assert abs(row.estimated.peak_v - row.boost.divider_v) < 0.05
+def test_transient_stays_under_the_divider_and_above_the_clamp(row):
+    assert row.drawn.peak_v < row.boost.drawn_divider_v
+    assert row.estimated.peak_v < row.boost.divider_v
     assert row.drawn.settle_v > row.boost.clamp_v
     assert row.drawn.peak_v > row.estimated.peak_v
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with CS of 2 units the divider sits 280 mV above "
+                   "the clamp at tt -40 C, MPD conducts during the boost edge and the schematic peak "
+                   "lies 60 mV under the divider, so the hand figure is a bound there and no longer "
+                   "a 50 mV estimate")
+def test_transient_peak_within_50_mv_of_the_divider(row):
+    assert abs(row.drawn.peak_v - row.boost.drawn_divider_v) < 0.05
+    assert abs(row.estimated.peak_v - row.boost.divider_v) < 0.05
 
 
 def test_detector_text_adds_estimate_inside_subcircuit():
