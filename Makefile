@@ -34,7 +34,7 @@ N ?= 40
 mc: slice
 	$(PY) -m nemprim.benches.mc_report --samples $(N)
 
-# the detector study of doc/study.rst, outside CI; about 2 h on 8 cores
+# the detector study of doc/study.rst, outside CI; about 2.5 h on 8 cores
 study: slice
 	$(PY) -m nemprim.study.run sweep
 	$(PY) -m nemprim.study.run check

@@ -383,7 +383,7 @@ the model holds. Every cell starts from its state by ``.ic``, and each output la
 One transient runs every cycle of the pattern, one word per array cycle of 7.2 ns from
 ``TIMING.cycle``: the write bench's cycle from the precharge release to the end of the next precharge.
 A write cycle is the write bench's with the detector working (PCH_B, COL, WREN and ODEN from 0.5 ns,
-the word line from 1.0 to 6.0 ns, SEL from 1.4 to 3.4 ns), and D changes at the start of the cycle,
+the word line from 1.0 to 6.0 ns, SEL from 1.4 to 3.9 ns), and D changes at the start of the cycle,
 while the precharge is on. A read cycle releases the precharge and raises COL and the word line at the
 same times, raises SAE at TIMING's amplifier time, 1.0 ns after the word line, and lowers it with the
 controls at 6.1 ns. The bench reads DOUT[3:0] 50 ps before the end of each read cycle, when the latch
@@ -555,59 +555,60 @@ the peak comes after the word line rises.
 Results on the schematic
 ------------------------
 
-Made by ``signoff run signoff/nbl_slice.toml`` of 2026-12-22 14:14 UTC, on the schematic netlists,
-with each corner's own resistor and capacitor corner (ss and fs with wcs, ff and sf with bcs) and the
-two crossings of the locked limits, ss_bcs and ff_wcs.
+Made by ``signoff run signoff/nbl_slice.toml`` in ``.ci/run`` of 091248e on a clean clone on
+2026-12-23, on the schematic netlists, with each corner's own resistor and capacitor corner (ss and fs
+with wcs, ff and sf with bcs) and the two crossings of the locked limits, ss_bcs and ff_wcs. The
+detector has CC0 of 8 units, CS of 2 and T_SEL of 2.5 ns, the choice of the detector study
+(doc/study.rst).
 
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
 | corner | temp | time_ns | nbl_level | vddh    | assist | separ- | boundary | pass   | quiet,  |
 |        | (C)  |         | _mv       | _peak_v | _delay | ation  | _mv      | gate   | late    |
 |        |      |         |           |         | _ns    | _mv    |          | _mv    |         |
 +========+======+=========+===========+=========+========+========+==========+========+=========+
-| tt     | -40  | 2.45    | -217      | 1.397   | 1.92   | 382    | 185      | 230    | 0, 0    |
+| tt     | -40  | 2.43    | -216      | 1.433   | 1.91   | 404    | 185      | 230    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| tt     | 85   | 2.22    | -217      | 1.381   | 1.85   | 289    | 245      | 300    | 0, 0    |
+| tt     | 85   | 2.23    | -217      | 1.412   | 1.89   | 296    | 245      | 300    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss     | -40  | 3.66    | -227      | 1.407   | 2.83   | 236    | 135      | 170    | 0, 0    |
+| ss     | -40  | 3.48    | -231      | 1.446   | 2.67   | 296    | 135      | 170    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss     | 85   | 2.99    | -229      | 1.401   | 2.38   | 261    | 195      | 240    | 0, 0    |
+| ss     | 85   | 2.99    | -230      | 1.440   | 2.37   | 306    | 195      | 240    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | -40  | 1.85    | -196      | 1.388   | 1.48   | 379    | 230      | 290    | 0, 0    |
+| ff     | -40  | 1.90    | -187      | 1.415   | 1.52   | 402    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | 85   | 1.77    | -206      | 1.378   | 1.38   | 342    | 295      | 350    | 0, 0    |
+| ff     | 85   | 1.81    | -203      | 1.404   | 1.42   | 345    | 295      | 350    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| fs     | -40  | 2.65    | -229      | 1.408   | 2.59   | 307    | 230      | 290    | 0, 0    |
+| fs     | -40  | 2.67    | -231      | 1.446   | 2.65   | 312    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| fs     | 85   | 2.66    | -228      | 1.391   | 2.22   | 344    | 300      | 360    | 0, 0    |
+| fs     | 85   | 2.72    | -224      | 1.423   | 2.27   | 360    | 300      | 360    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| sf     | -40  | 2.51    | -186      | 1.380   | 1.92   | 378    | 135      | 170    | 0, 0    |
+| sf     | -40  | 2.51    | -195      | 1.416   | 1.93   | 398    | 135      | 170    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| sf     | 85   | 2.28    | -199      | 1.365   | 1.76   | 347    | 195      | 240    | 0, 0    |
+| sf     | 85   | 2.31    | -194      | 1.394   | 1.80   | 364    | 195      | 240    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss_bcs | -40  | 5.15    | +7.6      | 1.383   | 5.15   | 239    | 135      | 170    | 2, 0    |
+| ss_bcs | -40  | 3.79    | -198      | 1.422   | 2.96   | 302    | 135      | 170    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss_bcs | 85   | 3.20    | -201      | 1.380   | 2.58   | 268    | 195      | 240    | 0, 0    |
+| ss_bcs | 85   | 3.19    | -200      | 1.417   | 2.57   | 325    | 195      | 240    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff_wcs | -40  | 1.79    | -228      | 1.412   | 1.40   | 363    | 230      | 290    | 0, 0    |
+| ff_wcs | -40  | 1.79    | -224      | 1.440   | 1.43   | 372    | 230      | 290    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff_wcs | 85   | 1.70    | -229      | 1.398   | 1.31   | 335    | 295      | 350    | 0, 0    |
+| ff_wcs | 85   | 1.73    | -219      | 1.427   | 1.34   | 338    | 295      | 350    | 0, 0    |
 +--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
 
-No nominal write fired the detector (false_assist 0 everywhere). At ss_bcs -40 C the detector stayed
-quiet on the word line stress of both data values, the miss that design review C1 found with the
-earlier bench. Those writes did not flip, so time_ns and assist_delay_ns count the 5.15 ns to the end of
-the run and nbl_level_mv is the unassisted level. Both rows are on signoff/pending for that condition
-until the crossings and study issue chooses CS, CC0 and T_SEL again. Every other condition meets every
-row.
+No nominal write fired the detector (false_assist 0 everywhere), and every stressed write of both
+data values was detected and flipped within T_WL at every condition. At ss_bcs -40 C, where design
+review C1 found the detector quiet on the word line stress with CS of 3 units and T_SEL of 2.0 ns,
+the assist now comes 2.96 ns after the word line and the cell flips at 3.78 ns. Every condition meets
+every row.
 
 +--------------------+----------------------------------+-----------------+--------------------+
-| row                | worst figure where met           | limit           | margin             |
+| row                | worst figure                     | limit           | margin             |
 +====================+==================================+=================+====================+
-| nbl_level          | -229.42 mV at ss 85 C            | -250 to -100 mV | 20.6 mV            |
+| nbl_level          | -231.45 mV at fs -40 C           | -250 to -100 mV | 18.6 mV            |
 +--------------------+----------------------------------+-----------------+--------------------+
-| write_time         | 3.663 ns at ss -40 C             | 5 ns            | 1.34 ns            |
+| write_time         | 3.785 ns at ss_bcs -40 C         | 5 ns            | 1.22 ns            |
 +--------------------+----------------------------------+-----------------+--------------------+
-| vddh_peak          | 1.412 V at ff_wcs -40 C          | 1.5 V           | 88 mV              |
+| vddh_peak          | 1.446 V at ss -40 C              | 1.5 V           | 54 mV              |
 +--------------------+----------------------------------+-----------------+--------------------+
 | missed_detection   | 0 in all 80 samples              | 0               | none missed        |
 +--------------------+----------------------------------+-----------------+--------------------+
@@ -620,53 +621,49 @@ at ff_wcs -40 C against the bench's 1.3875 and 1.4118 V, and at 1.4077 V at fs -
 The error is on the safe side of the row, and tests/test_vddh_peak.py holds it under 15 mV at
 ff -40 C. With the step settled the worst peak is 1.408 V at fs -40 C, a margin of 92 mV. The 1.3974 V
 that the earlier bench gave at ff -40 C is the same ringing, larger there: its boost drive overshot to
-0.93 V at 0.96 ns, with and without ``uic``.
+0.93 V at 0.96 ns, with and without ``uic``. These probe figures were made with CS of 3 units. With CS of 2 the bench's
+worst peak is 1.446 V at ss and fs -40 C, where the peak comes after the word line rises.
 
 In the 80 samples of tt at -40 and 85 C no write at VWL failed without assist and the detector fired
-on none, so the assist rate was 0 per write at both temperatures. The static boundary_mv ran from 103.7 to
-215.4 mV (mean 171.4) at -40 C and from 162.3 to 283.5 mV (mean 234.3) at 85 C. A sample took 11.2
-analyses on average.
+on none, so the assist rate was 0 per write at both temperatures. The static boundary_mv ran from 99.3 to
+220.6 mV (mean 171.8) at -40 C and from 162.3 to 283.5 mV (mean 234.4) at 85 C. A sample took 11.2
+analyses on average at -40 C and 11.3 at 85 C.
 
 Energy, leakage and sensing
 ---------------------------
 
-The energy figures are from ``signoff run signoff/nbl_slice.toml --only spec`` of 2026-12-22
-21:21 UTC, and the leakage and sensing figures from ``signoff run signoff/nbl_slice.toml`` of 15:36 UTC,
-all on the schematic netlists. The later run gave the same leakage and sensing figures. All three rows
+The energy figures are from ``signoff run signoff/nbl_slice.toml`` in ``.ci/run`` of 091248e, with
+CS of 2 units and T_SEL of 2.5 ns, and the leakage and sensing figures from ``signoff run
+signoff/nbl_slice.toml`` of 2026-12-22 15:36 UTC, all on the schematic netlists. The run of 091248e
+gave the same worst leakage and word line time. All three rows
 are stretch rows, printed and gating nothing.
 
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
 | corner | temp | write_good_fj | write_assisted_fj | write_always_fj | write_ratio | write_ratio_quiet |
 |        | (C)  |               |                   |                 |             |                   |
 +========+======+===============+===================+=================+=============+===================+
-| tt     | 27   | 92.1          | 206.2             | 139.1           | 0.777       | 0.662             |
+| tt     | 27   | 92.9          | 205.3             | 139.2           | 0.780       | 0.667             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
-| ss     | -40  | 83.9          | 201.1             | 136.8           | 0.733       | 0.613             |
+| ss     | -40  | 85.1          | 205.0             | 136.8           | 0.745       | 0.622             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
-| ff     | 85   | 99.4          | 216.9             | 145.9           | 0.794       | 0.681             |
+| ff     | 85   | 100.3         | 217.2             | 145.9           | 0.799       | 0.687             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
-| fs     | 85   | 99.3          | 214.8             | 142.5           | 0.810       | 0.697             |
+| fs     | 85   | 100.6         | 215.3             | 142.5           | 0.819       | 0.706             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
-| sf     | -40  | 88.2          | 207.2             | 136.8           | 0.766       | 0.645             |
+| sf     | -40  | 88.9          | 206.2             | 136.8           | 0.770       | 0.650             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
-| ss_bcs | -40  | (82.8)        | (128.2, quiet)    | (134.9)         | none        | none              |
+| ss_bcs | -40  | 83.7          | 201.4             | 134.8           | 0.743       | 0.621             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
-| ff_wcs | 85   | 104.6         | 223.6             | 148.1           | 0.818       | 0.706             |
+| ff_wcs | 85   | 106.2         | 223.9             | 148.2           | 0.828       | 0.717             |
 +--------+------+---------------+-------------------+-----------------+-------------+-------------------+
 
-write_ratio meets the row's 0.81 at four of the six corners that give it and misses it at fs (0.8101)
-and ff_wcs (0.8185), where the nominal write costs most against the always-on one. The ratio assumes
-the highest assist rate that the assist_rate row allows. The 80 samples of mc_write gave a rate of 0,
-where the ratio is write_ratio_quiet, 0.61 to 0.71. A rescued write costs about twice a nominal one,
-because the detector's boost and the generator both work in it and the stressed word line lengthens
-the write.
-
-At ss_bcs the detector stayed quiet on both stressed writes (design review C1), so the bench gives no
-ratio there and exits 1 with "no write ratio, because the stressed write of 0 at 0.705 V left the
-detector quiet", and the same for data 1. signoff prints the write_energy row as not measured in one
-of seven runs, a note of a stretch row. The energies in brackets are the bench's note. The earlier
-bench printed 0.661 there, an unrescued write standing in for a rescued one, where rescued writes give
-about 0.74.
+write_ratio meets the row's 0.81 at five of the seven corners and misses it at fs (0.819) and ff_wcs
+(0.828), where the nominal write costs most against the always-on one. The ratio assumes the highest
+assist rate that the assist_rate row allows. The 80 samples of mc_write gave a rate of 0, where the
+ratio is write_ratio_quiet, 0.62 to 0.72. A rescued write costs about twice a nominal one, because the
+detector's boost and the generator both work in it and the stressed word line lengthens the write.
+At ss_bcs, where the detector stayed quiet before the detector study and the bench gave no ratio, it
+now gives 0.743.
 
 +--------+--------------------+-------------------+
 | corner | idle_na at -40 C   | idle_na at 85 C   |
@@ -709,22 +706,20 @@ is the word line driver's delay from its input edge.
 Faults
 ------
 
-Both faults of these rows ran in the same signoff run, and both runs finished. ``make test`` fails
+Both faults of these rows ran in ``.ci/run`` of 091248e, and both runs finished. ``make test`` fails
 when a planted fault's run timed out or broke off (``python -m nemprim.checks.fault_runs``), pending
 row or not, so that a listed miss always rests on a finished run.
 
 +-------------------------+---------------------------------------------------------------------------+
 | fault                   | outcome                                                                   |
 +=========================+===========================================================================+
-| generator_cap_halved    | not judged: nbl_level/schematic already fails at ss_bcs -40 C without the |
-|                         | fault, so signoff cannot see a catch. With three units of CC1 the level   |
-|                         | lay above -100 mV at six more conditions, the highest -79.0 mV at         |
-|                         | sf -40 C, and the fault is on signoff/pending until the crossing is mended |
+| generator_cap_halved    | caught by nbl_level/schematic: with three units of CC1 the level lay      |
+|                         | above -100 mV at 7 of the 14 conditions, the highest -81.0 mV at sf -40 C |
 +-------------------------+---------------------------------------------------------------------------+
 | detector_pair_min_width | not caught, a listed miss on signoff/pending: with MPDL and MPDR at       |
-|                         | 0.15 um none of the 80 samples missed, and the detector fired on 13 of    |
-|                         | 80 writes at VWL at -40 C (0.163 per write) and on 38 of 80 at 85 C       |
-|                         | (0.475), where the 2 um pair fired on none                                |
+|                         | 0.15 um none of the 80 samples missed, and the detector fired on 11 of    |
+|                         | 80 writes at VWL at -40 C (0.138 per write) and on 69 of 80 at 85 C       |
+|                         | (0.863), where the 2 um pair fired on none                                |
 +-------------------------+---------------------------------------------------------------------------+
 
 The narrow pair loads VDDH and the sense nodes less, so it fires earlier and more often, as design

@@ -66,11 +66,10 @@ Findings
        CC1 is an even number of equal units, so that its half can be drawn. If no design that meets
        every row fails at half the capacitor, the fault stays in as a listed miss and the design is
        not changed for it.
-     - On the schematic. CC1 is six equal units. In ``signoff run signoff/nbl_slice.toml`` of
-       2026-12-22 14:14 UTC the fault generator_cap_halved (three units) left the level above -100 mV
-       at six of the thirteen conditions that the design meets, the highest -79.0 mV at sf -40 C. signoff
-       cannot judge the catch while nbl_level/schematic fails at ss_bcs -40 C without the fault, so the
-       fault is on signoff/pending. The extracted bench is still to come.
+     - On the schematic. CC1 is six equal units. In ``.ci/run`` of 091248e, with the detector of the
+       detector study meeting nbl_level at all 14 conditions, the fault generator_cap_halved (three
+       units) left the level above -100 mV at 7 of them, the highest -81.0 mV at sf -40 C, and signoff
+       caught it. The extracted bench is still to come.
    * - R4. A detector pair of minimum width fires earlier.
      - Stressed write at tt -40 and 85 C, ss -40 C, sf -40 C and ff 85 C, with CC0 and CS of one to
        three units. A 0.15 um pair fired 0.4 to 1.5 ns before a 1 um pair in every case (1.96 against
@@ -81,9 +80,10 @@ Findings
      - The fault goes onto the schematic as soon as the detector exists. If no detector that meets
        every row catches it, the case stays in as a listed miss. T_SEL and the device sizes are not
        changed to catch it.
-     - Listed miss. The fault detector_pair_min_width runs in CI and is not caught on the schematic
-       (same run): none of the 80 samples missed, and the narrow pair fired on 13 of 80 writes at VWL
-       at -40 C and 38 of 80 at 85 C, against none with the 2 um pair. It stands on signoff/pending
+     - Listed miss. The fault detector_pair_min_width runs in CI and is not caught on the schematic.
+       In ``.ci/run`` of 091248e, with CS of 2 units and T_SEL of 2.5 ns, none of the 80 samples
+       missed, and the narrow pair fired on 11 of 80 writes at VWL at -40 C and 69 of 80 at 85 C,
+       against none with the 2 um pair. It stands on signoff/pending
        with these figures, and the design is not changed to catch it. ``make test`` fails when the
        fault's run did not finish, so the figures always come from a finished run.
    * - R5. One minimum CC0 cannot lift VDDH to VDD + \|Vth,MPD\|, and the threshold gap of MH and
@@ -102,11 +102,13 @@ Findings
        cannot include it. The datasheet says that extraction leaves the well out.
      - Partly. The detector sizing (``python -m nemprim.sizing.detector``, run of 2026-12-21
        20:54 UTC, tests/test_sizing_detector.py) gives gaps of 132 to 241 mV for MPD 2/0.13 against
-       three 0.15/1.0 in series, and with CC0 of 8 units over CS of 3 a divider 40 mV or more above
-       MPD's clamp with a stated well estimate of 7.90 fF. In ``signoff run signoff/nbl_slice.toml``
+       three 0.15/1.0 in series. With CC0 of 8 units over CS of 2, the detector study's choice, the
+       run of 2026-12-23 05:28 UTC gives a divider 62 mV or more above MPD's clamp with a stated well
+       estimate of 7.90 fF. In ``signoff run signoff/nbl_slice.toml``
        of 2026-12-22 14:14 UTC vddh_peak_v, taken over the whole time ODEN is high, was at most
        1.412 V (ff_wcs -40 C) at the bench's step and 1.408 V (fs -40 C) with the step settled
-       (doc/benches.rst). vth_gap_mv of the write bench is still to come.
+       (doc/benches.rst), with CS of 3 units. With CS of 2, in ``.ci/run`` of 091248e, it was at
+       most 1.446 V (ss -40 C). vth_gap_mv of the write bench is still to come.
    * - R6. The unassisted write margin at sf -40 C is about 40 mV.
      - A 5 ns write bisected with the mux, driver and clamp in the path failed below 0.731 V at
        tt -40 C and below 0.794 to 0.803 V at sf -40 C, against VWL = 0.84 V. With a pass gate
@@ -288,15 +290,22 @@ Findings
      - The write bench at ss -40 C with the bcs resistor and capacitor corners: the unassisted write
        of 0 at a word line of 0.705 V left the storage node at 0.72 V through the pulse, XR had fallen
        only to 0.71 V when SEL closed, and NEGEN_B never fell. At the plain ss -40 C corner the assist
-       came 2.95 ns after the word line, past SEL's close at 2.4 ns after it.
+       came 2.95 ns after the word line, past SEL's close at 2.4 ns after it. These were CS of 3 units
+       and T_SEL of 2.0 ns.
      - high
      - Two crossing corners, ss_bcs and ff_wcs, join the locked limits, and CS, CC0 and T_SEL are
        chosen again from the sweep and shmoo of the paper's figures 7 and 8 before the detector is
        drawn.
-     - Not yet mended. The crossings run in every row. In ``signoff run signoff/nbl_slice.toml`` of
-       2026-12-22 06:31 UTC the detector stayed quiet on the word line stress of both data values at
-       ss_bcs -40 C, so nbl_level and write_time fail there, on signoff/pending, and the crossings and
-       study issue mends it.
+     - Mended on the schematic, with one weakness left. The detector study (doc/study.rst) chose CC0
+       of 8 units, CS of 2 and T_SEL of 2.5 ns from the sweep and the shmoo of the paper's figures 7
+       and 8. In ``.ci/run`` of 091248e on a clean clone the write bench met nbl_level,
+       write_time and vddh_peak at all 14 conditions. At ss_bcs -40 C the assist came 2.96 ns after the
+       word line, the cell flipped at 3.785 ns and the driven bit line reached -197.9 mV. At ff_wcs the
+       level was -223.5 and -219.1 mV and VDDH at most 1.440 V. The crossings study of the same design
+       met nbl_level, write_time and vddh_peak at every process corner with the other passive corner,
+       but mc_write missed 2 of 40 samples at ss_bcs -40 C, both quiet on the pass-gate stress. The
+       missed_detection row is judged at tt only, and that miss is left open: a longer T_SEL fails the
+       detector leaf bench's good write and a larger CC0 brings false assists.
    * - U1. The cut only wins back the core that the fifth fault takes.
      - With five faults the detector fault gets one core, so at half cost a sample takes about 18 s and
        the run about 27 min, and an extracted sample 1.5 times slower nears signoff's 60 minute time-out.

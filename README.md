@@ -51,7 +51,7 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `make corners` | `signoff run` with `--only spec`, every specification row at every corner and temperature |
 | `make mc N=40` | the Monte Carlo write bench at N samples through `signoff sim`, with a short report in `build/mc`; N of 40 is what CI runs, a larger N adds sf at -40 C |
 | `make check-rings` | the project's ring-continuity check on every built layout |
-| `make study` | the detector study of `doc/study.rst` outside CI: the sweep of CS and T_SEL, the check of the failure-point search, the shmoo of CC0 and CS, the crossings and the report, raw CSV in `build/study`, plots and summary in `doc/study` (about 2 h on 8 cores) |
+| `make study` | the detector study of `doc/study.rst` outside CI: the sweep of CS and T_SEL, the check of the failure-point search, the shmoo of CC0 and CS, the crossings and the report, raw CSV in `build/study`, plots and summary in `doc/study` (its parts took about 2.5 h side by side on 8 cores on 2026-12-23) |
 | `make crossings` | the crossings part of the study alone: the write, Monte Carlo, SNM and leaf benches at every process corner with the other passive corner |
 
 ## Folders
