@@ -8,8 +8,10 @@ worker processes. A job returns plain figures, or raises when a run has no value
 import math
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from .. import netlist
 from ..benches import reduced, stress
@@ -241,8 +243,6 @@ def assisted_yield(folder, condition, design, unassisted, settings=search.Settin
 
 def brute_force(folder, condition, design, wordline, samples, seed, data=0):
     """Failures of the unassisted write at wordline over samples normal draws of the six shifts."""
-    import numpy
-
     slice_ = bench(folder, condition, design)
     generator = numpy.random.default_rng(seed)
     failed = 0
