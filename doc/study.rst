@@ -36,7 +36,8 @@ Method
 Every study job runs in a worker process with one ngspice instance of one thread and a run folder of
 its own under ``build/study/runs``. Sample n of a condition uses seed n, and the brute-force draw uses
 the fixed seeds 2026 to 2029. A finished job leaves its result in its folder, and a run started again
-on the same folder takes it from there. Variants of the slice differ from ``build/netlist`` only in the
+on the same folder takes it from there while the job, its arguments and the slice's netlist are the
+same. Variants of the slice differ from ``build/netlist`` only in the
 number of cap_cmim units of CC0 and CS (``nemprim.study.variants``), and T_SEL is the sense window of
 ``nemprim.sizing.timing``. The model headers are those that signoff writes for the same corner and
 seed.

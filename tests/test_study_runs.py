@@ -109,7 +109,7 @@ def test_missing_or_empty_csv_raises(tmp_path):
         run.read_csv(tmp_path / "sweep.csv")
 
 
-def test_finished_job_is_taken_from_its_folder(tmp_path):
+def test_finished_job_is_taken_from_its_folder_only_with_the_same_arguments(tmp_path):
     calls = []
 
     def job(folder, value):
@@ -117,8 +117,33 @@ def test_finished_job_is_taken_from_its_folder(tmp_path):
         return value * 2
 
     assert run._call((job, tmp_path, (3,))) == 6
-    assert run._call((job, tmp_path, (5,))) == 6
+    assert run._call((job, tmp_path, (3,))) == 6
     assert calls == [3]
+    assert run._call((job, tmp_path, (5,))) == 10
+    assert calls == [3, 5]
+
+
+def test_result_of_another_netlist_is_not_taken(tmp_path, monkeypatch):
+    source = tmp_path / "nbl_slice.sim.spice"
+    source.write_text("* one slice\n")
+    monkeypatch.setattr(run.variants, "SLICE", source)
+    calls = []
+
+    def job(folder):
+        calls.append(1)
+        return len(calls)
+
+    folder = tmp_path / "job"
+    folder.mkdir()
+    assert run._call((job, folder, ())) == 1
+    assert run._call((job, folder, ())) == 1
+    source.write_text("* another slice\n")
+    assert run._call((job, folder, ())) == 2
+
+
+def test_result_without_its_key_is_run_again(tmp_path):
+    (tmp_path / "result.pickle").write_bytes(__import__("pickle").dumps(6))
+    assert run._call((lambda folder: 7, tmp_path, ())) == 7
 
 
 def test_failed_job_names_its_folder(tmp_path):
@@ -168,3 +193,11 @@ def test_shmoo_mark_just_inside_and_past_each_limit(missed, rates, levels, vddh,
 def test_shmoo_mark_without_rates_raises():
     with pytest.raises(run.RunError):
         run.passes(0, [], [-150], 1.4)
+
+
+def test_summary_names_the_project_folder_relatively(tmp_path):
+    (tmp_path / "sweep.csv").write_text("condition,cs_units,tsel_ns,yield_sigma,unassisted_sigma,search_writes,"
+                                        "assist_rate,failed_writes\ntt -40 C,2,2.5,,7.675,24,0.0000,0\n")
+    (tmp_path / "sweep.stamp").write_text(f"python -m nemprim.study.run sweep --out {report.ROOT}/build/study\n")
+    text = report.summary(tmp_path)
+    assert "--out build/study" in text and str(report.ROOT) not in text

@@ -8,7 +8,6 @@ with its margin to the specification's limit.
 """
 
 import argparse
-import csv
 import statistics
 import subprocess
 import sys
@@ -19,6 +18,7 @@ from pathlib import Path
 
 from .. import spice
 from ..benches import leaf
+from .run import write_csv
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = "signoff/crossings.toml"
@@ -148,12 +148,8 @@ def collect(folder):
 
 
 def write_table(rows, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        for entry in rows:
-            writer.writerow({key: f"{value:.4g}" if isinstance(value, float) else value for key, value in entry.items()})
+    write_csv(path, [{key: f"{value:.4g}" if isinstance(value, float) else value for key, value in entry.items()}
+                     for entry in rows])
 
 
 def main(argv=None):
@@ -171,7 +167,9 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     write_table(rows, out / "crossings.csv")
-    (out / "crossings.stamp").write_text(f"python -m nemprim.study.crossings, started {started:%Y-%m-%d %H:%M} UTC\n")
+    # a collection runs nothing, so the stamp stays that of the run it read
+    if not args.collect:
+        (out / "crossings.stamp").write_text(f"python -m nemprim.study.crossings, started {started:%Y-%m-%d %H:%M} UTC\n")
     for entry in rows:
         print(", ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
                         for key, value in entry.items()))

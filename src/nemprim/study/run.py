@@ -7,6 +7,7 @@ land in CSV files in the output folder, the plots and a short summary in the rep
 
 import argparse
 import csv
+import hashlib
 import math
 import pickle
 import sys
@@ -18,7 +19,7 @@ from pathlib import Path
 from ..measure.write import LEVEL_WINDOW_MV
 from ..sizing import detector
 from ..sizing.timing import TIMING
-from . import search, writes
+from . import search, variants, writes
 from .variants import Condition
 from .writes import Design
 
@@ -49,19 +50,30 @@ class RunError(RuntimeError):
     """A study job without a value."""
 
 
+def job_key(function, args, source=None):
+    """What a job's result depends on: the job, its arguments and the slice's netlist."""
+    source = Path(source or variants.SLICE)
+    netlist = hashlib.sha256(source.read_bytes()).hexdigest() if source.is_file() else "no netlist"
+    return f"{function.__module__}.{function.__name__}{args!r} {netlist}"
+
+
 def _call(job):
-    """One job's result. A finished job leaves its result in its folder, and a run started again with
-    the same output folder takes it from there."""
+    """One job's result. A finished job leaves its result in its folder with its key, and a run started
+    again on the same folder takes it from there only while the job, its arguments and the slice's
+    netlist are the same."""
     function, folder, args = job
+    key = job_key(function, args)
     kept = Path(folder) / "result.pickle"
     if kept.is_file():
-        return pickle.loads(kept.read_bytes())
+        found = pickle.loads(kept.read_bytes())
+        if isinstance(found, tuple) and len(found) == 2 and found[0] == key:
+            return found[1]
     try:
         result = function(folder, *args)
     except Exception as error:
         # a worker's exception loses its traceback across the process boundary
         raise RunError(f"{folder}: {error}\n{traceback.format_exc()}") from None
-    kept.write_bytes(pickle.dumps(result))
+    kept.write_bytes(pickle.dumps((key, result)))
     return result
 
 

@@ -16,8 +16,9 @@ import numpy
 from .. import netlist
 from ..benches import reduced, stress
 from ..benches.slice import BenchError, Slice
+from ..measure import write as measure
 from ..measure.write import WriteError
-from ..sizing.timing import Timing
+from ..sizing.timing import EDGE, Timing
 from . import search, variants
 
 VDD = 0.9
@@ -129,7 +130,7 @@ class Design:
     @property
     def timing(self):
         t = Timing(sense_window=self.sense_window)
-        if t.select_off + 2 * 0.05 > t.wordline_off:
+        if t.select_off + 2 * EDGE > t.wordline_off:
             raise StudyError(f"T_SEL of {self.sense_window} ns closes SEL after the word line falls")
         return t
 
@@ -308,10 +309,10 @@ def stressed_writes(folder, condition, design, points):
     missed = sum(not (write.fired and write.flipped and write.flip_ns <= pulse) for write in stressed)
     return {
         "missed": missed,
-        "time_ns": max(write.flip_ns for write in nominal + stressed),
+        "time_ns": measure.slowest(nominal + stressed),
         "nbl_level_mv": max(write.driven_min_mv for write in stressed),
         "nbl_lowest_mv": min(write.driven_min_mv for write in stressed),
         "vddh_peak_v": max(write.vddh_peak_v for write in nominal + stressed),
-        "assist_delay_ns": max(write.assist_delay_ns if write.fired else write.run_ns for write in stressed),
+        "assist_delay_ns": max(measure.assist_delay(write) for write in stressed),
         "false_assist": sum(write.fired for write in nominal),
     }
