@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # the package is installed editable, so a copy of the project (a fault run) must put its own source first
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: slice drc lvs pex corners mc sizing leaves check-rings study crossings test clean
+.PHONY: slice drc lvs pex corners mc sizing leaves check-rings study crossings loads test clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,6 +45,11 @@ study: slice
 crossings: slice
 	$(PY) -m nemprim.study.crossings
 	$(PY) -m nemprim.study.report
+
+# the write and mc_write benches with the VDDH well and the bit line coupling, outside CI
+loads: slice
+	signoff extract $(CONFIG) bitcell_2x2
+	$(PY) -m nemprim.study.loads
 
 check-rings: slice
 	$(PY) -m nemprim.checks.rings build/gds

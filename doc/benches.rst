@@ -32,11 +32,20 @@ pulse T_WL of 5.0 ns.
 Every analysis starts from an operating point, without ``uic``, so no node starts at 0 V. The
 operating point is that of the idle slice, with the precharge on and every input low. Its time axis
 starts 0.1 ns before the precharge release. The cells of columns 1 to 3 hold a checkerboard set by
-``.ic``. The written column holds the opposite of the data value in every cell, which differs between
-the two data values of one run, so switches to two sources force those storage nodes while the
-operating point is found and open with the precharge release. A top-level element that names a
-subcircuit's inner net by its flattened path joins that net in ngspice, which is how the switches
-reach the cells. For the static trip a third pair of switches holds the floating bit line at VDD.
+``.ic``, but for the three half-selected cells of word line 0. The written column holds the opposite
+of the data value in every cell, which differs between the two data values of one run, so switches to
+two sources force those storage nodes while the operating point is found and open with the precharge
+release. A top-level element that names a subcircuit's inner net by its flattened path joins that net
+in ngspice, which is how the switches reach the cells. For the static trip a third pair of switches
+holds the floating bit line at VDD.
+
+The half-selected cells of word line 0 are forced by switches of their own, so that each write chooses
+what they discharge while the word line is high. With the neighbours ``discharging`` all three hold the
+written cell's old value, which empties the bit line facing the floating one: BLB1 for data 0, and for
+data 1 BL3 of the slice to the left, for which the bench closes the row on itself and takes the slice's
+own BL3. With the neighbours ``holding`` all three hold the new value, and that line stays at its
+precharge level. A write that chooses neither keeps the checkerboard. On the schematic without the
+coupling below the choice moves no figure by more than a few mV; it matters once the bit lines couple.
 The sense amplifier's output latch starts with DOUT low, also by ``.ic``. An operating point leaves
 that latch at its metastable point, where it draws about 1.4 uA until it falls out several ns into
 the run.
@@ -64,8 +73,14 @@ A write is judged from its waveforms by ``nemprim.measure.write``: it has flippe
 node has crossed half VDD towards the data and stays there at the end of the word line pulse. A run
 that only needs an outcome stops once the storage node is within a tenth of VDD of its new rail, which
 a cell that far along does not leave again. With the detector working it stops no earlier than 0.5 ns
-after SEL closes, when NEGEN_B has risen again. A write that has not flipped is timed to the end of its
-run, past the window. A run that stops before the pulse ends without that decisive flip is an error.
+after SEL closes, when no detection can begin any more. An assist still running then cannot undo the
+settled flip. A write that has not flipped is timed to the end of its run, past the window. A run that
+stops before the pulse ends without that decisive flip is an error.
+
+A write whose transient loses its timestep before its stop condition, or before its second time point,
+runs again with Gear integration in place of the trapezoidal rule, and a write that loses it with both
+is an error that names the write. Only the retry changes the method, so every write that keeps its
+step runs as before.
 
 Searches
 --------
@@ -96,16 +111,17 @@ failing point whose write flipped.
 write
 -----
 
-A run writes 0 and 1 at VWL with the detector working, then for each data value searches both
-stresses and runs the failing write again with the detector. Those four rescues and the two nominal
-writes run to the fall of the controls, for the figures below. A write that fails is a figure and
-never an error. A run has no value only when ngspice fails, a search finds no failing point or a
-failing write did not fail.
+A run writes 0 and 1 at VWL with the detector working, each with the neighbours discharging and again
+with them holding, then for each data value searches both stresses and runs the failing write again
+with the detector. The searches and the four rescues run with the neighbours holding, where a
+neighbour cannot help the detector. The rescues and the four nominal writes run to the fall of the
+controls, for the figures below. A write that fails is a figure and never an error. A run has no value
+only when ngspice fails, a search finds no failing point or a failing write did not fail.
 
 +---------------------+-----------------------------------------------------------------------------+
 | figure              | meaning                                                                     |
 +=====================+=============================================================================+
-| time_ns             | the slowest flip of the two nominal and the four assisted writes, from the  |
+| time_ns             | the slowest flip of the four nominal and the four assisted writes, from the |
 |                     | word line's input edge; a write that did not flip counts with the time to   |
 |                     | the end of its run, more than 5 ns                                          |
 +---------------------+-----------------------------------------------------------------------------+
@@ -114,22 +130,28 @@ failing write did not fail.
 |                     | whether the assist fired or not                                             |
 +---------------------+-----------------------------------------------------------------------------+
 | vddh_peak_v         | the highest VDDH of all writes with the detector, over the whole time that  |
-|                     | ODEN is high, so that a peak before the word line rises counts              |
+|                     | ODEN is high, so that a peak before the word line rises counts; with the    |
+|                     | VDDH well attached, of the two nominal writes run again without it          |
 +---------------------+-----------------------------------------------------------------------------+
 | assist_delay_ns     | the latest NEGEN_B fall of the assisted writes, from the word line's input; |
 |                     | a detector that stayed quiet counts with the time to the end of the run     |
 +---------------------+-----------------------------------------------------------------------------+
+| assist_width_ns     | the shortest assist of the four assisted writes, from NEGEN_B's fall to the |
+|                     | last time NVSS comes back over -10 mV before the controls fall, 0 for a     |
+|                     | detector that stayed quiet; a note gives each write's                       |
++---------------------+-----------------------------------------------------------------------------+
 | quiet, late         | assisted writes whose detector stayed quiet, and whose detector fired but   |
 |                     | whose cell had not flipped by the end of T_WL                               |
 +---------------------+-----------------------------------------------------------------------------+
-| separation_mv       | the floating sense node at SEL's fall in the nominal write less in the      |
-|                     | rescued word line stress, the smaller of the two data values                |
+| separation_mv       | the floating sense node at SEL's fall in the nominal write, the lower of    |
+|                     | its two neighbour states, less in the rescued word line stress, the smaller |
+|                     | of the two data values                                                      |
 +---------------------+-----------------------------------------------------------------------------+
 | boundary_mv         | VWL less the failing word line level, the smaller of the two data values    |
 +---------------------+-----------------------------------------------------------------------------+
 | pass_gate_stress_mv | the smaller failing delvto rise of the two data values                      |
 +---------------------+-----------------------------------------------------------------------------+
-| false_assist        | 1 when the detector fired on a nominal write                                |
+| false_assist        | how many of the four nominal writes fired the detector                      |
 +---------------------+-----------------------------------------------------------------------------+
 | transients          | the analyses of the run, ramps included                                     |
 +---------------------+-----------------------------------------------------------------------------+
@@ -158,9 +180,10 @@ one that shows only in some mismatch samples needs the sample-by-sample comparis
 mc_write
 --------
 
-A sample writes 0 and 1 at VWL with the detector working. A write that fired the detector is run again
-without it, to learn whether the cell needed the assist. The sample then searches the pass-gate stress
-for both data values and runs each failing write with the detector. Every run of a sample stops once
+A sample writes 0 and 1 at VWL with the detector working and the neighbours discharging, where a false
+assist is likeliest. A write that fired the detector is run again without it, to learn whether the
+cell needed the assist. The sample then searches the pass-gate stress for both data values and runs
+each failing write with the detector, with the neighbours holding. Every run of a sample stops once
 its outcome is decided.
 
 +-----------------+----------------------------------------------------------------------------------+
@@ -555,62 +578,68 @@ the peak comes after the word line rises.
 Results on the schematic
 ------------------------
 
-Made by ``signoff run signoff/nbl_slice.toml`` in ``.ci/run`` of 091248e on a clean clone on
-2026-12-23, on the schematic netlists, with each corner's own resistor and capacitor corner (ss and fs
-with wcs, ff and sf with bcs) and the two crossings of the locked limits, ss_bcs and ff_wcs. The
-detector has CC0 of 8 units, CS of 2 and T_SEL of 2.5 ns, the choice of the detector study
-(doc/study.rst).
+Made by ``make loads`` of 2026-12-23 11:20 UTC without loads, which runs the write bench as CI does, on
+the schematic netlists, with each corner's own resistor and capacitor corner (ss and fs with wcs, ff and
+sf with bcs) and the two crossings of the locked limits, ss_bcs and ff_wcs. The detector has CC0 of 8
+units, CS of 2 and T_SEL of 2.5 ns, the choice of the detector study (doc/study.rst), and MN0 held by
+the NOR of SEL and O2, so that every assist runs its whole width.
 
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| corner | temp | time_ns | nbl_level | vddh    | assist | separ- | boundary | pass   | quiet,  |
-|        | (C)  |         | _mv       | _peak_v | _delay | ation  | _mv      | gate   | late    |
-|        |      |         |           |         | _ns    | _mv    |          | _mv    |         |
-+========+======+=========+===========+=========+========+========+==========+========+=========+
-| tt     | -40  | 2.43    | -216      | 1.433   | 1.91   | 404    | 185      | 230    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| tt     | 85   | 2.23    | -217      | 1.412   | 1.89   | 296    | 245      | 300    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss     | -40  | 3.48    | -231      | 1.446   | 2.67   | 296    | 135      | 170    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss     | 85   | 2.99    | -230      | 1.440   | 2.37   | 306    | 195      | 240    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | -40  | 1.90    | -187      | 1.415   | 1.52   | 402    | 230      | 290    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff     | 85   | 1.81    | -203      | 1.404   | 1.42   | 345    | 295      | 350    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| fs     | -40  | 2.67    | -231      | 1.446   | 2.65   | 312    | 230      | 290    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| fs     | 85   | 2.72    | -224      | 1.423   | 2.27   | 360    | 300      | 360    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| sf     | -40  | 2.51    | -195      | 1.416   | 1.93   | 398    | 135      | 170    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| sf     | 85   | 2.31    | -194      | 1.394   | 1.80   | 364    | 195      | 240    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss_bcs | -40  | 3.79    | -198      | 1.422   | 2.96   | 302    | 135      | 170    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ss_bcs | 85   | 3.19    | -200      | 1.417   | 2.57   | 325    | 195      | 240    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff_wcs | -40  | 1.79    | -224      | 1.440   | 1.43   | 372    | 230      | 290    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
-| ff_wcs | 85   | 1.73    | -219      | 1.427   | 1.34   | 338    | 295      | 350    | 0, 0    |
-+--------+------+---------+-----------+---------+--------+--------+----------+--------+---------+
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| corner | temp | time_ns | nbl_level | vddh    | assist | assist | separ- | boundary | pass   | quiet,  |
+|        | (C)  |         | _mv       | _peak_v | _delay | _width | ation  | _mv      | gate   | late    |
+|        |      |         |           |         | _ns    | _ns    | _mv    |          | _mv    |         |
++========+======+=========+===========+=========+========+========+========+==========+========+=========+
+| tt     | -40  | 2.44    | -216      | 1.432   | 1.93   | 1.09   | 407    | 185      | 230    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| tt     | 85   | 2.29    | -217      | 1.412   | 1.95   | 1.35   | 304    | 245      | 300    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ss     | -40  | 3.55    | -228      | 1.446   | 2.73   | 1.45   | 298    | 135      | 170    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ss     | 85   | 3.03    | -229      | 1.437   | 2.41   | 1.73   | 311    | 195      | 240    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ff     | -40  | 1.90    | -186      | 1.423   | 1.53   | 0.87   | 400    | 230      | 290    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ff     | 85   | 1.85    | -204      | 1.405   | 1.46   | 1.07   | 346    | 295      | 350    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| fs     | -40  | 2.69    | -230      | 1.445   | 2.73   | 1.14   | 319    | 230      | 290    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| fs     | 85   | 2.78    | -224      | 1.422   | 2.34   | 1.40   | 369    | 300      | 360    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| sf     | -40  | 2.58    | -186      | 1.414   | 1.99   | 1.09   | 420    | 135      | 170    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| sf     | 85   | 2.36    | -196      | 1.393   | 1.84   | 1.32   | 374    | 195      | 240    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ss_bcs | -40  | 3.87    | -198      | 1.418   | 3.04   | 1.45   | 304    | 135      | 170    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ss_bcs | 85   | 3.23    | -200      | 1.410   | 2.62   | 1.72   | 329    | 195      | 240    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ff_wcs | -40  | 1.83    | -220      | 1.449   | 1.45   | 0.88   | 382    | 230      | 290    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
+| ff_wcs | 85   | 1.76    | -216      | 1.426   | 1.38   | 1.08   | 334    | 295      | 350    | 0, 0    |
++--------+------+---------+-----------+---------+--------+--------+--------+----------+--------+---------+
 
-No nominal write fired the detector (false_assist 0 everywhere), and every stressed write of both
-data values was detected and flipped within T_WL at every condition. At ss_bcs -40 C, where design
-review C1 found the detector quiet on the word line stress with CS of 3 units and T_SEL of 2.0 ns,
-the assist now comes 2.96 ns after the word line and the cell flips at 3.78 ns. Every condition meets
-every row.
+No nominal write fired the detector in either neighbour state (false_assist 0 everywhere), and every
+stressed write of both data values was detected and flipped within T_WL at every condition. The assist
+ran 0.87 to 1.73 ns, longest at ss at 85 C, where the generator's four slow inverters are slowest.
+Against the CI run of 091248e, whose detector let SEL's close reset OUT and whose writes kept the
+checkerboard, the level moved by at most 9 mV (sf -40 C), the write time by at most 0.08 ns and the
+VDDH peak by at most 9 mV (ff_wcs -40 C), where the peak comes in the ringing of the boost edge
+described below. Every condition
+meets every row.
 
 +--------------------+----------------------------------+-----------------+--------------------+
 | row                | worst figure                     | limit           | margin             |
 +====================+==================================+=================+====================+
-| nbl_level          | -231.45 mV at fs -40 C           | -250 to -100 mV | 18.6 mV            |
+| nbl_level          | -229.5 mV at fs -40 C            | -250 to -100 mV | 20.5 mV            |
 +--------------------+----------------------------------+-----------------+--------------------+
-| write_time         | 3.785 ns at ss_bcs -40 C         | 5 ns            | 1.22 ns            |
+| write_time         | 3.870 ns at ss_bcs -40 C         | 5 ns            | 1.13 ns            |
 +--------------------+----------------------------------+-----------------+--------------------+
-| vddh_peak          | 1.446 V at ss -40 C              | 1.5 V           | 54 mV              |
+| vddh_peak          | 1.449 V at ff_wcs -40 C          | 1.5 V           | 51 mV              |
 +--------------------+----------------------------------+-----------------+--------------------+
 | missed_detection   | 0 in all 80 samples              | 0               | none missed        |
++--------------------+----------------------------------+-----------------+--------------------+
+| missed_detection   | 2 of 40 samples (14 and 34, both | 0               | unmet, on          |
+| _corners           | quiet) at ss_bcs -40 C           |                 | signoff/pending    |
 +--------------------+----------------------------------+-----------------+--------------------+
 
 VDDH peaks before the word line rises at ff and ff_wcs, where the boost drive's edge is fastest, and
@@ -621,13 +650,220 @@ at ff_wcs -40 C against the bench's 1.3875 and 1.4118 V, and at 1.4077 V at fs -
 The error is on the safe side of the row, and tests/test_vddh_peak.py holds it under 15 mV at
 ff -40 C. With the step settled the worst peak is 1.408 V at fs -40 C, a margin of 92 mV. The 1.3974 V
 that the earlier bench gave at ff -40 C is the same ringing, larger there: its boost drive overshot to
-0.93 V at 0.96 ns, with and without ``uic``. These probe figures were made with CS of 3 units. With CS of 2 the bench's
-worst peak is 1.446 V at ss and fs -40 C, where the peak comes after the word line rises.
+0.93 V at 0.96 ns, with and without ``uic``. These probe figures were made with CS of 3 units. In the
+run above the worst peak is 1.449 V at ff_wcs -40 C, in that ringing, and 1.446 V at ss -40 C, where
+the peak comes after the word line rises.
 
-In the 80 samples of tt at -40 and 85 C no write at VWL failed without assist and the detector fired
-on none, so the assist rate was 0 per write at both temperatures. The static boundary_mv ran from 99.3 to
-220.6 mV (mean 171.8) at -40 C and from 162.3 to 283.5 mV (mean 234.4) at 85 C. A sample took 11.2
-analyses on average at -40 C and 11.3 at 85 C.
+In the 80 samples of tt at -40 and 85 C of the same make loads run, without loads, no write at VWL
+failed without assist and the detector fired on none, so the assist rate was 0 per write at both
+temperatures. The static boundary_mv ran from 99.3 to 220.6 mV (mean 171.5) at -40 C and from 162.3 to
+283.5 mV (mean 234.4) at 85 C. A sample took 11.2 analyses on average at both temperatures. At ss_bcs
+-40 C, the short form of missed_detection_corners, samples 14 and 34 of the 40 missed, each with the
+detector quiet on one of its two pass-gate rescues, as in the detector study's draw.
+
+Loads
+-----
+
+The schematic lacks two loads that the drawn slice will carry, and both move the detector (design
+review V1 and V3). ``nemprim.benches.loads`` attaches them to the write and mc_write benches, the array
+benches (the coupling alone) and the study's slices, as options that signoff's parameters set:
+``--at well=1`` and ``--at coupling=1`` on ``signoff sim``, read by the benches as SIGNOFF_WELL and
+SIGNOFF_COUPLING, each a scale of 0 or more. CI sets neither, and judges the rows without them until
+the detector is mended with them in place. Each run's log says what it attached.
+
++----------+------------------------------------------------------------------------------------------+
+| load     | what is attached                                                                         |
++==========+==========================================================================================+
+| well     | a capacitor from VDDH to ground of the stated estimate of ``nemprim.sizing.detector``,   |
+|          | the VDDH well (7.90 fF) and its wiring (1.36 fF), 9.26 fF, in every run but the two      |
+|          | nominal writes that the write bench runs again without it for vddh_peak_v, its worse     |
+|          | case. Magic extracts no n-well capacitance, so the extracted slice takes it too          |
++----------+------------------------------------------------------------------------------------------+
+| coupling | capacitors between bit lines, read at run time from signoff's extraction of bitcell_2x2  |
+|          | (``signoff extract signoff/nbl_slice.toml bitcell_2x2``) and scaled from its two rows to |
+|          | sixteen: the BLB0 to BLB1 figure between each pair of facing lines and the larger BL to  |
+|          | BLB figure of its two columns within each column. On the bitcell of 375e81e these are    |
+|          | 7.94 fF and 0.705 fF                                                                     |
++----------+------------------------------------------------------------------------------------------+
+
+Odd columns are mirrored, so columns 0 and 1 face each other with BLB, 1 and 2 with BL, 2 and 3 with
+BLB, and neighbouring slices with BL3 and BL0. The bitcell places BL and BLB symmetrically about its
+centre, so every facing pair takes the tiling's BLB0 to BLB1 figure. In the array each slice's BL3
+faces the next slice's BL0 and the outer edges face nothing. A slice bench closes the row on itself,
+so that BL0 faces the slice's own BL3 as it would face the BL3 of a neighbouring slice holding the
+same pattern. An extracted netlist carries its own coupling and gets none added.
+
+``make loads`` runs ``python -m nemprim.study.loads``: the write bench at every corner of the locked
+limits at -40 and 85 C and mc_write with its 40 samples at tt at -40 and 85 C and at ss_bcs at -40 C,
+each with no load, the well, the coupling and both, through ``signoff sim`` on the schematic, six runs
+at once. It writes ``build/loads/write.csv`` and ``mc_write.csv`` and the generated
+``doc/loads/summary.txt``. The run of 2026-12-23 11:20 UTC, on this commit's detector with the whole
+assist, took 25 min and gave a value in every one of its 56 write runs and 480 samples:
+
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| corner | temp | false_assist                      | separation_mv                     |
+|        | (C)  +--------+--------+--------+--------+--------+--------+--------+--------+
+|        |      | none   | well   | coupl. | both   | none   | well   | coupl. | both   |
++========+======+========+========+========+========+========+========+========+========+
+| tt     | -40  | 0      | 0      | 2      | 2      | 407    | 419    | 17     | 32     |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| tt     | 85   | 0      | 0      | 2      | 2      | 304    | 304    | -86    | -91    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss     | -40  | 0      | 0      | 2      | 2      | 298    | 291    | -78    | -64    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss     | 85   | 0      | 0      | 2      | 2      | 311    | 321    | -97    | -83    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff     | -40  | 0      | 0      | 2      | 2      | 400    | 403    | -9     | -23    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff     | 85   | 0      | 0      | 2      | 2      | 346    | 332    | 10     | -14    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| fs     | -40  | 0      | 0      | 2      | 2      | 319    | 338    | -73    | -27    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| fs     | 85   | 0      | 0      | 2      | 2      | 369    | 372    | -86    | -74    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| sf     | -40  | 0      | 0      | 2      | 2      | 420    | 428    | 31     | 38     |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| sf     | 85   | 0      | 0      | 2      | 2      | 374    | 356    | -6     | -29    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss_bcs | -40  | 0      | 0      | 2      | 2      | 304    | 293    | -63    | -57    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss_bcs | 85   | 0      | 0      | 2      | 2      | 329    | 329    | -82    | -71    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff_wcs | -40  | 0      | 0      | 2      | 2      | 382    | 378    | -54    | -68    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff_wcs | 85   | 0      | 0      | 2      | 4      | 334    | 328    | -11    | -37    |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| corner | temp | nbl_level_mv                      | time_ns                           |
+|        | (C)  +--------+--------+--------+--------+--------+--------+--------+--------+
+|        |      | none   | well   | coupl. | both   | none   | well   | coupl. | both   |
++========+======+========+========+========+========+========+========+========+========+
+| tt     | -40  | -216   | -218   | -183   | -188   | 2.44   | 2.73   | 2.62   | 2.87   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| tt     | 85   | -217   | -220   | -190   | -190   | 2.29   | 2.32   | 2.42   | 2.39   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss     | -40  | -228   | -228   | -193   | -193   | 3.55   | 4.22   | 3.64   | 4.40   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss     | 85   | -229   | -230   | -199   | -199   | 3.03   | 3.34   | 3.06   | 3.41   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff     | -40  | -186   | -191   | -160   | -161   | 1.90   | 1.95   | 2.17   | 2.12   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff     | 85   | -204   | -194   | -163   | -158   | 1.85   | 1.76   | 1.98   | 1.87   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| fs     | -40  | -230   | -229   | -204   | -204   | 2.69   | 2.87   | 2.66   | 3.19   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| fs     | 85   | -224   | -226   | -205   | -203   | 2.78   | 2.66   | 2.38   | 2.48   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| sf     | -40  | -186   | -184   | -142   | -147   | 2.58   | 2.76   | 2.83   | 2.95   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| sf     | 85   | -196   | -198   | -154   | -154   | 2.36   | 2.31   | 2.53   | 2.43   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss_bcs | -40  | -198   | 8      | -157   | 8      | 3.87   | 5.15   | 4.01   | 5.15   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss_bcs | 85   | -200   | -200   | -168   | -164   | 3.23   | 3.61   | 3.31   | 3.74   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff_wcs | -40  | -220   | -224   | -200   | -201   | 1.83   | 1.84   | 2.01   | 1.96   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff_wcs | 85   | -216   | -224   | -200   | -197   | 1.76   | 1.70   | 1.87   | 1.77   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| corner | temp | vddh_peak_v                       | assist_width_ns                   |
+|        | (C)  +--------+--------+--------+--------+--------+--------+--------+--------+
+|        |      | none   | well   | coupl. | both   | none   | well   | coupl. | both   |
++========+======+========+========+========+========+========+========+========+========+
+| tt     | -40  | 1.432  | 1.432  | 1.429  | 1.429  | 1.09   | 1.10   | 1.10   | 1.10   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| tt     | 85   | 1.412  | 1.412  | 1.408  | 1.408  | 1.35   | 1.34   | 1.35   | 1.35   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss     | -40  | 1.446  | 1.444  | 1.444  | 1.441  | 1.45   | 1.45   | 1.45   | 1.45   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss     | 85   | 1.437  | 1.436  | 1.432  | 1.431  | 1.73   | 1.73   | 1.73   | 1.73   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff     | -40  | 1.423  | 1.423  | 1.418  | 1.418  | 0.87   | 0.88   | 0.88   | 0.87   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff     | 85   | 1.405  | 1.405  | 1.400  | 1.400  | 1.07   | 1.07   | 1.08   | 1.08   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| fs     | -40  | 1.445  | 1.445  | 1.444  | 1.444  | 1.14   | 1.14   | 1.14   | 1.13   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| fs     | 85   | 1.422  | 1.422  | 1.424  | 1.424  | 1.40   | 1.40   | 1.39   | 1.39   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| sf     | -40  | 1.414  | 1.414  | 1.408  | 1.408  | 1.09   | 1.09   | 1.09   | 1.10   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| sf     | 85   | 1.393  | 1.393  | 1.389  | 1.389  | 1.32   | 1.32   | 1.32   | 1.32   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss_bcs | -40  | 1.418  | 1.416  | 1.415  | 1.413  | 1.45   | 0.00   | 1.44   | 0.00   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ss_bcs | 85   | 1.410  | 1.409  | 1.405  | 1.405  | 1.72   | 1.72   | 1.73   | 1.72   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff_wcs | -40  | 1.449  | 1.449  | 1.442  | 1.442  | 0.88   | 0.88   | 0.89   | 0.88   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+| ff_wcs | 85   | 1.426  | 1.426  | 1.421  | 1.421  | 1.08   | 1.08   | 1.08   | 1.08   |
++--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
+
++--------+------+----------+---------+--------+-------+------+-------------+
+| corner | temp | loads    | samples | missed | quiet | late | assist rate |
+|        | (C)  |          |         |        |       |      | per write   |
++========+======+==========+=========+========+=======+======+=============+
+| tt     | -40  | none     | 40      | 0      | 0     | 0    | 0           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| tt     | -40  | well     | 40      | 0      | 0     | 0    | 0           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| tt     | -40  | coupling | 40      | 0      | 0     | 0    | 1           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| tt     | -40  | both     | 40      | 0      | 0     | 0    | 1           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| tt     | 85   | none     | 40      | 0      | 0     | 0    | 0           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| tt     | 85   | well     | 40      | 0      | 0     | 0    | 0.0375      |
++--------+------+----------+---------+--------+-------+------+-------------+
+| tt     | 85   | coupling | 40      | 0      | 0     | 0    | 1           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| tt     | 85   | both     | 40      | 0      | 0     | 0    | 1           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| ss_bcs | -40  | none     | 40      | 2      | 2     | 0    | 0           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| ss_bcs | -40  | well     | 40      | 1      | 1     | 0    | 0           |
++--------+------+----------+---------+--------+-------+------+-------------+
+| ss_bcs | -40  | coupling | 40      | 1      | 1     | 0    | 0.9875      |
++--------+------+----------+---------+--------+-------+------+-------------+
+| ss_bcs | -40  | both     | 40      | 0      | 0     | 0    | 0.9875      |
++--------+------+----------+---------+--------+-------+------+-------------+
+
+The coupling fires the detector on every nominal write with the neighbours discharging, at all 14
+conditions, with the well or without. The facing line falls by most of VDD within the window and
+pulls the floating line and its sense node down by a few hundred mV, and the clamp holds VDDH only one
+MPD threshold above VDD, so MPD conducts on that droop as on a failing cell's. The separation between
+a good write and a failing one falls from 291 to 428 mV to between -97 and +38 mV: a good write with a
+discharging neighbour now leaves its sense node lower than a failing write with a holding one. At
+ff_wcs 85 C with both loads the writes with the neighbours holding fired too (false_assist 4). The
+assist rate in mc_write goes from 0 to 0.99 or 1 per write. The coupling also makes the level less
+negative by 16 to 44 mV, the least -142.5 mV at sf -40 C, still inside the window.
+
+The well makes the boost slower where the clamp cannot settle VDDH within the window. At ss_bcs
+-40 C the detector stayed quiet on both word line stresses, so the driven bit line reached only
++7.5 mV and the write ran past T_WL, which misses nbl_level and write_time there. Elsewhere it delays
+the assist by up to 0.64 ns (ss -40 C) and meets every row. mc_write runs the pass-gate stress alone,
+where the well left one of the 40 samples at ss_bcs -40 C quiet, sample 14, against two without it.
+At tt 85 C it fired the detector on 3 of the 80 good writes at VWL, none of which failed without the
+assist, an assist rate of 0.0375 per write where the nominal write bench sees no false assist. A larger
+VDDH capacitance holds more charge to lift OUT once MPD conducts, so a small droop is enough there.
+VDDH peaks are read without the well and do not change. The assist runs its whole width in every
+loaded run that fired, 0.87 to 1.73 ns.
+
+With both loads the design misses nbl_level and write_time at ss_bcs -40 C and fires on good writes at
+every condition, which also takes the assist rate to 1 per write against the stretch row's 0.14. The mend is the next work on the
+detector. Until it lands CI judges the rows without the loads, because a row once met fails CI when
+it is missed.
+
+An earlier probe of 375e81e with half this coupling saw the write bench exit at ss_bcs 85 C with "the
+run has fewer than two time points" on the unassisted write of 1 at a word line of 0.64 V. It did not
+come back: that write at 0.63 to 0.65 V, with half the coupling with and without the closing pair,
+ran to a figure on 375e81e and on this commit, and ``signoff sim`` of the write bench at ss_bcs 85 C
+with half the coupling gave figures with and without the well. A write that loses its timestep before
+its second time point now runs again with Gear integration, and an error names the write when both
+methods lose it (tests/test_slice_bench.py). No case reproduces the exit, so no test holds it.
 
 Energy, leakage and sensing
 ---------------------------
@@ -776,7 +1012,7 @@ cycle. At tt 27 C on the schematic:
 +-------+----------------------------------------------------------------------------------+--------+
 | logic | WSEL_B and WSEL of column 0, the read select of the undriven side and its        | 44.7   |
 |       | inverse, the driven side's enable FL or FR, and the detector's ODEN_B, E2, E3,   |        |
-|       | BOOST, RESTORE_B and SEL_B, 55.2 fF in all, each taken to VDD once               |        |
+|       | BOOST, RESTORE_B and HOLD, 55.2 fF in all, each taken to VDD once                |        |
 +-------+----------------------------------------------------------------------------------+--------+
 | boost | VDD (CC0 (VDD - Vc) + C (dV - Vc)): CC0's bottom plate while the drive rises,    | 19.8   |
 |       | and VDDH filled back to VDD after the drive falls                                |        |

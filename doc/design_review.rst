@@ -11,6 +11,8 @@ Cases S1 to S4 came later from reading the plan and the specification, and T1 to
 reading after the first slice benches existed. No deck was run for them, and their severity is the
 project's own judgement. C1 came from a probe of the write bench at a crossing of the ranges, and U1
 to U4 from a fourth reading after mc_write was allowed to leave out the cells its writes cannot reach.
+V1 to V3 came from a fifth reading of the detector at its weakest crossing, with probes of 375e81e, and
+were measured again with the loads of ``make loads``.
 
 Each row gives the failing case, its severity, the fix now in the plan (for S1 to S4 and T1 to T5 the
 rule the part follows) and the test or run that covers it.
@@ -353,6 +355,53 @@ Findings
        row would fail its parent item for the missing layout (doc/benches.rst, write). In ``.ci/run``
        of 6806ea8 the guard printed 9e-6 mV, 9e-7 ps and 0, and the goal on cut_flip failed because
        signoff read 9e-7 ps as a lost unit prefix, which the write bench's as_printed now answers.
+   * - V1. The well that decides detection at ss and ss_bcs -40 C was left out.
+     - At ss and sf at -40 C the clamp is too slow to set VDDH within the window, so the divider does,
+       and the VDDH well and its wiring (9.26 fF, a stated estimate) lower it from 1.453 to 1.316 V.
+       The shmoo, the study and the CI rows ran without the well, since Magic extracts no n-well
+       capacitance.
+     - high
+     - The write and mc_write benches and the study's slices take the well's capacitance on VDDH as an
+       option, the stated estimate until the detector is drawn, with vddh_peak read from the nominal
+       writes run again without it. A repair must hold with the well.
+     - Measured, unmet with the load. ``make loads`` of 2026-12-23 11:20 UTC (doc/benches.rst, Loads):
+       with the well the detector stayed quiet on both word line stresses at ss_bcs -40 C, the level
+       reached +7.5 mV and the write ran past T_WL, missing nbl_level and write_time there. mc_write
+       missed 1 of 40 at ss_bcs -40 C (2 without the well) and fired on 3 of 80 good writes at tt
+       85 C. CI judges without the well until the detector's mend. tests/test_bench_loads.py holds the
+       well on in every run but the peak runs.
+   * - V2. SEL's close cut the assist short.
+     - MN0, gated by SEL's inverse, reset OUT as soon as SEL fell, and NEGEN_B rose about 0.5 ns later
+       with CC1's drive, so a detection near the window's end got a short assist. At ss_bcs -40 C the
+       probe's stressed writes fired 2.96 to 3.47 ns after the word line against SEL's close at
+       2.9 ns, and CC0 7 over CS 3 reached only -51 mV on the bit line.
+     - high
+     - MN0's gate is the NOR of SEL and O2, so once a detection has passed the first output inverter
+       SEL's close no longer resets OUT. MP2 holds OUT, NEGEN_B stays low until ODEN falls and a
+       0.3/0.13 NMOS on ODEN's inverse clears OUT. The generator's assist width then runs whole. The
+       write bench prints assist_width_ns and a note for each assisted write.
+     - Done on the schematic. benches/leaf_assist.sp gives a detection 0.23 ns before SEL's close an
+       assist of 1.107 ns, the width of an early one, and fails the detector of 375e81e (0.85 of the
+       width, NEGEN_B high again before ODEN falls), both in tests/test_leaf_benches.py with that
+       detector kept in tests/cases/assist_width. In ``make loads`` every assist that fired ran 0.87
+       to 1.73 ns, and the CI rows run with it.
+   * - V3. Coupling in the drawn tiling fires the detector on a good write.
+     - BLB0 faces BLB1 in the mirrored tiling, 7.94 fF over 16 rows from the extracted bitcell_2x2. In
+       a write of 0 the half-selected cell (0,1) storing 1 discharges BLB1 and pulls the floating BLB0
+       and XR down. A probe of 375e81e with that coupling reported a false assist at all 14
+       conditions.
+     - high
+     - The schematic write, mc_write, array and study benches take the extracted tiling's coupling as
+       an option, read from signoff's extraction at run time. The write bench runs each nominal write
+       with the half-selected cells discharging the line facing the floating one and again holding
+       it, and false_assist counts all four in CI now. The mend and a goal at 0 false assists follow
+       with the detector's repair.
+     - Measured, unmet with the load. In ``make loads`` of 2026-12-23 11:20 UTC the coupling fired the
+       detector on both nominal writes with the neighbours discharging at all 14 conditions (all four
+       at ff_wcs 85 C with the well), the separation fell from 291 to 428 mV to -97 to +38 mV and
+       mc_write's assist rate rose to 0.99 to 1 per write. Without the coupling, as in CI, no nominal
+       write fires in either neighbour state. tests/test_bench_loads.py reads the coupling from
+       tests/fixtures and fails on a missing or garbled extraction.
 
 Status
 ------

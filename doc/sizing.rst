@@ -18,6 +18,10 @@ The detector lifts VDDH with CC0 and lets MPDL and MPDR clamp it one threshold a
 After SEL opens, a floating line that keeps falling, because its cell did not flip, turns MPD on, and
 the charge stored on VDDH lifts OUT until the output stage pulls NEGEN_B low. The generator then drives
 CC1's bottom plate low, which pulls NVSS and the driven bit line below ground for one assist width.
+MN0's gate is the NOR of SEL and the output stage's second node, so once a detection has reached that
+node SEL's close no longer resets OUT. MP2 holds OUT from VDDH and NEGEN_B stays low until ODEN falls,
+when a small NMOS on ODEN's inverse clears OUT. An assist that has started so runs its whole width
+(design review V2).
 
 Three changes from the architecture's first plan came out of the sizing runs. They are listed here
 because the datasheet and the benches depend on them.
@@ -86,7 +90,8 @@ Devices
 |              | node precharge 0.5/0.13                                                      |
 +--------------+------------------------------------------------------------------------------+
 | detector     | MH three 0.15/1.0 in series, MPDL and MPDR 2.0/0.13, MR 1.0/0.13, MP2        |
-|              | 0.15/0.5, MN0 1.5/0.13, CC0 8 units, CS 2 units, first output inverter       |
+|              | 0.15/0.5, MN0 1.5/0.13 gated by a NOR2 of 0.6/0.13 PMOS and 0.3/0.13 NMOS,   |
+|              | OUT clear 0.3/0.13, CC0 8 units, CS 2 units, first output inverter           |
 |              | 0.15/0.13 over 1.0/0.13                                                      |
 +--------------+------------------------------------------------------------------------------+
 | generator    | CC1 6 units, clamp 4.0/0.13, assist width from four 0.15/0.5 inverters       |
@@ -269,7 +274,7 @@ budget is shorter, and the write bench searches it there.
 Leaf testbenches
 ----------------
 
-``make leaves`` runs the six decks ``benches/leaf_*.sp`` at tt 27 C through
+``make leaves`` runs the seven decks ``benches/leaf_*.sp`` at tt 27 C through
 ``python -m nemprim.benches.leaf``. Each prints its figures and a pass line for each against the range
 stated in the deck. Loads are round estimates given in each deck, and the sources are ideal.
 
@@ -286,10 +291,16 @@ stated in the deck. Loads are round estimates given in each deck, and the source
 +--------------+----------------------------------------------------------------------------------+
 | sense_amp    | a 50 mV split resolved both ways, DOUT 1 in 0.59 ns and 0 in 0.71 ns after SAE   |
 +--------------+----------------------------------------------------------------------------------+
-| detector     | NEGEN_B falls 0.61 ns after SEL on a line falling at 0.6 V/ns on either side,    |
+| detector     | NEGEN_B falls 0.64 ns after SEL on a line falling at 0.6 V/ns on either side,    |
 |              | stays at 0.90 V on a good write that left the line 200 mV low for the 2.5 ns of  |
-|              | T_SEL, VDDH peaks at 1.38 V, dips to 0.54 V when ODEN falls and is back within   |
-|              | 0.65 ns (run of 2026-12-23 05:53 UTC, CC0 8 and CS 2 units)                      |
+|              | T_SEL, VDDH peaks at 1.38 V, dips to 0.57 V when ODEN falls and is back within   |
+|              | 0.66 ns, NEGEN_B back at 0.89 V 0.9 ns after ODEN falls (run of 2026-12-23 11:29 |
+|              | UTC, CC0 8 and CS 2 units, MN0 held by the NOR of SEL and O2)                    |
++--------------+----------------------------------------------------------------------------------+
+| assist       | detector and generator together: a detection 0.23 ns before SEL closes gets an   |
+|              | assist of 1.107 ns, as long as one early in the window, and NEGEN_B stays low    |
+|              | until ODEN falls (run of 2026-12-23 11:29 UTC). With the detector of 375e81e,    |
+|              | whose SEL reset OUT, the same deck gives 0.85 of the early width and fails       |
 +--------------+----------------------------------------------------------------------------------+
 | generator    | NVSS -322 mV on 25 fF, back within 10 mV of ground after 1.24 ns, 28 mV with     |
 |              | 100 uA drawn while the clamp is on                                               |

@@ -1,6 +1,7 @@
 * voltage boosted fail detector of the slice. MH, MR, MPDL, MPDR, MP2 and the MR driver's PMOS sit in
 * the VDDH well. OUT is held low by MN0 until SEL, then charged from VDDH through MPDL or MPDR while the
-* floating bit line keeps falling; MP2 latches it and the output stage pulls NEGEN_B low.
+* floating bit line keeps falling. MP2 latches it, the output stage pulls NEGEN_B low, and NEGEN_B
+* stays low until ODEN falls.
 .subckt detector XL XR ODEN SEL NEGEN_B VDD VSS
 
 * ODEN inverse, and the boost drive three stages later so that MR is off before CC0 lifts VDDH
@@ -39,10 +40,15 @@ XCSB VDDH VSS cap_cmim w=1.14u l=1.15u
 XMPDL OUT XL VDDH VDDH sg13_lv_pmos w=2u l=0.13u
 XMPDR OUT XR VDDH VDDH sg13_lv_pmos w=2u l=0.13u
 
-* release MN0 and feedback MP2
-XSIP SEL_B SEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XSIN SEL_B SEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN0 OUT SEL_B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* MN0 holds OUT low until SEL opens. HOLD is the NOR of SEL and O2, so once a detection has passed
+* the first output inverter SEL's close no longer resets OUT, MP2 keeps it latched and the assist
+* runs its whole width. MNR clears OUT when ODEN falls at the end of the cycle.
+XHP1 HOLD1 SEL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XHP2 HOLD O2 HOLD1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XHN1 HOLD SEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XHN2 HOLD O2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMN0 OUT HOLD VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XMNR OUT ODEN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP2 OUT NEGEN_B VDD VDDH sg13_lv_pmos w=0.15u l=0.5u
 
 * output stage, three inverters to NEGEN_B; the first trips low so that a small charge on OUT fires it

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from nemprim import blocks
-from nemprim.benches import array, array_compare, patterns
+from nemprim.benches import array, array_compare, loads, patterns
 from nemprim.benches.array_compare import RecordError
 from nemprim.benches.slice import BenchError
 from nemprim.sizing.timing import EDGE, TIMING
@@ -189,6 +189,93 @@ def test_a_write_then_a_read_of_one_word_at_tt(tmp_path, composed_array):
     assert min(split for _, _, split in splits) > 0.2
     found = array.record(bench, samples, finals, splits)
     assert found["reads"] == [list(pattern.cycles[1].data)]
+
+
+TILING = """* bitcell_2x2, extracted by Magic
+.subckt bitcell_2x2 BL0 BLB0 BL1 BLB1 WL0 WL1 VDD VSS
+Cw0 BL0 BLB0 8.0e-17
+Cw1 BL1 BLB1 9.0e-17
+Cw2 BLB0 BLB1 1.0e-15
+Cw3 BL0 VSS 3.0e-16
+.ends bitcell_2x2
+"""
+
+
+def tiling(folder, text=TILING):
+    path = folder / "bitcell_2x2.spice"
+    path.write_text(text)
+    return path
+
+
+def coupling(deck):
+    """The deck's coupling capacitors in fF, by the unordered pair of their nets."""
+    found = {}
+    for line in deck.splitlines():
+        if line.startswith("cload_"):
+            _, a, b, value = line.split()
+            assert value.endswith("f")
+            found[frozenset((a, b))] = float(value[:-1])
+    return found
+
+
+def test_the_deck_couples_facing_lines_within_and_between_slices(tmp_path, composed_array):
+    # two rows of the tiling stand for sixteen, so every figure is eight times the tiling's
+    found = loads.read_coupling(tiling(tmp_path))
+    bench = array.Array(corner_header(tmp_path), composed_array, tmp_path, VDD, short_pattern(),
+                        loads=loads.Loads(0.0, found))
+    pairs = coupling(bench.deck())
+    net = lambda bit, name: f"xa.xslice{bit}.{name}"
+    facing = {frozenset((net(bit, a), net(bit, b))) for bit in range(4)
+              for a, b in (("blb0", "blb1"), ("bl1", "bl2"), ("blb2", "blb3"))}
+    facing |= {frozenset((net(bit, "bl3"), net(bit + 1, "bl0"))) for bit in range(3)}
+    within = {frozenset(bench.nets.bitlines[bit, column]) for bit in range(4) for column in range(4)}
+    assert set(pairs) == facing | within
+    assert frozenset((net(3, "bl3"), net(0, "bl0"))) not in pairs
+    assert all(pairs[pair] == pytest.approx(8.0) for pair in facing)
+    assert all(pairs[pair] == pytest.approx(0.72) for pair in within)
+    every_line = {line for pair in bench.nets.bitlines.values() for line in pair}
+    assert {line for pair in pairs for line in pair} == every_line
+
+
+def test_the_deck_holds_no_coupling_without_loads(tmp_path, composed_array):
+    bench = array.Array(corner_header(tmp_path), composed_array, tmp_path, VDD, short_pattern())
+    assert "cload" not in bench.deck()
+
+
+def test_the_array_takes_the_coupling_and_leaves_out_the_well(tmp_path):
+    environ = {"SIGNOFF_WELL": "1", "SIGNOFF_COUPLING": "0.5"}
+    found = array.array_loads("schematic", environ, tiling(tmp_path))
+    assert found.well_ff == 0
+    assert found.coupling.facing_ff == pytest.approx(4.0)
+    assert not any("well and wiring" in note for note in found.notes())
+    assert array.array_loads("extracted", environ, tiling(tmp_path)).coupling is None
+    assert array.array_loads("schematic", {}, tmp_path / "missing.spice") == loads.NONE
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    (TILING.replace("Cw2 BLB0 BLB1 1.0e-15", "Cw2 BLB0 BLB1"), "cannot read the wiring line"),
+    (TILING.replace("1.0e-15", "strong"), "has no capacitance"),
+    (TILING.replace("Cw2 BLB0 BLB1", "Cw2 BLB0 VDD"), "between BLB0 and BLB1"),
+    (TILING.replace(" WL0 WL1", ""), "no word line port"),
+])
+def test_a_missing_or_garbled_extraction_fails(tmp_path, text, message):
+    path = tmp_path / "bitcell_2x2.spice" if text is None else tiling(tmp_path, text)
+    with pytest.raises(loads.LoadsError, match=message):
+        array.array_loads("schematic", {"SIGNOFF_COUPLING": "1"}, path)
+
+
+def test_the_bench_fails_on_a_missing_extraction(monkeypatch, tmp_path, composed_array, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(corner_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(composed_array))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.9")
+    monkeypatch.setenv("SIGNOFF_PATTERN_WORDS", "16")
+    monkeypatch.setenv("SIGNOFF_COUPLING", "1")
+    monkeypatch.setattr(loads, "TILING", tmp_path / "bitcell_2x2.spice")
+    assert array.main(["march"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("array bench:") and "bitcell_2x2" in error
 
 
 def record(**change):

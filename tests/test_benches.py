@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nemprim.benches import mc_write, stress, write as write_bench
+from nemprim.benches import loads, mc_write, stress, write as write_bench
 from nemprim.measure import write as measure
 from nemprim.sizing.timing import TIMING
 
@@ -31,12 +31,15 @@ class Cell:
         self.rescues = rescues
         self.level = level
         self.runs = 0
+        self.loads = loads.NONE
+        self.calls = []
 
     def static_trip(self, data, stress=0.0):
         return None if self.trip is None else self.trip + stress
 
-    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
+    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
         self.runs += 1
+        self.calls.append((data, round(wordline, 4), mode, round(stress, 4), until, neighbours, well))
         flips = wordline > self.threshold + stress
         if mode == "detector" and not flips:
             if not self.detects:
@@ -80,7 +83,7 @@ def test_pass_gate_search_without_a_failing_point_raises():
 
 
 def test_write_bench_figures():
-    figures = write_bench.run(Cell())
+    figures, _ = write_bench.run(Cell())
     assert figures["nbl_level_mv"] == pytest.approx(-140.0)
     assert figures["time_ns"] == pytest.approx(2.0)
     assert 215 <= figures["boundary_mv"] <= 225
@@ -90,13 +93,13 @@ def test_write_bench_figures():
 
 @pytest.mark.parametrize("cell, quiet, late", [(Cell(detects=False), 4, 0), (Cell(rescues=False), 0, 4)])
 def test_write_bench_times_a_failed_rescue_past_the_window(cell, quiet, late):
-    figures = write_bench.run(cell)
+    figures, _ = write_bench.run(cell)
     assert figures["time_ns"] > 5 and (figures["quiet"], figures["late"]) == (quiet, late)
     assert figures["assist_delay_ns"] > 5 if quiet else figures["assist_delay_ns"] == pytest.approx(1.5)
 
 
 def test_write_bench_keeps_a_nominal_write_that_fails():
-    figures = write_bench.run(Cell(threshold=0.86, trip=0.85, detects=False))
+    figures, _ = write_bench.run(Cell(threshold=0.86, trip=0.85, detects=False))
     assert figures["time_ns"] > 5 and figures["false_assist"] == 0 and figures["quiet"] == 4
 
 
@@ -137,10 +140,10 @@ class OneWeakSide(Cell):
         super().__init__(**settings)
         self.weak_data = weak_data
 
-    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
+    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
         if data == self.weak_data:
             stress += 0.24
-        return super().transient(data, wordline, mode, stress, until)
+        return super().transient(data, wordline, mode, stress, until, neighbours, well)
 
 
 @pytest.mark.parametrize("weak_data", [0, 1])

@@ -83,7 +83,7 @@ class Variant:
     def static_trip(self, data, stress=0.0):
         return self.threshold - 0.005
 
-    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
+    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
         self.runs += 1
         fired = mode == "detector" and self.fires and (self.always or wordline <= self.threshold)
         flips = self.flips and (wordline > self.threshold or (fired and self.rescues))

@@ -102,3 +102,28 @@ def test_precharge_deck_runs():
     assert result.ok, result.failed
     assert 0 < result.values["restore_ns"] <= 1.0
     assert 0 < result.values["equalise_ns"] <= result.values["restore_ns"]
+
+
+@pytest.fixture(scope="module")
+def assist_runs(tmp_path_factory):
+    """The assist deck with the slice's detector, and with the detector that SEL's close resets."""
+    deck = ROOT / "benches" / "leaf_assist.sp"
+    folder = tmp_path_factory.mktemp("assist")
+    cut = folder / "leaf_assist.sp"
+    cut.write_text(deck.read_text().replace("../netlist/detector.spice",
+                                            str(ROOT / "tests" / "cases" / "assist_width" / "detector_reset_by_sel.spice"))
+                   .replace("../netlist/generator.spice", str(ROOT / "netlist" / "generator.spice")))
+    return leaf.run_deck(deck), leaf.run_deck(cut)
+
+
+def test_an_assist_that_sel_closes_on_runs_its_whole_width(assist_runs):
+    whole, _ = assist_runs
+    assert whole.ok, whole.failed
+    assert 0 < whole.values["late_before_close_ns"] < whole.values["late_width_ns"]
+    assert whole.values["late_width_ns"] == pytest.approx(whole.values["early_width_ns"], rel=0.1)
+
+
+def test_the_deck_fails_a_detector_that_sel_resets(assist_runs):
+    _, reset = assist_runs
+    assert set(reset.failed) == {"pass_width_ratio", "pass_late_held_v"}
+    assert reset.values["late_width_ns"] < 0.9 * reset.values["early_width_ns"]

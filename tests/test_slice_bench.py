@@ -86,3 +86,59 @@ def test_a_netlist_of_untold_kind_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(bench.BenchError, match="schematic or an extracted"):
         bench.netlist_kind(path)
+
+
+class LosingSession:
+    """A stand-in session whose analyses lose their timestep at the first point under the methods in losing."""
+
+    def __init__(self, losing, names):
+        self.losing = set(losing)
+        self.names = names
+        self.method = "trap"
+        self.commands = []
+        self.lost = False
+
+    def command(self, text, tolerated=()):
+        self.commands.append(text)
+        if text.startswith("option method="):
+            self.method = text.split("=")[1]
+        return []
+
+    def analysis(self, text, tolerated=()):
+        self.lost = self.method in self.losing
+        return ["doAnalyses: TRAN:  Timestep too small; initial timepoint"] if self.lost else []
+
+    def vector(self, name):
+        import numpy
+        if self.lost:
+            return numpy.array([0.0])
+        return numpy.linspace(0.0, 1e-9, 11) if name == "time" else numpy.zeros(11)
+
+
+@pytest.fixture
+def bench_with(composed, tmp_path):
+    def make(losing):
+        bench = Slice(tmp_path / "header.spice", composed, tmp_path, 0.9)
+        bench.layout = Layout(composed)
+        bench.session = LosingSession(losing, bench._signals())
+        return bench
+    return make
+
+
+def test_a_write_that_loses_its_first_step_runs_again_with_gear(bench_with):
+    bench = bench_with({"trap"})
+    waves = bench._write_run("write 1", "tran 25p 5n 0 50p", "stop when time > 1n when q > 0.81")
+    assert len(waves.time) == 11
+    commands = bench.session.commands
+    assert commands.count("stop when time > 1n when q > 0.81") == 2 and commands[-1] == "option method=trap"
+
+
+def test_a_write_that_every_method_loses_is_a_named_error(bench_with):
+    with pytest.raises(BenchError, match="lost its timestep with each integration method, trap, gear"):
+        bench_with({"trap", "gear"})._write_run("write 1", "tran 25p 5n 0 50p", None)
+
+
+def test_a_write_that_keeps_its_step_runs_once(bench_with):
+    bench = bench_with(set())
+    bench._write_run("write 1", "tran 25p 5n 0 50p", None)
+    assert not any(command.startswith("option method") for command in bench.session.commands)

@@ -11,6 +11,9 @@ Every input is driven from an ideal source through two kit inverters. Each data 
 bench's driver, and the word lines and the shared controls have one four times as wide, so that every
 slice sees the drive it has in the write bench. The word line drivers' last stage runs from the word
 line supply at VWL.
+
+SIGNOFF_COUPLING adds the bit line coupling of nemprim.benches.loads to the schematic, within each
+slice and between the facing lines of neighbouring ones. The bench attaches no VDDH well load.
 """
 
 import argparse
@@ -27,6 +30,7 @@ from .. import blocks, netlist
 from ..ngspice import Session
 from ..sizing.timing import EDGE, TIMING
 from ..spice import SpiceError
+from . import loads as attached
 from . import patterns
 from .slice import (DRIVER, VWL_DROP, BenchError, environment, netlist_kind, print_figures, pulse_points,
                     pwl_text)
@@ -131,7 +135,7 @@ class Array:
     """The array with its drivers in one ngspice instance, for one pattern on its words."""
 
     def __init__(self, header, netlist_path, folder, vdd, pattern, timing=TIMING, step_ps=MAXIMUM_STEP_PS,
-                 options=OPTIONS):
+                 options=OPTIONS, loads=attached.NONE):
         self.header = Path(header)
         self.netlist = Path(netlist_path)
         self.folder = Path(folder)
@@ -140,6 +144,7 @@ class Array:
         self.timing = timing
         self.step_ps = step_ps
         self.options = options
+        self.loads = loads
         self.nets = find_nets(self.netlist)
         self.seconds = None
         self.iterations = None
@@ -165,6 +170,8 @@ class Array:
             supply = "wlsup" if port.startswith("WL") else "vdd"
             lines.append(f"xdrv_{port.lower()} {source} {port} {supply} vdd vss bench_driver_shared")
         lines.append("xa " + " ".join(blocks.array_ports()) + " nbl_array")
+        # the array's outer edges face nothing, so the outer slices' lines are not wrapped round
+        lines += self.loads.coupling_lines([f"xa.xslice{bit}." for bit in range(blocks.SLICES)])
 
         # every cell from its stated state, and DOUT low, since an operating point would leave the
         # output latches at their metastable point
@@ -279,6 +286,13 @@ def words_from_environment():
         raise BenchError(f"SIGNOFF_PATTERN_WORDS is {text!r}, not a word count") from None
 
 
+def array_loads(kind, environ=None, tiling=None):
+    """The bit line coupling that signoff's parameters ask for. The array bench attaches no VDDH well
+    load, whatever SIGNOFF_WELL says."""
+    found = attached.from_environment(kind, environ, attached.TILING if tiling is None else tiling)
+    return attached.Loads(0.0, found.coupling, found.kind)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nemprim.benches.array")
     parser.add_argument("pattern", choices=sorted(patterns.ELEMENTS))
@@ -291,22 +305,27 @@ def main(argv=None):
     try:
         header, netlist_path, folder, vdd = environment()
         kind = netlist_kind(netlist_path)
+        loads = array_loads(kind)
+        left_out = attached.setting("well")
         pattern = patterns.build(arguments.pattern, words_from_environment())
         step, options = (REFERENCE_STEP_PS, REFERENCE_OPTIONS) if arguments.reference else (MAXIMUM_STEP_PS, OPTIONS)
         step = step if arguments.step_ps is None else arguments.step_ps
         options = options if arguments.options is None else arguments.options
         if not step > 0:
             raise BenchError(f"the maximum step must be positive, not {step} ps")
-        bench = Array(header, netlist_path, folder, vdd, pattern, step_ps=step, options=options)
+        bench = Array(header, netlist_path, folder, vdd, pattern, step_ps=step, options=options, loads=loads)
         moments, waves = bench.run()
         samples, finals, splits = measure(bench, moments, waves)
         result = patterns.score(pattern, samples, finals, vdd)
-    except (BenchError, patterns.PatternError) as error:
+    except (BenchError, patterns.PatternError, attached.LoadsError) as error:
         print(f"array bench: {error}", file=sys.stderr)
         return 1
     (folder / "record.json").write_text(json.dumps(record(bench, samples, finals, splits), indent=1) + "\n")
     least = least_split(splits)
     print(f"note: netlist {kind}, {netlist_path}")
+    print("\n".join(loads.notes()))
+    if left_out:
+        print("note: the array bench leaves out the VDDH well load that SIGNOFF_WELL asks for")
     print(f"note: {pattern.name} on {len(pattern.words)} words, {len(pattern.cycles)} cycles of "
           f"{bench.timing.cycle:g} ns, maximum step {bench.step_ps:g} ps, options '{bench.options}'")
     print(f"note: ngspice took {bench.seconds:.1f} s and {bench.iterations} iterations")

@@ -8,6 +8,10 @@ each failing write with the assist. A failing write that the detector does not r
 quiet when the detector never fired and late when it fired too late. boundary_mv is static here: VWL
 less the DC write-trip level, the worse data value.
 
+The writes at VWL run with the half-selected cells of word line 0 discharging the line that faces the
+floating one, where a false assist is likeliest, and the searches and rescues with them holding it,
+where the detector gets no help from a neighbour.
+
 The bench runs the reduced slice of nemprim.benches.reduced, which cuts the 45 cells that these
 writes cannot reach down to their pass gates. The reduced slice flips a few ps early, so an assisted
 write that flips within LATE_BAND_NS of the end of T_WL counts as late, and band is the number of
@@ -18,11 +22,14 @@ import sys
 from pathlib import Path
 
 from ..measure import write as measure
+from . import loads as attached
 from . import reduced, stress
-from .slice import BenchError, Slice, environment, print_figures
+from .slice import BenchError, Slice, environment, netlist_kind, print_figures
 
 DATA = (0, 1)
 LATE_BAND_NS = 0.020
+NOMINAL = "discharging"
+RESCUE = "holding"
 
 
 def run(bench):
@@ -44,11 +51,11 @@ def run(bench):
         return False
 
     for data in DATA:
-        write = bench.transient(data, vwl, "detector")
+        write = bench.transient(data, vwl, "detector", neighbours=NOMINAL)
         record.append((f"data {data} at VWL, detector", write))
         if write.fired:
             fired += 1
-            alone = bench.transient(data, vwl)
+            alone = bench.transient(data, vwl, neighbours=NOMINAL)
             record.append((f"data {data} at VWL, unassisted", alone))
             if not alone.flipped:
                 unassisted_fail = 1
@@ -63,9 +70,9 @@ def run(bench):
         record.append((f"data {data} static trip", trip))
         boundaries.append((vwl - (trip if trip is not None else bench.vdd)) * 1000)
 
-        rise, _ = stress.failing_stress(bench, data)
+        rise, _ = stress.failing_stress(bench, data, neighbours=RESCUE)
         record.append((f"data {data} failing stress", rise))
-        rescue = bench.transient(data, vwl, "detector", stress=rise)
+        rescue = bench.transient(data, vwl, "detector", stress=rise, neighbours=RESCUE)
         record.append((f"data {data} rescue", rescue))
         quiet += not rescue.fired
         late += rescue.fired and assisted_late(rescue)
@@ -75,9 +82,9 @@ def run(bench):
     return figures, record
 
 
-def slice_under_test(header, netlist_path, folder, vdd, whole=False):
+def slice_under_test(header, netlist_path, folder, vdd, whole=False, loads=attached.NONE):
     """The slice with the unreached cells last (whole) or cut down to their pass gates, written into
-    folder, and its cut."""
+    folder, and its cut, with loads attached."""
     try:
         cut = reduced.cut(netlist_path, reduced=not whole, vdd=vdd)
     except reduced.CutError as error:
@@ -86,15 +93,16 @@ def slice_under_test(header, netlist_path, folder, vdd, whole=False):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / ("whole.spice" if whole else "reduced.spice")
     path.write_text(cut.text)
-    return Slice(header, path, folder, vdd, cut=None if whole else cut), cut
+    return Slice(header, path, folder, vdd, cut=None if whole else cut, loads=loads), cut
 
 
 def main():
     try:
         header, netlist_path, folder, vdd = environment()
-        bench, cut = slice_under_test(header, netlist_path, folder, vdd)
+        loads = attached.from_environment(netlist_kind(netlist_path))
+        bench, cut = slice_under_test(header, netlist_path, folder, vdd, loads=loads)
         figures, _ = run(bench)
-    except (BenchError, measure.WriteError) as error:
+    except (BenchError, measure.WriteError, attached.LoadsError) as error:
         print(f"mc_write bench: {error}", file=sys.stderr)
         return 1
     print(f"note: cut down to their pass gates, {len(cut.instances)} instances that share neither column 0's "
@@ -102,6 +110,7 @@ def main():
           f"{' '.join(cut.instances)}")
     if cut.held:
         print("note: held at their cells' levels: " + " ".join(f"{net}={level:g}" for net, level in cut.held.items()))
+    print("\n".join(loads.notes()))
     print("boundary_mv is static: VWL less the DC write-trip level")
     return print_figures("mc_write", figures)
 

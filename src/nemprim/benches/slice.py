@@ -10,6 +10,12 @@ The slice's inputs are driven through two kit inverters each, of the strength of
 control driver. The word line drivers' last stage runs from the word line supply, which sets the word
 line level. Ideal sources appear only at the drivers' inputs, at the hold and force switches below,
 and as the supply.
+
+The three half-selected cells of word line 0 are forced like the written column, so that a write
+chooses what they discharge. With "discharging" they all hold the written cell's old value, which
+discharges the line facing the floating one: BLB1 for data 0, and for data 1 BL3 of the slice to the
+left, which the bench stands in for with the slice's own BL3. With "holding" they all hold the new
+value and that line stays at its precharge level. Without a choice they keep the checkerboard.
 """
 
 import math
@@ -22,6 +28,7 @@ import numpy
 
 from .. import blocks, netlist
 from ..measure import energy, waveform
+from . import loads as attached
 from ..measure import write as measure
 from ..ngspice import Session
 from ..sizing.timing import EDGE, TIMING
@@ -37,13 +44,15 @@ RAMP_RATE = 0.009
 DEPARTURE = 0.2
 # integration method and largest step of the ramp, tried in turn
 RAMP_SETTINGS = (("gear", 0.5), ("trap", 0.2), ("gear", 0.1))
+# integration methods of a write, tried in turn while a write loses its timestep before it is decided
+WRITE_METHODS = ("trap", "gear")
 # what ngspice prints when a run loses its timestep; it prints the same after a stop condition has
 # ended a run, where the run up to the stop is intact
 LOST_STEP = (r"timestep too small", r"too many iterations without convergence", r"simulation\(s\) aborted")
 # what ngspice prints when a stop condition ends a run
 STOPPED = (r"pause requested", r"simulation interrupted")
-# a detector run may stop once the cell has flipped for good this long after SEL closed, when
-# NEGEN_B has risen again and the assist is over
+# A detector run may stop once the cell has flipped for good this long after SEL closed, when no
+# detection can begin any more. An assist still running then cannot undo the settled flip.
 SETTLED_NS = 0.5
 
 # nets read from the slice; the bench finds each by its name wherever it sits in the hierarchy
@@ -61,6 +70,9 @@ xn2 out mid vss vss sg13_lv_nmos w=1.0u l=0.13u
 """
 
 CONTROLS = ("PCH_B", "COL0", "COL1", "COL2", "COL3", "WREN", "D", "ODEN", "SEL", "SAE")
+NEIGHBOURS = ("discharging", "holding")
+# the well's capacitor in a run without it, too small to load VDDH
+DETACHED_F = 1e-24
 
 # a switch that is closed for the operating point and opens with the precharge release
 SWITCH = ".model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13"
@@ -180,7 +192,8 @@ class Slice:
     for the idle slice.
     """
 
-    def __init__(self, header, netlist_path, folder, vdd, timing=TIMING, always=False, forced=True, cut=None):
+    def __init__(self, header, netlist_path, folder, vdd, timing=TIMING, always=False, forced=True, cut=None,
+                 loads=attached.NONE):
         self.header = Path(header)
         self.netlist = Path(netlist_path)
         self.folder = Path(folder)
@@ -191,6 +204,9 @@ class Slice:
         self.forced = forced
         # the cut of nemprim.benches.reduced, whose kept cells and held nets the bench needs
         self.cut = cut
+        self.loads = loads
+        if loads.well_ff and always:
+            raise BenchError("the always-on variant has no VDDH to load")
         self.trips = {}
         self.writes = {}
         self.session = None
@@ -250,6 +266,9 @@ class Slice:
             lines.append(f"xdrv_{name.lower()} {node} {name} vdd vdd vss bench_driver")
         ports = ["vdd_slice" if port == "VDD" else port for port in blocks.slice_ports()]
         lines.append("xs " + " ".join(ports) + f" {self.cell}")
+        if self.loads.well_ff:
+            lines += self.loads.well_lines(self.layout.probes["vddh"])
+        lines += self.loads.coupling_lines(["xs."], wrap=True)
         # storage nets of the cut-down cells, at the level that their inverters would hold
         for index, (net, level) in enumerate(sorted(self.cut.held.items()) if self.cut else ()):
             lines.append(f"vcut{index} {net} 0 {level}")
@@ -270,6 +289,12 @@ class Slice:
             q, qb = self.layout.cells[row, 0]
             lines.append(f"sforce_q{row} {q} force_q force 0 bench_switch")
             lines.append(f"sforce_qb{row} {qb} force_qb force 0 bench_switch")
+        for col in range(1, blocks.COLUMNS):
+            q, qb = self.layout.cells[0, col]
+            level = self.vdd * (col % 2)
+            lines += [f"vhalf_q{col} half_q{col} 0 {level}", f"vhalf_qb{col} half_qb{col} 0 {vdd - level}",
+                      f"shalf_q{col} {q} half_q{col} force 0 bench_switch",
+                      f"shalf_qb{col} {qb} half_qb{col} force 0 bench_switch"]
 
         # the floating bit line held at VDD for the static trip
         lines += [f"vhold hold 0 {vdd}", f"vhold_bl hold_bl 0 pwl{self._level(0)}",
@@ -278,6 +303,7 @@ class Slice:
                   f"shold_blb {self.layout.probes['blb']} hold hold_blb 0 bench_switch"]
 
         forced = {self.layout.cells[row, 0] for row in range(blocks.ROWS)}
+        forced |= {self.layout.cells[0, col] for col in range(1, blocks.COLUMNS)}
         background = [f"v({q})={level} v({qb})={vdd - level}" for (q, qb), level in self.pattern().items()
                       if (q, qb) not in forced]
         lines.append(".ic " + " ".join(background) + " " + self.latch_state())
@@ -304,7 +330,17 @@ class Slice:
     def _level(self, value):
         return f"( 0 {value} 1u {value} )"
 
-    def _sources(self, data, wordline, mode, ramp=None):
+    def neighbour(self, data, neighbours, col):
+        """The level that the half-selected cell (0, col) holds on q."""
+        if neighbours is None:
+            return self.vdd * (col % 2)
+        if neighbours == "discharging":
+            return self.vdd * (1 - data)
+        if neighbours == "holding":
+            return self.vdd * data
+        raise BenchError(f"neighbours: {neighbours!r} is none of {', '.join(NEIGHBOURS)}")
+
+    def _sources(self, data, wordline, mode, ramp=None, neighbours=None):
         """Every alterable source for one analysis, so that no setting carries over from the last."""
         t = self.timing
         vdd = self.vdd
@@ -315,6 +351,10 @@ class Slice:
             "vforce_q": f"dc = {old}",
             "vforce_qb": f"dc = {vdd - old}",
         }
+        for col in range(1, blocks.COLUMNS):
+            level = self.neighbour(data, neighbours, col)
+            settings[f"vhalf_q{col}"] = f"dc = {level}"
+            settings[f"vhalf_qb{col}"] = f"dc = {vdd - level}"
         if ramp is None:
             settings["@vwlsup[pwl]"] = self._level(wordline)
             settings["@vin_wl0[pwl]"] = self._pulse(t.wordline_on, t.wordline_off)
@@ -344,46 +384,74 @@ class Slice:
             else:
                 self.session.command(f"alter {target} {value}")
 
-    def _apply(self, data, wordline, mode, stress, ramp=None):
+    def _apply(self, data, wordline, mode, stress, ramp=None, neighbours=None, well=True):
         self.open()
-        self.alter(self._sources(data, wordline, mode, ramp))
+        self.alter(self._sources(data, wordline, mode, ramp, neighbours))
         for side, (device, _) in self.layout.pass_gates.items():
             rise = stress if side == data else 0.0
             self.session.command(f"alter {netlist.alter_path(device, 'delvto')} = {self.base_delvto[side] + rise}")
+        if self.loads.well_ff:
+            farads = self.loads.well_ff * 1e-15 if well else DETACHED_F
+            self.session.command(f"alter cload_well = {farads:.6g}")
         # delete clears the save list with the last run's stop condition, so the list is given again
         self.session.command("delete all")
         self.session.command("save time " + " ".join(self._signals().values()))
 
-    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip"):
+    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
         """One write of data at the word line level, without assist or with the detector working.
 
         With until="flip" the run stops once the cell has flipped for good and, with the detector
-        working, SEL has closed and the assist is over. With until="cycle" it runs to the fall of the
-        controls, for figures that need the whole cycle.
+        working, SEL has been closed for SETTLED_NS. With until="cycle" it runs to the fall of the
+        controls, for figures that need the whole cycle. neighbours sets the half-selected cells of
+        word line 0, and well=False leaves the VDDH well's load out of a run that has one.
         """
         if mode not in ("unassisted", "detector"):
             raise BenchError(f"mode: {mode!r} is neither 'unassisted' nor 'detector'")
         if until not in ("flip", "cycle"):
             raise BenchError(f"until: {until!r} is neither 'flip' nor 'cycle'")
-        key = (data, round(wordline, 6), mode, round(stress, 6), until)
+        self.neighbour(data, neighbours, 1)
+        key = (data, round(wordline, 6), mode, round(stress, 6), until, neighbours, bool(well and self.loads.well_ff))
         if key in self.writes:
             return self.writes[key]
-        self._apply(data, wordline, mode, stress)
+        self._apply(data, wordline, mode, stress, neighbours=neighbours, well=well)
         t = self.timing
         q = self._signals()["q"]
+        halt = None
         if until == "flip":
             decisive = measure.DECISIVE * self.vdd
             condition = f"{q} < {decisive}" if data == 0 else f"{q} > {self.vdd - decisive}"
             after = t.select_off + SETTLED_NS if mode == "detector" else t.wordline_on
-            self.session.command(f"stop when time > {self.at(after)}n when {condition}")
+            halt = f"stop when time > {self.at(after)}n when {condition}"
         stop = self.at(t.controls_off + EDGE if mode == "detector" else t.wordline_off + EDGE)
         title = f"write {data} at {wordline:.4f} V, {mode}, pass gate {stress:+.4f} V"
-        waves, stopped, lost = self._run(title, f"tran {MAXIMUM_STEP_PS / 2}p {stop}n 0 {MAXIMUM_STEP_PS}p")
-        if lost and not stopped:
-            raise BenchError(f"{title}: ngspice lost its timestep")
+        if neighbours is not None:
+            title += f", neighbours {neighbours}"
+        if self.loads.well_ff and not well:
+            title += ", without the well"
+        waves = self._write_run(title, f"tran {MAXIMUM_STEP_PS / 2}p {stop}n 0 {MAXIMUM_STEP_PS}p", halt)
         write = measure.judge(waves, data, self.window(), self.vdd)
         self.writes[key] = write
         return write
+
+    def _write_run(self, title, analysis, halt):
+        """The waveforms of a write, run again with the next of WRITE_METHODS while ngspice loses its
+        timestep before the stop condition or before it has two time points."""
+        for index, method in enumerate(WRITE_METHODS):
+            if index:
+                self.session.command("delete all")
+                self.session.command("save time " + " ".join(self._signals().values()))
+                self.session.command(f"option method={method}")
+            if halt:
+                self.session.command(halt)
+            try:
+                waves, stopped, lost = self._run(title, analysis, short=True)
+            finally:
+                if index:
+                    self.session.command(f"option method={WRITE_METHODS[0]}")
+            if waves is not None and not (lost and not stopped):
+                return waves
+        raise BenchError(f"{title}: ngspice lost its timestep with each integration method, "
+                         f"{', '.join(WRITE_METHODS)}")
 
     def static_trip(self, data, stress=0.0):
         """The lowest word line level at which the cell flips in DC with the write path, or None.
@@ -430,14 +498,28 @@ class Slice:
             raise BenchError(f"the ramp of data {data} starts in the written state")
         return measure.static_trip(list(waves["wlsup"]), low, 1, self.vdd, departed)
 
-    def _run(self, title, analysis, extra=()):
-        """The run's waveforms, whether a stop condition ended it and whether ngspice lost its timestep."""
+    def _run(self, title, analysis, extra=(), short=False):
+        """The run's waveforms, whether a stop condition ended it and whether ngspice lost its timestep.
+
+        With short, a run that lost its timestep before its second time point gives no waveforms, for
+        the caller to run again, where otherwise it is an error.
+        """
         names = self._signals()
         try:
             if extra:
                 self.session.command("save time " + " ".join(sorted(set(names.values()) | set(extra))))
             printed = self.session.analysis(analysis, tolerated=STOPPED + LOST_STEP)
-            time = self.session.vector("time")
+            stopped = any("condition met" in line for line in printed)
+            lost = any(re.search(pattern, line, re.IGNORECASE) for line in printed for pattern in LOST_STEP)
+            # the session drops every earlier plot first, so a run that made none has no time vector
+            try:
+                time = self.session.vector("time")
+            except SpiceError:
+                if short and lost:
+                    return None, stopped, lost
+                raise
+            if short and lost and len(time) < 2:
+                return None, stopped, lost
             signals = {name: self.session.vector(net) for name, net in names.items()}
             signals.update({net: self.session.vector(net) for net in extra})
             if extra:
@@ -445,8 +527,6 @@ class Slice:
             waves = waveform.Waveforms.checked(time, signals)
         except (SpiceError, waveform.WaveformError) as error:
             raise BenchError(f"{title}: {error}") from None
-        stopped = any("condition met" in line for line in printed)
-        lost = any(re.search(pattern, line, re.IGNORECASE) for line in printed for pattern in LOST_STEP)
         return waves, stopped, lost
 
     def cycle_energy(self, data, wordline, mode="detector", stress=0.0):

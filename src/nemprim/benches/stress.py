@@ -53,17 +53,17 @@ def walk(fails, seed, step, lowest, highest, failing_below):
             return point, write
 
 
-def failing_wordline(bench, data, resolution=WORDLINE_RESOLUTION):
+def failing_wordline(bench, data, resolution=WORDLINE_RESOLUTION, neighbours=None):
     """The highest word line level, to the resolution, at which the unassisted write fails.
 
     A cell that still fails at VDD gives VDD, so a sample that already fails at VWL is judged at VWL and
-    its boundary is negative.
+    its boundary is negative. neighbours sets the half-selected cells of the transients.
     """
     trip = bench.static_trip(data)
     seed = bench.vdd if trip is None else min(bench.vdd, max(WORDLINE_FLOOR, trip + WORDLINE_OFFSET))
 
     def fails(level):
-        write = bench.transient(data, level)
+        write = bench.transient(data, level, neighbours=neighbours)
         return not write.flipped, write
 
     return walk(fails, _grid(seed, resolution), resolution, WORDLINE_FLOOR, bench.vdd, failing_below=True)
@@ -83,9 +83,9 @@ def trip_slope(bench, probe=STRESS_PROBE):
     return (raised - base) / probe
 
 
-def failing_stress(bench, data, resolution=STRESS_RESOLUTION):
+def failing_stress(bench, data, resolution=STRESS_RESOLUTION, neighbours=None):
     """The smallest rise of the driven-side pass gate's threshold, to the resolution, at which the
-    unassisted write at VWL fails."""
+    unassisted write at VWL fails, with the half-selected cells set by neighbours."""
     vwl = bench.vwl
     base = bench.static_trip(data)
     slope = trip_slope(bench) if base is not None else None
@@ -95,7 +95,7 @@ def failing_stress(bench, data, resolution=STRESS_RESOLUTION):
         seed = min(STRESS_LIMIT, max(0.0, (vwl - base) / slope + STRESS_OFFSET))
 
     def fails(rise):
-        write = bench.transient(data, vwl, stress=rise)
+        write = bench.transient(data, vwl, stress=rise, neighbours=neighbours)
         return not write.flipped, write
 
     return walk(fails, _grid(seed, resolution), resolution, 0.0, STRESS_LIMIT, failing_below=False)

@@ -54,6 +54,18 @@ class Waveforms:
                 return float(times[index] + fraction * (times[index + 1] - times[index]))
         return None
 
+    def last_crossing(self, name, level, rising, start=0.0, stop=None):
+        """Last time in [start, stop] at which the signal crosses level in the given sense, or None."""
+        stop = self.time[-1] if stop is None else stop
+        times, values = self._window(name, start, stop)
+        for index in range(len(times) - 2, -1, -1):
+            low, high = values[index], values[index + 1]
+            crossed = (low < level <= high) if rising else (low > level >= high)
+            if crossed:
+                fraction = (level - low) / (high - low)
+                return float(times[index] + fraction * (times[index + 1] - times[index]))
+        return None
+
     def _window(self, name, start, stop):
         """Points of the signal inside [start, stop], with interpolated points at both ends."""
         if not self.time[0] <= start < stop <= self.time[-1]:

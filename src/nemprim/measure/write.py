@@ -12,6 +12,9 @@ VDD = 0.9
 # a storage node this share of VDD from its new rail has flipped for good
 DECISIVE = 0.1
 
+# NVSS this far under ground counts as assisting, the generator leaf bench's end of an assist
+ASSIST_BELOW_V = 0.010
+
 # the nbl_level row's window in mV, signoff/nbl_slice.limits.toml; a test keeps the two equal
 LEVEL_WINDOW_MV = (-250.0, -100.0)
 
@@ -44,6 +47,8 @@ class Write:
     floating_end_mv: float
     # from the word line's rise to the end of the run
     run_ns: float = math.inf
+    # from NEGEN_B's fall to NVSS's last return to ground before the controls fall
+    assist_ns: float = 0.0
 
 
 def judge(waves, data, window, vdd=VDD):
@@ -72,6 +77,7 @@ def judge(waves, data, window, vdd=VDD):
     negen = waves.crossing("negen", vdd / 2, False, start, closing)
     floating = "xl" if data == 1 else "xr"
     driven = "blb" if data == 1 else "bl"
+    assist_ns = assist_width(waves, negen, closing) / ns
     return Write(
         data, flipped,
         ((crossing if flipped else finish) - start) / ns,
@@ -84,7 +90,20 @@ def judge(waves, data, window, vdd=VDD):
         waves.at(floating, min(window.select_on * ns, finish)) * 1000,
         waves.at(floating, min(window.select_off * ns, finish)) * 1000,
         (finish - start) / ns,
+        assist_ns,
     )
+
+
+def assist_width(waves, fired, stop, below=ASSIST_BELOW_V):
+    """The assist's width in s as the generator's bench takes it: from NEGEN_B's fall at fired to the
+    last time NVSS comes back over -below before stop, or to stop while it is still under. 0 for a
+    detector that stayed quiet or an NVSS that never fell under -below."""
+    if fired is None or fired >= stop:
+        return 0.0
+    if waves.at("nvss", stop) < -below:
+        return stop - fired
+    back = waves.last_crossing("nvss", -below, True, fired, stop)
+    return 0.0 if back is None else back - fired
 
 
 def static_trip(sweep, q, data, vdd=VDD, level=None):

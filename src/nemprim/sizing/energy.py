@@ -38,7 +38,7 @@ SWITCHED = {
 }
 # the detector's part, the same for both data values; RESTORE_B swings from VDDH, which VDD refills
 DETECTOR = ("xs.xdet.oden_b", "xs.xdet.e2", "xs.xdet.e3", "xs.xdet.boost", "xs.xdet.restore_b",
-            "xs.xdet.sel_b")
+            "xs.xdet.hold")
 # CC0 hangs on BOOST and is the boost term's
 BOOST_NET = "xs.xdet.boost"
 # the driven bit line, the three half-selected columns' bit lines that their cells empty, and DL

@@ -105,8 +105,8 @@ LEVELS = {
         "ODEN_B": VDD, "E2": 0.0, "E3": VDD, "BOOST": 0.0,
         # MR and the MH chain are both on with ODEN low
         "RESTORE_B": 0.0, "VDDH": VDD, "H1": VDD, "H2": VDD,
-        # MN0 holds OUT low while SEL is low
-        "SEL_B": VDD, "OUT": 0.0,
+        # the NOR of SEL and O2 turns MN0 on, which holds OUT low, and MNR holds it low too with ODEN low
+        "HOLD1": VDD, "HOLD": VDD, "OUT": 0.0,
         "O1": VDD, "O2": 0.0, "NEGEN_B": VDD,
     },
     "generator": {

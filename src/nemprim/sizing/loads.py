@@ -179,29 +179,34 @@ def read_leaf(name):
     return ports, devices
 
 
-def bitline_wire_ff(path=EXTRACTED):
-    """Sum of the extracted wiring capacitors on BL of one bitcell, in fF."""
+def extracted_wiring(path, command=EXTRACT_COMMAND):
+    """The wiring capacitors of an extraction by Magic in F, summed by the unordered pair of their nets."""
     path = Path(path)
     if not path.is_file():
-        raise LoadError(f"{path} is missing; `{EXTRACT_COMMAND}` writes it")
-    total = 0.0
-    found = 0
+        raise LoadError(f"{path} is missing; `{command}` writes it")
+    pairs = {}
     for line in path.read_text().splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("cw"):
             continue
         if len(words) != 4:
             raise LoadError(f"{path}: cannot read the wiring line {line.strip()!r}")
-        if "BL" not in (words[1], words[2]):
-            continue
         value = spice.to_number(words[3])
         if value is None or value <= 0:
             raise LoadError(f"{path}: the wiring line {line.strip()!r} has no capacitance")
-        total += value
-        found += 1
+        key = frozenset(words[1:3])
+        pairs[key] = pairs.get(key, 0.0) + value
+    if not pairs:
+        raise LoadError(f"{path} has no wiring capacitor")
+    return pairs
+
+
+def bitline_wire_ff(path=EXTRACTED):
+    """Sum of the extracted wiring capacitors on BL of one bitcell, in fF."""
+    found = [value for nets, value in extracted_wiring(path).items() if "BL" in nets]
     if not found:
         raise LoadError(f"{path} has no wiring capacitor on BL")
-    return total * 1e15
+    return sum(found) * 1e15
 
 
 def wiring(path=EXTRACTED):

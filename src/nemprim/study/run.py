@@ -16,6 +16,7 @@ from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
+from ..benches import loads as attached
 from ..measure.write import LEVEL_WINDOW_MV
 from ..sizing import detector
 from ..sizing.timing import TIMING
@@ -50,26 +51,35 @@ class RunError(RuntimeError):
     """A study job without a value."""
 
 
-def job_key(function, args, source=None):
-    """What a job's result depends on: the job, its arguments and the slice's netlist."""
+def job_key(function, args, source=None, keywords=None):
+    """What a job's result depends on: the job, its arguments and keywords and the slice's netlist."""
     source = Path(source or variants.SLICE)
     netlist = hashlib.sha256(source.read_bytes()).hexdigest() if source.is_file() else "no netlist"
-    return f"{function.__module__}.{function.__name__}{args!r} {netlist}"
+    # a job without keywords keeps the key it had before jobs took any, and with it its kept result
+    given = f" {sorted(keywords.items())!r}" if keywords else ""
+    return f"{function.__module__}.{function.__name__}{args!r}{given} {netlist}"
+
+
+def loaded(loads):
+    """The keywords that give a job loads, none for a slice without them."""
+    return {} if loads == attached.NONE else {"loads": loads}
 
 
 def _call(job):
     """One job's result. A finished job leaves its result in its folder with its key, and a run started
-    again on the same folder takes it from there only while the job, its arguments and the slice's
-    netlist are the same."""
-    function, folder, args = job
-    key = job_key(function, args)
+    again on the same folder takes it from there only while the job, its arguments and keywords and
+    the slice's netlist are the same. A job is (function, folder, args) or (function, folder, args,
+    keywords)."""
+    function, folder, args, *rest = job
+    keywords = rest[0] if rest else {}
+    key = job_key(function, args, keywords=keywords)
     kept = Path(folder) / "result.pickle"
     if kept.is_file():
         found = pickle.loads(kept.read_bytes())
         if isinstance(found, tuple) and len(found) == 2 and found[0] == key:
             return found[1]
     try:
-        result = function(folder, *args)
+        result = function(folder, *args, **keywords)
     except Exception as error:
         # a worker's exception loses its traceback across the process boundary
         raise RunError(f"{folder}: {error}\n{traceback.format_exc()}") from None
@@ -78,7 +88,7 @@ def _call(job):
 
 
 def run_jobs(jobs, workers):
-    """Each (function, folder, args) job's result, in the order given; any failed job fails the run."""
+    """Each (function, folder, args[, keywords]) job's result, in the order given; any failed job fails the run."""
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(_call, jobs))
 
@@ -103,9 +113,9 @@ def read_csv(path):
     return rows
 
 
-def assist_jobs(out, condition, design, samples):
+def assist_jobs(out, condition, design, samples, loads=attached.NONE):
     return [(writes.assist_sample, out / "runs" / design.slug / f"{condition.slug}_sample_{seed}",
-             (Condition(condition.process, condition.passive, condition.temperature, seed), design))
+             (Condition(condition.process, condition.passive, condition.temperature, seed), design), loaded(loads))
             for seed in range(1, samples + 1)]
 
 
@@ -123,17 +133,18 @@ def _direction(point):
     return "" if point is None else " ".join(f"{value:+.3f}" for value in point.direction)
 
 
-def sweep(out, workers, samples=SAMPLES):
+def sweep(out, workers, samples=SAMPLES, loads=attached.NONE):
     """Write yield and assist rate against CS and T_SEL at the present CC0, at each sweep condition."""
     designs = [Design(DRAWN.cc0_units, cs, window) for cs in SWEEP_CS for window in SWEEP_WINDOWS]
-    alone = run_jobs([(writes.unassisted_yield, out / "runs" / "unassisted" / condition.slug, (condition, DRAWN))
-                      for condition in SWEEP_CONDITIONS], workers)
+    keywords = loaded(loads)
+    alone = run_jobs([(writes.unassisted_yield, out / "runs" / "unassisted" / condition.slug, (condition, DRAWN),
+                       keywords) for condition in SWEEP_CONDITIONS], workers)
     searches, sample_jobs, keys = [], [], []
     for condition, unassisted in zip(SWEEP_CONDITIONS, alone):
         for design in designs:
             searches.append((writes.assisted_yield, out / "runs" / design.slug / f"{condition.slug}_search",
-                             (condition, design, unassisted)))
-            sample_jobs += assist_jobs(out, condition, design, samples)
+                             (condition, design, unassisted), keywords))
+            sample_jobs += assist_jobs(out, condition, design, samples, loads)
             keys.append((condition, design, unassisted))
     results = run_jobs(searches + sample_jobs, workers)
     found, sampled = results[:len(searches)], results[len(searches):]
@@ -168,18 +179,19 @@ def shmoo_conditions():
             for temperature in TEMPERATURES]
 
 
-def shmoo(out, workers, window, samples=SHMOO_SAMPLES):
+def shmoo(out, workers, window, samples=SHMOO_SAMPLES, loads=attached.NONE):
     """Each CC0 and CS at T_SEL window: every stressed write at every corner and crossing detected and
     completed within T_WL, the assist rate at most ASSIST_LIMIT, and the nbl_level and vddh_peak rows met."""
     conditions = shmoo_conditions()
-    points = run_jobs([(writes.failing_points, out / "runs" / "failing" / condition.slug, (condition, DRAWN))
-                       for condition in conditions], workers)
+    keywords = loaded(loads)
+    points = run_jobs([(writes.failing_points, out / "runs" / "failing" / condition.slug, (condition, DRAWN),
+                        keywords) for condition in conditions], workers)
     designs = [Design(cc0, cs, window) for cc0 in SHMOO_CC0 for cs in SHMOO_CS]
     stressed_jobs = [(writes.stressed_writes, out / "runs" / design.slug / f"{condition.slug}_stressed",
-                      (condition, design, point)) for design in designs
+                      (condition, design, point), keywords) for design in designs
                      for condition, point in zip(conditions, points)]
     sample_jobs = [job for design in designs for condition in SHMOO_SAMPLE_CONDITIONS
-                   for job in assist_jobs(out, condition, design, samples)]
+                   for job in assist_jobs(out, condition, design, samples, loads)]
     results = run_jobs(stressed_jobs + sample_jobs, workers)
     stressed, sampled = results[:len(stressed_jobs)], results[len(stressed_jobs):]
 
@@ -215,27 +227,28 @@ def shmoo(out, workers, window, samples=SHMOO_SAMPLES):
     return rows
 
 
-def check_level(folder, condition, design):
+def check_level(folder, condition, design, loads=attached.NONE):
     """The word line level just above the one at which the nominal cell's unassisted write fails."""
     from ..benches import stress
-    slice_ = writes.bench(folder, condition, design)
+    slice_ = writes.bench(folder, condition, design, loads=loads)
     slice_.open()
     level, _ = stress.failing_wordline(slice_, 0)
     return round(level + CHECK_ABOVE_FAILING_V, 4)
 
 
-def check(out, workers, samples=CHECK_SAMPLES):
+def check(out, workers, samples=CHECK_SAMPLES, loads=attached.NONE):
     """The failure-point search's sigma against a brute-force draw of the six thresholds, at a word
     line lowered so far that failures are common."""
-    level = run_jobs([(check_level, out / "runs" / "check" / "level", (CHECK_CONDITION, DRAWN))], 1)[0]
+    keywords = loaded(loads)
+    level = run_jobs([(check_level, out / "runs" / "check" / "level", (CHECK_CONDITION, DRAWN), keywords)], 1)[0]
     # fixed parts, so that the draws do not depend on the number of workers
     share = samples // CHECK_PARTS
     if share < 1:
         raise RunError(f"{samples} draws do not fill {CHECK_PARTS} parts")
     parts = [(writes.brute_force, out / "runs" / "check" / f"draw_{index}",
-              (CHECK_CONDITION, DRAWN, level, share, CHECK_SEED + index)) for index in range(CHECK_PARTS)]
+              (CHECK_CONDITION, DRAWN, level, share, CHECK_SEED + index), keywords) for index in range(CHECK_PARTS)]
     results = run_jobs([(writes.unassisted_yield, out / "runs" / "check" / "search",
-                         (CHECK_CONDITION, DRAWN, 0, search.Settings(), level))] + parts, workers)
+                         (CHECK_CONDITION, DRAWN, 0, search.Settings(), level), keywords)] + parts, workers)
     point, failed = results[0].point, sum(results[1:])
     if point is None:
         raise RunError(f"the search found no failing write at a word line of {level} V")
@@ -264,6 +277,25 @@ def normal_quantile(probability):
     return 0.5 * (low + high)
 
 
+def scale(text):
+    """A load's scale from the command line, a finite number of 0 or more."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not 0 <= value < math.inf:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a scale of 0 or more")
+    return value
+
+
+def study_loads(well, coupling, tiling=None):
+    """The loads of the schematic slice at the given scales of the well's stated estimate and of the
+    extracted coupling, NONE when both are 0."""
+    tiling = attached.TILING if tiling is None else tiling
+    found = attached.read_coupling(tiling).scaled(coupling) if coupling else None
+    return attached.Loads(well * attached.estimate_ff(), found, "schematic")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nemprim.study.run")
     parser.add_argument("part", choices=["sweep", "shmoo", "check"])
@@ -271,15 +303,27 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--window", type=float, default=TIMING.sense_window,
                         help="T_SEL of the shmoo in ns, the slice's own unless given")
+    parser.add_argument("--well", type=scale, default=0.0,
+                        help="scale of the stated estimate of the VDDH well and its wiring, none unless given")
+    parser.add_argument("--coupling", type=scale, default=0.0,
+                        help=f"scale of the bit line coupling extracted into {attached.shown(attached.TILING)}, "
+                             f"none unless given")
     args = parser.parse_args(argv)
     out = Path(args.out)
     started = datetime.now(timezone.utc)
+    try:
+        loads = study_loads(args.well, args.coupling)
+    except attached.LoadsError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    if loads != attached.NONE:
+        print("\n".join(loads.notes()))
     if args.part == "sweep":
-        rows = sweep(out, args.workers)
+        rows = sweep(out, args.workers, loads=loads)
     elif args.part == "shmoo":
-        rows = shmoo(out, args.workers, args.window)
+        rows = shmoo(out, args.workers, args.window, loads=loads)
     else:
-        rows = [check(out, args.workers)]
+        rows = [check(out, args.workers, loads=loads)]
     stamp = f"{started:%Y-%m-%d %H:%M} UTC"
     (out / f"{args.part}.stamp").write_text(f"python -m nemprim.study.run {' '.join(argv or sys.argv[1:])} "
                                             f"started {stamp}\n")

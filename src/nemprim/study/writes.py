@@ -2,7 +2,8 @@
 a Monte Carlo sample's assist count, and the stressed writes of one condition.
 
 Each job gets its own run folder and loads its own netlist, so that jobs can run side by side in
-worker processes. A job returns plain figures, or raises when a run has no value.
+worker processes. A job returns plain figures, or raises when a run has no value. Every job takes the
+loads of nemprim.benches.loads that its slice carries, none unless asked for.
 """
 
 import math
@@ -14,6 +15,7 @@ from pathlib import Path
 import numpy
 
 from .. import netlist
+from ..benches import loads as attached
 from ..benches import reduced, stress
 from ..benches.slice import BenchError, Slice
 from ..measure import write as measure
@@ -99,8 +101,8 @@ class ShiftedSlice(Slice):
         self.sigmas = [device_sigma(device, per_area) for device in self.shifted]
         self.base = [self.session.value(netlist.alter_path(device, "delvto")) for device in self.shifted]
 
-    def _apply(self, data, wordline, mode, stress_v, ramp=None):
-        super()._apply(data, wordline, mode, stress_v, ramp)
+    def _apply(self, data, wordline, mode, stress_v, ramp=None, neighbours=None, well=True):
+        super()._apply(data, wordline, mode, stress_v, ramp, neighbours, well)
         for device, sigma, base, shift in zip(self.shifted, self.sigmas, self.base, self.shift):
             self.session.command(f"alter {netlist.alter_path(device, 'delvto')} = {base + shift * sigma}")
 
@@ -148,12 +150,13 @@ def _netlist(folder, design, cut):
     return cut_path, found
 
 
-def bench(folder, condition, design, cut=True, kind=ShiftedSlice):
-    """The slice of design at condition in folder, reduced as mc_write runs it unless cut is False."""
+def bench(folder, condition, design, cut=True, kind=ShiftedSlice, loads=attached.NONE):
+    """The slice of design at condition in folder with loads attached, reduced as mc_write runs it
+    unless cut is False."""
     folder = Path(folder)
     header = condition.write_header(folder, VDD)
     path, found = _netlist(folder, design, cut)
-    return kind(header, path, folder, VDD, timing=design.timing, cut=found)
+    return kind(header, path, folder, VDD, timing=design.timing, cut=found, loads=loads)
 
 
 @dataclass(frozen=True)
@@ -202,10 +205,11 @@ def _failing(slice_, condition, data, level, mode):
     return run
 
 
-def unassisted_yield(folder, condition, design, data=0, settings=search.Settings(), wordline=None):
+def unassisted_yield(folder, condition, design, data=0, settings=search.Settings(), wordline=None,
+                     loads=attached.NONE):
     """The unassisted failure-point search of data at VWL, seeded along the flip time's gradient and
     the pass gate directions. It does not depend on CS, CC0 or T_SEL."""
-    slice_ = bench(folder, condition, design)
+    slice_ = bench(folder, condition, design, loads=loads)
     level = slice_.vwl if wordline is None else wordline
 
     def write(shift):
@@ -228,11 +232,11 @@ def unassisted_yield(folder, condition, design, data=0, settings=search.Settings
                       tuple(0.0 if start is None else start for start in starts), counted.evaluations)
 
 
-def assisted_yield(folder, condition, design, unassisted, settings=search.Settings()):
+def assisted_yield(folder, condition, design, unassisted, settings=search.Settings(), loads=attached.NONE):
     """The nearest failing point of the write with the detector working, or None when none lies within
     the search's limit. It searches along the unassisted search's seeds, each from where the
     unassisted write starts to fail, since a write that flips alone flips with the detector too."""
-    slice_ = bench(folder, condition, design)
+    slice_ = bench(folder, condition, design, loads=loads)
     counted = search.Counted(_failing(slice_, condition, unassisted.data, slice_.vwl, "detector"), settings.budget)
     try:
         point = search.failure_point(counted, [list(seed) for seed in unassisted.seeds], settings,
@@ -242,9 +246,9 @@ def assisted_yield(folder, condition, design, unassisted, settings=search.Settin
     return point, counted.evaluations
 
 
-def brute_force(folder, condition, design, wordline, samples, seed, data=0):
+def brute_force(folder, condition, design, wordline, samples, seed, data=0, loads=attached.NONE):
     """Failures of the unassisted write at wordline over samples normal draws of the six shifts."""
-    slice_ = bench(folder, condition, design)
+    slice_ = bench(folder, condition, design, loads=loads)
     generator = numpy.random.default_rng(seed)
     failed = 0
     for _ in range(samples):
@@ -256,11 +260,11 @@ def brute_force(folder, condition, design, wordline, samples, seed, data=0):
     return failed
 
 
-def assist_sample(folder, condition, design):
+def assist_sample(folder, condition, design, loads=attached.NONE):
     """How many of the two writes at VWL of one mismatch sample fired the detector, and how many failed."""
     if not condition.seed:
         raise StudyError(f"{condition.name}: an assist sample needs a mismatch seed")
-    slice_ = bench(folder, condition, design, kind=Slice)
+    slice_ = bench(folder, condition, design, kind=Slice, loads=loads)
     fired = failed = 0
     try:
         for data in (0, 1):
@@ -280,10 +284,10 @@ class Stress:
     pass_gate: dict
 
 
-def failing_points(folder, condition, design):
+def failing_points(folder, condition, design, loads=attached.NONE):
     """The word line level and pass gate rise at which each data value's unassisted write fails, on the
     whole slice as the write bench runs them. They do not depend on CS, CC0 or T_SEL."""
-    slice_ = bench(folder, condition, design, cut=False, kind=Slice)
+    slice_ = bench(folder, condition, design, cut=False, kind=Slice, loads=loads)
     try:
         wordline = {data: stress.failing_wordline(slice_, data)[0] for data in (0, 1)}
         pass_gate = {data: stress.failing_stress(slice_, data)[0] for data in (0, 1)}
@@ -292,10 +296,11 @@ def failing_points(folder, condition, design):
     return Stress(condition.name, wordline, pass_gate)
 
 
-def stressed_writes(folder, condition, design, points):
+def stressed_writes(folder, condition, design, points, loads=attached.NONE):
     """The nominal writes and the four stressed writes of one condition with the detector working, on
-    the whole slice, as figures of the write bench."""
-    slice_ = bench(folder, condition, design, cut=False, kind=Slice)
+    the whole slice, as figures of the write bench. As in the write bench, a slice with the VDDH well
+    attached takes its VDDH peak from the nominal writes run again without it."""
+    slice_ = bench(folder, condition, design, cut=False, kind=Slice, loads=loads)
     pulse = design.timing.wordline_pulse
     try:
         nominal = [slice_.transient(data, slice_.vwl, "detector", until="cycle") for data in (0, 1)]
@@ -304,6 +309,9 @@ def stressed_writes(folder, condition, design, points):
             stressed.append(slice_.transient(data, points.wordline[data], "detector", until="cycle"))
             stressed.append(slice_.transient(data, slice_.vwl, "detector", stress=points.pass_gate[data],
                                              until="cycle"))
+        peaks = nominal + stressed
+        if loads.well_ff:
+            peaks = [slice_.transient(data, slice_.vwl, "detector", until="cycle", well=False) for data in (0, 1)]
     except (BenchError, WriteError) as error:
         raise StudyError(f"{condition.name}, {design.slug}: {error}") from None
     missed = sum(not (write.fired and write.flipped and write.flip_ns <= pulse) for write in stressed)
@@ -312,7 +320,7 @@ def stressed_writes(folder, condition, design, points):
         "time_ns": measure.slowest(nominal + stressed),
         "nbl_level_mv": max(write.driven_min_mv for write in stressed),
         "nbl_lowest_mv": min(write.driven_min_mv for write in stressed),
-        "vddh_peak_v": max(write.vddh_peak_v for write in nominal + stressed),
+        "vddh_peak_v": max(write.vddh_peak_v for write in peaks),
         "assist_delay_ns": max(measure.assist_delay(write) for write in stressed),
         "false_assist": sum(write.fired for write in nominal),
     }

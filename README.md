@@ -53,6 +53,7 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `make check-rings` | the project's ring-continuity check on every built layout |
 | `make study` | the detector study of `doc/study.rst` outside CI: the sweep of CS and T_SEL, the check of the failure-point search, the shmoo of CC0 and CS, the crossings and the report, raw CSV in `build/study`, plots and summary in `doc/study` (its parts took about 2.5 h side by side on 8 cores on 2026-12-23) |
 | `make crossings` | the crossings part of the study alone: the write, Monte Carlo, SNM and leaf benches at every process corner with the other passive corner |
+| `make loads` | the write bench at every corner of the limits and mc_write at tt and ss_bcs, each without and with the VDDH well's estimate and the bit line coupling extracted from bitcell_2x2, outside CI; tables in `build/loads`, summary in `doc/loads/summary.txt` (doc/benches.rst, Loads) |
 
 ## Folders
 
@@ -64,12 +65,12 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `src/nemprim/export` | GDS and pin list writers, and the laygo2 design exporter |
 | `src/nemprim/checks` | the ring-continuity check, and the check that every planted fault's run finished |
 | `src/nemprim/blocks` | the composed slice and array netlists, `nbl_slice` and `nbl_array` |
-| `src/nemprim/benches` | the slice's write, Monte Carlo, energy, leakage and sensing benches, the array's checkerboard and march benches with their model of the array's addressing and the comparison of their simulator settings (`python -m nemprim.benches.array_compare`), the write benches' stress searches, Monte Carlo's reduced slice and its sample-by-sample comparison with the whole one (`python -m nemprim.benches.cut_check`), the `make mc` report and the runner of the leaf testbenches |
+| `src/nemprim/benches` | the slice's write, Monte Carlo, energy, leakage and sensing benches, the loads that the drawn slice will carry and the schematic lacks (the VDDH well, the bit line coupling), the array's checkerboard and march benches with their model of the array's addressing and the comparison of their simulator settings (`python -m nemprim.benches.array_compare`), the write benches' stress searches, Monte Carlo's reduced slice and its sample-by-sample comparison with the whole one (`python -m nemprim.benches.cut_check`), the `make mc` report and the runner of the leaf testbenches |
 | `src/nemprim/ngspice.py` | ngspice's shared library driven from Python, one circuit loaded once for many analyses |
 | `src/nemprim/netlist.py` | the SPICE netlist reader, flattening as ngspice names nets, and the pass-gate finder by connectivity |
 | `src/nemprim/measure` | the largest-square SNM measure, also the SNM bench's post script |
 | `src/nemprim/sizing` | hand sizing as code, and the hand calculations that `make test` sets against the benches |
-| `src/nemprim/study` | the detector study: slice variants with other CS and CC0, the failure-point search, the study's jobs, their runner and report |
+| `src/nemprim/study` | the detector study: slice variants with other CS and CC0, the failure-point search, the study's jobs, their runner and report, and the runner of `make loads` |
 | `netlist` | hand-written schematics of the cells and the slice's leaves, the reference for LVS and benches |
 | `benches` | ngspice decks |
 | `signoff` | the sign-off configuration, the locked limits, the pending list and the crossings study's configuration |
