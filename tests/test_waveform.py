@@ -45,3 +45,11 @@ def test_garbled_files_fail(text):
 def test_missing_signal_fails():
     with pytest.raises(waveform.WaveformError, match="vddh"):
         waveform.read(TEXT)["vddh"]
+
+
+def test_first_and_last_crossing_of_a_signal_that_crosses_twice():
+    waves = waveform.Waveforms.checked([0.0, 1.0, 2.0, 3.0, 4.0], {"v": [0.0, 1.0, 0.0, 1.0, 0.0]})
+    assert waves.crossing("v", 0.5, True) == pytest.approx(0.5)
+    assert waves.last_crossing("v", 0.5, True) == pytest.approx(2.5)
+    assert waves.last_crossing("v", 0.5, False) == pytest.approx(3.5)
+    assert waves.last_crossing("v", 1.5, True) is None

@@ -44,21 +44,17 @@ class Waveforms:
 
     def crossing(self, name, level, rising, start=0.0, stop=None):
         """First time in [start, stop] at which the signal crosses level in the given sense, or None."""
-        stop = self.time[-1] if stop is None else stop
-        times, values = self._window(name, start, stop)
-        for index in range(len(times) - 1):
-            low, high = values[index], values[index + 1]
-            crossed = (low < level <= high) if rising else (low > level >= high)
-            if crossed:
-                fraction = (level - low) / (high - low)
-                return float(times[index] + fraction * (times[index + 1] - times[index]))
-        return None
+        return self._crossing(name, level, rising, start, stop, last=False)
 
     def last_crossing(self, name, level, rising, start=0.0, stop=None):
         """Last time in [start, stop] at which the signal crosses level in the given sense, or None."""
+        return self._crossing(name, level, rising, start, stop, last=True)
+
+    def _crossing(self, name, level, rising, start, stop, last):
         stop = self.time[-1] if stop is None else stop
         times, values = self._window(name, start, stop)
-        for index in range(len(times) - 2, -1, -1):
+        indices = range(len(times) - 2, -1, -1) if last else range(len(times) - 1)
+        for index in indices:
             low, high = values[index], values[index + 1]
             crossed = (low < level <= high) if rising else (low > level >= high)
             if crossed:
