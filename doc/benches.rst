@@ -920,7 +920,8 @@ now gives 0.743.
 +--------+--------------------+-------------------+
 
 idle_leakage meets its 100 nA at every condition but ff at 85 C, in both passive corners, with
-175.8 nA. The passives do not move it. By the hand calculation below, at tt 85 C the 64 cells carry
+175.8 nA. In ``.ci/run`` of 90f38e6, with the detector's HOLD gate and OUT clear, every figure rose by
+at most 1.2 %, ff 85 C to 176.2 nA. The passives do not move it. By the hand calculation below, at tt 85 C the 64 cells carry
 about two fifths of the idle current, and the detector, the generator and the column muxes most of
 the rest.
 
@@ -942,7 +943,8 @@ is the word line driver's delay from its input edge.
 Faults
 ------
 
-Both faults of these rows ran in ``.ci/run`` of 091248e, and both runs finished. ``make test`` fails
+Both faults of these rows ran in ``.ci/run`` of 90f38e6, with the whole assist, and both runs
+finished. ``make test`` fails
 when a planted fault's run timed out or broke off (``python -m nemprim.checks.fault_runs``), pending
 row or not, so that a listed miss always rests on a finished run.
 
@@ -950,12 +952,12 @@ row or not, so that a listed miss always rests on a finished run.
 | fault                   | outcome                                                                   |
 +=========================+===========================================================================+
 | generator_cap_halved    | caught by nbl_level/schematic: with three units of CC1 the level lay      |
-|                         | above -100 mV at 7 of the 14 conditions, the highest -81.0 mV at sf -40 C |
+|                         | above -100 mV at 6 of the 14 conditions, the highest -79.2 mV at sf -40 C |
 +-------------------------+---------------------------------------------------------------------------+
 | detector_pair_min_width | not caught, a listed miss on signoff/pending: with MPDL and MPDR at       |
 |                         | 0.15 um none of the 80 samples missed, and the detector fired on 11 of    |
-|                         | 80 writes at VWL at -40 C (0.138 per write) and on 69 of 80 at 85 C       |
-|                         | (0.863), where the 2 um pair fired on none                                |
+|                         | 80 writes at VWL at -40 C (0.138 per write) and on 61 of 80 at 85 C       |
+|                         | (0.763), where the 2 um pair fired on none                                |
 +-------------------------+---------------------------------------------------------------------------+
 
 The narrow pair loads VDDH and the sense nodes less, so it fires earlier and more often, as design
@@ -1010,11 +1012,11 @@ cycle. At tt 27 C on the schematic:
 |       | their cells' read current empties during the pulse, and DL, at the load table's  |        |
 |       | device capacitance                                                               |        |
 +-------+----------------------------------------------------------------------------------+--------+
-| logic | WSEL_B and WSEL of column 0, the read select of the undriven side and its        | 44.7   |
+| logic | WSEL_B and WSEL of column 0, the read select of the undriven side and its        | 45.6   |
 |       | inverse, the driven side's enable FL or FR, and the detector's ODEN_B, E2, E3,   |        |
-|       | BOOST, RESTORE_B and HOLD, 55.2 fF in all, each taken to VDD once                |        |
+|       | BOOST, RESTORE_B and HOLD, 56.4 fF in all, each taken to VDD once                |        |
 +-------+----------------------------------------------------------------------------------+--------+
-| boost | VDD (CC0 (VDD - Vc) + C (dV - Vc)): CC0's bottom plate while the drive rises,    | 19.8   |
+| boost | VDD (CC0 (VDD - Vc) + C (dV - Vc)): CC0's bottom plate while the drive rises,    | 20.2   |
 |       | and VDDH filled back to VDD after the drive falls                                |        |
 +-------+----------------------------------------------------------------------------------+--------+
 
@@ -1053,23 +1055,24 @@ because most of twl_ns is that delay.
 +---------------+---------------------+-----------+----------+----------+------------+
 | figure        | bench, where        | netlist   | hand     | bench    | bench/hand |
 +===============+=====================+===========+==========+==========+============+
-| nbl_level_mv  | write, tt -40 C     | schematic | -252.101 | -217.056 | 0.861      |
+| nbl_level_mv  | write, tt -40 C     | schematic | -252.101 | -215.994 | 0.857      |
 +---------------+---------------------+-----------+----------+----------+------------+
-| vddh_boost_v  | write, tt -40 C     | schematic | 0.514    | 0.497    | 0.967      |
+| vddh_boost_v  | write, tt -40 C     | schematic | 0.553    | 0.532    | 0.962      |
 +---------------+---------------------+-----------+----------+----------+------------+
-| write_good_fj | energy, tt 27 C     | schematic | 91.10    | 92.08    | 1.011      |
+| write_good_fj | energy, tt 27 C     | schematic | 92.40    | 94.28    | 1.020      |
 +---------------+---------------------+-----------+----------+----------+------------+
-| idle_na       | leakage, tt 85 C    | schematic | 25.572   | 25.572   | 1.000      |
+| idle_na       | leakage, tt 85 C    | schematic | 25.648   | 25.648   | 1.000      |
 +---------------+---------------------+-----------+----------+----------+------------+
 | split_mean_mv | sensing, sample 1,  | schematic | 322.8    | 343.8    | 1.065      |
 |               | at twl_ns 0.300 ns  |           |          |          |            |
 +---------------+---------------------+-----------+----------+----------+------------+
 
-The bench figures are those of the signoff run of 21:21 UTC above. On the devices alone the level's
-hand figure lies 35 mV below the bench, where the wiring estimate had put it 11 mV above. The
+The figures are those that ``make test`` printed in ``.ci/run`` of 90f38e6 on a clean clone, with MN0
+held by the NOR of SEL and O2, whose HOLD node the logic counts in place of SEL_B. On the devices
+alone the level's hand figure lies 36 mV below the bench, where the wiring estimate had put it 11 mV above. The
 lossless sharing leaves out the losses of design review R1 that are not capacitive. The idle
 current agrees to four figures because the bench's settled slice is the same DC problem that the hand
-sum solves device by device. At -40 C the two give 0.286 nA.
+sum solves device by device. At -40 C the two gave 0.286 nA before the HOLD gate.
 
 Budgets
 -------

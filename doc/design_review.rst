@@ -71,7 +71,8 @@ Findings
      - On the schematic. CC1 is six equal units. In ``.ci/run`` of 091248e, with the detector of the
        detector study meeting nbl_level at all 14 conditions, the fault generator_cap_halved (three
        units) left the level above -100 mV at 7 of them, the highest -81.0 mV at sf -40 C, and signoff
-       caught it. The extracted bench is still to come.
+       caught it. With the whole assist, in ``.ci/run`` of 90f38e6, it left 6 of them above -100 mV,
+       the highest -79.2 mV at sf -40 C, and was caught again. The extracted bench is still to come.
    * - R4. A detector pair of minimum width fires earlier.
      - Stressed write at tt -40 and 85 C, ss -40 C, sf -40 C and ff 85 C, with CC0 and CS of one to
        three units. A 0.15 um pair fired 0.4 to 1.5 ns before a 1 um pair in every case (1.96 against
@@ -83,8 +84,9 @@ Findings
        every row catches it, the case stays in as a listed miss. T_SEL and the device sizes are not
        changed to catch it.
      - Listed miss. The fault detector_pair_min_width runs in CI and is not caught on the schematic.
-       In ``.ci/run`` of 091248e, with CS of 2 units and T_SEL of 2.5 ns, none of the 80 samples
-       missed, and the narrow pair fired on 11 of 80 writes at VWL at -40 C and 69 of 80 at 85 C,
+       In ``.ci/run`` of 90f38e6, with CS of 2 units, T_SEL of 2.5 ns and the whole assist, none of
+       the 80 samples missed, and the narrow pair fired on 11 of 80 writes at VWL at -40 C and 61 of
+       80 at 85 C,
        against none with the 2 um pair. It stands on signoff/pending
        with these figures, and the design is not changed to catch it. ``make test`` fails when the
        fault's run did not finish, so the figures always come from a finished run.
