@@ -1157,7 +1157,10 @@ one other run beside each, within the 13 min that the array issue allows. The 64
 took 1688 s and 2350 s there, beside up to nine other runs, within the 90 minutes that the benches
 set. In ``.ci/run`` of 9f81eda on a clean clone with an empty HOME, which exited 0 in 24 min 6 s,
 the six short-form runs took 438 to 452 s (checkerboard) and 572 to 617 s (march) of ngspice, with
-eight runs at once. The spec check took 654 s there and the faults check 560 s.
+eight runs at once. The spec check took 654 s there and the faults check 560 s. With the four nominal
+writes of the write bench, the whole assist and the 40 samples of missed_detection_corners at ss_bcs
+-40 C, ``.ci/run`` of 90f38e6 on a clean clone with an empty HOME exited 0 in 21 min 38 s, with the
+spec check at 595 s, the faults check at 479 s and all four fault runs finished.
 
 The earlier figures miss the budget of the bench-cost work, at most 15 s for a sample and 30 s for a
 write run on the schematic, and 15 min for the faults check. A profile of ngspice on the slice (``perf`` over four
