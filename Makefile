@@ -15,8 +15,10 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
+# the benches read the tiling's bit line coupling from signoff's extraction of bitcell_2x2
 slice: $(VENV)/installed
 	$(PY) -m nemprim.build build
+	signoff extract $(CONFIG) bitcell_2x2
 
 drc: slice
 	signoff run $(CONFIG) --only drc
@@ -48,7 +50,6 @@ crossings: slice
 
 # the write and mc_write benches with the VDDH well and the bit line coupling, outside CI
 loads: slice
-	signoff extract $(CONFIG) bitcell_2x2
 	$(PY) -m nemprim.study.loads
 
 check-rings: slice

@@ -15,7 +15,8 @@ xgenlate LATE_N NVSS_LATE VDD 0 generator
 VVDD VDD 0 {vdd}
 
 * The write cycle of nemprim.sizing.timing: ODEN from the precharge release at 0.5 ns to the fall of
-* the controls at 6.1 ns, the word line from 1 ns, SEL open from 1.4 to 3.9 ns.
+* the controls at 6.1 ns, the word line from 1 ns, SEL open from 1.4 to 3.9 ns, so that SEL closes the
+* window before the detector's timer does.
 VODEN ODEN 0 pwl(0 0 0.5n 0 0.55n {vdd} 6.1n {vdd} 6.15n 0)
 VSEL SEL 0 pwl(0 0 1.4n 0 1.45n {vdd} 3.9n {vdd} 3.95n 0)
 

@@ -14,18 +14,18 @@ xgoodr VDD GOODR ODEN SEL GOODR_N VDD 0 detector
 VVDD VDD 0 {vdd}
 
 * The write cycle of nemprim.sizing.timing with the word line at 1 ns: ODEN with the precharge release
-* at 0.5 ns, SEL open from 1.4 to 3.9 ns (T_SEL of 2.5 ns), ODEN down at 4.1 ns and precharge again at
-* 4.2 ns.
-VODEN ODEN 0 pwl(0 0 0.5n 0 0.55n {vdd} 4.1n {vdd} 4.15n 0)
-VSEL SEL 0 pwl(0 0 1.4n 0 1.45n {vdd} 3.9n {vdd} 3.95n 0)
+* at 0.5 ns, SEL high from 1.4 to 5.6 ns, ODEN down at 6.1 ns and precharge again at 6.2 ns. The
+* detector's own window closes inside SEL's pulse.
+VODEN ODEN 0 pwl(0 0 0.5n 0 0.55n {vdd} 6.1n {vdd} 6.15n 0)
+VSEL SEL 0 pwl(0 0 1.4n 0 1.45n {vdd} 5.6n {vdd} 5.65n 0)
 
 * The sources stand for the floating bit line as the read mux passes it. A cell that did not flip
-* discharges it at 0.6 V/ns, a good write leaves it 200 mV low. Being ideal, they take none of
+* discharges it at 0.6 V/ns, a good write leaves it 120 mV low. Being ideal, they take none of
 * the charge that the VDDH boost couples into XL and XR.
-VFAILL FAILL 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 4.2n 0 4.4n {vdd})
-VFAILR FAILR 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 4.2n 0 4.4n {vdd})
-VGOODL GOODL 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.2} 4.2n {vdd-0.2} 4.4n {vdd})
-VGOODR GOODR 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.2} 4.2n {vdd-0.2} 4.4n {vdd})
+VFAILL FAILL 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 6.2n 0 6.4n {vdd})
+VFAILR FAILR 0 pwl(0 {vdd} 1n {vdd} 2.5n 0 6.2n 0 6.4n {vdd})
+VGOODL GOODL 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.12} 6.2n {vdd-0.12} 6.4n {vdd})
+VGOODR GOODR 0 pwl(0 {vdd} 1n {vdd} 1.33n {vdd-0.12} 6.2n {vdd-0.12} 6.4n {vdd})
 
 * CC1 of four units, about 8.5 fF, and the generator's delay input, a round estimate
 CFAILL FAILL_N 0 10f
@@ -40,6 +40,9 @@ let half = supply / 2
 let last = length(time) - 1
 meas tran sel_s when v(sel)=0.45 rise=1
 meas tran oden_s when v(oden)=0.45 fall=1
+meas tran window_open when v(xgoodl.win)=0.45 rise=1
+meas tran window_close when v(xgoodl.win)=0.45 fall=1
+let window_ns = (window_close - window_open) * 1e9
 
 * first fall of NEGEN_B, a NEGEN_B that never falls gives the time to the end of the run
 let fell = v(faill_n) lt half
@@ -67,16 +70,17 @@ let vddh_min_v = vecmin(lows)
 let away = (abs(v(xfaill.vddh) - supply) gt 0.05) or (abs(v(xgoodl.vddh) - supply) gt 0.05)
 let away = away or (abs(v(xfailr.vddh) - supply) gt 0.05) or (abs(v(xgoodr.vddh) - supply) gt 0.05)
 let vddh_return_ns = (vecmax(time * away) - oden_s) * 1e9
-meas tran fail_l_reset find v(faill_n) at=5.0n
-meas tran fail_r_reset find v(failr_n) at=5.0n
+meas tran fail_l_reset find v(faill_n) at=7.0n
+meas tran fail_r_reset find v(failr_n) at=7.0n
 let fail_l_reset_v = fail_l_reset
 let fail_r_reset_v = fail_r_reset
 
-* NEGEN_B falls inside the SEL window and stays within 50 mV of vdd on a good write. VDDH stays
-* under the kit's 1.5 V, never sits 0.4 V under the sources of MH and MP2 at vdd, and is back
-* within the 1 ns of precharge.
-let pass_fail_l_fire_ns = fail_l_fire_ns ge 0 and fail_l_fire_ns le 2.5
-let pass_fail_r_fire_ns = fail_r_fire_ns ge 0 and fail_r_fire_ns le 2.5
+* The window closes before SEL falls. NEGEN_B falls inside the window and stays within 50 mV of vdd
+* on a good write. VDDH stays under the kit's 1.5 V, never sits 0.4 V under the sources of MH and
+* MP2 at vdd, and is back within the 1 ns of precharge.
+let pass_window_ns = window_ns gt 0 and window_ns lt 4.2
+let pass_fail_l_fire_ns = fail_l_fire_ns ge 0 and fail_l_fire_ns le window_ns
+let pass_fail_r_fire_ns = fail_r_fire_ns ge 0 and fail_r_fire_ns le window_ns
 let pass_good_l_negen_min_v = good_l_negen_min_v ge (supply - 0.05)
 let pass_good_r_negen_min_v = good_r_negen_min_v ge (supply - 0.05)
 let pass_vddh_peak_v = vddh_peak_v gt supply and vddh_peak_v le 1.5
@@ -85,6 +89,7 @@ let pass_vddh_return_ns = vddh_return_ns le 1.0
 let pass_fail_l_reset_v = fail_l_reset_v ge (supply - 0.05)
 let pass_fail_r_reset_v = fail_r_reset_v ge (supply - 0.05)
 
+echo "window_ns = $&window_ns"
 echo "fail_l_fire_ns = $&fail_l_fire_ns"
 echo "fail_r_fire_ns = $&fail_r_fire_ns"
 echo "good_l_negen_min_v = $&good_l_negen_min_v"
@@ -94,6 +99,7 @@ echo "vddh_min_v = $&vddh_min_v"
 echo "vddh_return_ns = $&vddh_return_ns"
 echo "fail_l_reset_v = $&fail_l_reset_v"
 echo "fail_r_reset_v = $&fail_r_reset_v"
+echo "pass_window_ns = $&pass_window_ns"
 echo "pass_fail_l_fire_ns = $&pass_fail_l_fire_ns"
 echo "pass_fail_r_fire_ns = $&pass_fail_r_fire_ns"
 echo "pass_good_l_negen_min_v = $&pass_good_l_negen_min_v"

@@ -14,14 +14,22 @@ A write pulls one bit line to NVSS through the write mux and the write driver, a
 float at VDD. The floating line reaches the detector's gate node, XL or XR, through the read mux of
 that side alone. The read mux is a transmission gate so that the node follows the line below \|Vtp\|.
 
-The detector lifts VDDH with CC0 and lets MPDL and MPDR clamp it one threshold above their gates.
-After SEL opens, a floating line that keeps falling, because its cell did not flip, turns MPD on, and
-the charge stored on VDDH lifts OUT until the output stage pulls NEGEN_B low. The generator then drives
-CC1's bottom plate low, which pulls NVSS and the driven bit line below ground for one assist width.
-MN0's gate is the NOR of SEL and the output stage's second node, so once a detection has reached that
-node SEL's close no longer resets OUT. MP2 holds OUT from VDDH and NEGEN_B stays low until ODEN falls,
-when a small NMOS on ODEN's inverse clears OUT. An assist that has started so runs its whole width
-(design review V2).
+The detector lifts VDDH with CC0, and the clamp MC, a PMOS diode from VDDH to VDD, holds it one
+threshold above VDD. SEL rises after the word line and opens the sense window WIN. The detector closes
+the window itself when a timer node, precharged while SEL is low, has drained through a stack of
+twelve minimum NMOS, or when SEL falls, whichever comes first. Within the window, a floating line
+that keeps falling, because its cell did not flip, turns MPDL or MPDR on, and the charge stored on VDDH
+lifts OUT until the output stage pulls NEGEN_B low. The generator then drives CC1's bottom plate low,
+which pulls NVSS and the driven bit line below ground for one assist width. MN0's gate is the NOR of WIN
+and the output stage's second node, so once a detection has reached that node the window's close no
+longer resets OUT. MP2 holds OUT from VDDH and NEGEN_B stays low until ODEN falls, when a small NMOS on
+ODEN's inverse clears OUT. An assist that has started so runs its whole width (design review V2).
+
+Odd columns are mirrored, so each bit line faces a line of a neighbouring column. Each line's precharge
+device is gated by the NOR of the precharge level and the select of the column that faces it, so the
+line stays at VDD through an access while that column is selected. A half-selected cell on it then
+draws its read current from VDD instead of pulling the line down and coupling into the line that the
+detector senses.
 
 Three changes from the architecture's first plan came out of the sizing runs. They are listed here
 because the datasheet and the benches depend on them.
@@ -34,7 +42,7 @@ because the datasheet and the benches depend on them.
   straight on NEGEN_B the clamp was still on during the coupling edge, and the driven bit line reached
   only -27 mV at tt 27 C.
 * ODEN rises with the precharge release, half a nanosecond before the word line, so that VDDH has
-  settled near MPD's clamp level before SEL opens. With ODEN on the word line, the charge still above
+  settled near the clamp level before SEL opens. With ODEN on the word line, the charge still above
   the clamp level reached OUT after SEL and fired the detector on nominal writes at 85 C.
 
 Timing
@@ -43,8 +51,9 @@ Timing
 ``nemprim.sizing.timing.TIMING`` holds the control timing that every bench and the datasheet use. Times
 are in ns from the start of a cycle. The word line pulse T_WL is 5.0 ns and the precharge 1.0 ns. The
 array cycle adds the setup, the word line's delay and the two releases to them, and is 7.2 ns from one
-cycle's start to the next. T_SEL, the sense window, is 2.5 ns, chosen by the detector study
-(doc/study.rst).
+cycle's start to the next. SEL rises 0.4 ns after the word line and stays high for 4.2 ns. That pulse
+only bounds the sense window, which the detector closes earlier by itself (see Threshold tracking). An
+assist that started after SEL's fall could not complete within T_WL.
 
 +------+------------------------------------------------------+---------+
 | step | event                                                | time    |
@@ -55,7 +64,7 @@ cycle's start to the next. T_SEL, the sense window, is 2.5 ns, chosen by the det
 +------+------------------------------------------------------+---------+
 | 4    | SEL rises                                            | 1.4     |
 +------+------------------------------------------------------+---------+
-| 4    | SEL falls                                            | 3.9     |
+| 4    | SEL falls                                            | 5.6     |
 +------+------------------------------------------------------+---------+
 | 7    | WL falls                                             | 6.0     |
 +------+------------------------------------------------------+---------+
@@ -78,7 +87,9 @@ Devices
 +--------------+------------------------------------------------------------------------------+
 | leaf         | devices (W/L in um, capacitors in units of 1.14 x 1.15 um, 2.15 fF)          |
 +==============+==============================================================================+
-| precharge    | two PMOS 0.5/0.13 to VDD, equaliser 0.3/0.13                                 |
+| precharge    | two PMOS 1.0/0.13 to VDD, each gated by a NOR2 of PCH and the select of the  |
+|              | facing column (0.3/0.13 PMOS, 0.15/0.13 NMOS), PCH inverter 0.3/0.13 over    |
+|              | 0.15/0.13, equaliser 0.3/0.13 on PCH_B                                       |
 +--------------+------------------------------------------------------------------------------+
 | column_mux   | write mux NMOS 1.0/0.13, read mux transmission gates of 0.5/0.13 NMOS and    |
 |              | PMOS, select logic of NAND2 and inverter per mux                             |
@@ -89,10 +100,13 @@ Devices
 | sense_amp    | StrongARM latch with 1.0/0.13 inputs and tail, NAND latch to DOUT, sense     |
 |              | node precharge 0.5/0.13                                                      |
 +--------------+------------------------------------------------------------------------------+
-| detector     | MH three 0.15/1.0 in series, MPDL and MPDR 2.0/0.13, MR 1.0/0.13, MP2        |
-|              | 0.15/0.5, MN0 1.5/0.13 gated by a NOR2 of 0.6/0.13 PMOS and 0.3/0.13 NMOS,   |
-|              | OUT clear 0.3/0.13, CC0 8 units, CS 2 units, first output inverter           |
-|              | 0.15/0.13 over 1.0/0.13                                                      |
+| detector     | MH three 0.15/1.0 in series, MPDL and MPDR 2.0/0.13, MC 4.0/0.13, MR         |
+|              | 1.0/0.13, MP2 0.15/0.5, MN0 1.5/0.13 gated by a NOR2 of WIN and O2 (0.6/0.13 |
+|              | PMOS, 0.3/0.13 NMOS), OUT clear 0.3/0.13, CC0 12 units, CS 2 units, first    |
+|              | output inverter 0.15/0.13 over 1.0/0.13, window timer T precharged by a      |
+|              | 0.3/0.13 PMOS and drained through twelve 0.15/0.13 NMOS in series (the top   |
+|              | one gated by SEL) into the gate of a 1.0/1.0 NMOS, two inverters from T to   |
+|              | SELD_B, NAND2 of 0.3/0.13 devices and inverter 0.6/0.13 over 0.3/0.13 to WIN |
 +--------------+------------------------------------------------------------------------------+
 | generator    | CC1 6 units, clamp 4.0/0.13, assist width from four 0.15/0.5 inverters       |
 +--------------+------------------------------------------------------------------------------+
@@ -100,84 +114,119 @@ Devices
 Threshold tracking
 ------------------
 
-SG13G2 has one low-voltage MOS flavour, so the clamp and the hold switch differ by size alone. MPD is
-short and wide and MH is narrow, long and stacked, because in this kit a long PMOS has the higher
-constant-current threshold. The gap is taken at 10 nA: the overdrive VDDH - VDD at which the MH stack
-(gate and far end at VDD) conducts 10 nA, less the one at which an MPD (gate at VDD, drain at ground)
-does, both with the body at VDDH. It must be at least 80 mV everywhere.
+SG13G2 has one low-voltage MOS flavour, so the clamp, the sensing pair and the hold switch differ by
+size alone. MPD is short and wide and MH is narrow, long and stacked, because in this kit a long PMOS
+has the higher constant-current threshold. Thresholds are taken at 10 nA, as the overdrive VDDH - VDD
+at which a device conducts 10 nA with its body at VDDH: the MH stack with its gate and far end at VDD,
+one MPD with its gate at VDD and its drain at ground, and MC with its gate and drain at VDD. The gap is
+MH's overdrive less MPD's, and it must be at least 80 mV everywhere.
 
-The boost tracks VDD + \|Vth,MPD\| by sizing alone. When ODEN rises, CC0 would lift VDDH to the
-divider level VDD (1 + CC0 / (CC0 + CS + C_VDDH)) if nothing stopped it. As soon as VDDH passes
-VDD + \|Vth,MPD\|, MPDL and MPDR, whose gates sit at VDD and whose drains are held at ground by MN0,
-conduct and bleed VDDH down to that clamp level. MH stays off because its threshold is higher by the
-gap. So CC0 is sized for a divider above the clamp at every corner, and the clamp, which moves with
-MPD's own threshold, sets the level that the detector senses from. CC0 is large enough for that even
-with a stated estimate of the VDDH well, which the signed-off runs leave out because the kit's Magic
-extraction gives no n-well capacitance.
+When ODEN rises, CC0 would lift VDDH to the divider level VDD (1 + CC0 / (CC0 + CS + C_VDDH)) if
+nothing stopped it. The clamp MC, a 4.0/0.13 PMOS with source and body on VDDH and gate and drain on
+VDD, conducts as soon as VDDH passes VDD + \|Vth,MC\| and bleeds VDDH down towards that level. Until
+the window opens, MN0 holds the pair's drains at ground, and MPDL and MPDR bleed VDDH as well. One MPD,
+with all of VDDH across it, reaches 10 nA 6 to 20 mV below MC, so at the level that VDDH reaches 1 ns
+after ODEN the pair draws 68 to 76 % of the current and MC the rest (the MC share column). MC and the
+pair so set VDDH together before the window, the pair taking the larger part at every corner. Once WIN
+rises, MN0 releases OUT, the pair's current only charges OUT, and MC alone holds VDDH. MH must stay off
+at that level, so its overdrive less MC's must also be at least 80 mV.
 
-Made by ``python -m nemprim.sizing.detector`` on 2026-12-23 05:28 UTC, with CC0 of 8 units and CS of
-2, the choice of the detector study (doc/study.rst). C_VDDH includes the two stated estimates that are
-not simulated: the VDDH well (5.0 x 3.0 um, 7.90 fF) and its wiring (20 um of
-Metal2, 1.36 fF from the area capacitances of the SG13G2 Process Specification, section 2.17).
+CC0 is sized for a divider above MC's clamp at every corner, so that the clamp and not the divider sets
+VDDH, even with a stated estimate of the VDDH well, which the signed-off runs leave out because the
+kit's Magic extraction gives no n-well capacitance. With 8 units and no MC the divider lay only 62 mV
+above MPD's clamp at ss -40 C, and the well's estimate decided whether it did at all. Probes with the
+well, the bit line coupling and a whole assist then found no fixed window that served every corner
+(architecture, Threshold tracking). With 12 units the smallest headroom is 101 mV, at ss -40 C, and it
+stays positive with a well of up to 21.6 fF against the estimate's 7.90 fF.
 
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| corner | temp | MH     | MPD    | gap     | clamp   | divider  | headroom    | divider without  |
-|        | (C)  | (mV)   | (mV)   | (mV)    | (V)     | (V)      | (mV)        | the estimates (V)|
-+========+======+========+========+=========+=========+==========+=============+==================+
-| tt     | -40  | 419    | 273    | 147     | 1.173   | 1.316    | 143         | 1.453            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| tt     | 85   | 349    | 108    | 241     | 1.008   | 1.314    | 306         | 1.450            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ss     | -40  | 485    | 353    | 132     | 1.253   | 1.316    | 62          | 1.453            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ss     | 85   | 417    | 196    | 222     | 1.095   | 1.314    | 219         | 1.451            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ff     | -40  | 338    | 198    | 140     | 1.098   | 1.315    | 217         | 1.453            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| ff     | 85   | 265    | 28     | 237     | 0.928   | 1.314    | 386         | 1.450            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| fs     | -40  | 452    | 313    | 139     | 1.213   | 1.316    | 103         | 1.453            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| fs     | 85   | 383    | 152    | 231     | 1.052   | 1.314    | 262         | 1.451            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| sf     | -40  | 379    | 236    | 143     | 1.136   | 1.315    | 180         | 1.453            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
-| sf     | 85   | 307    | 68     | 239     | 0.968   | 1.314    | 346         | 1.450            |
-+--------+------+--------+--------+---------+---------+----------+-------------+------------------+
+The window tracks the cell. WIN is SEL while the timer node T is still high. T is precharged while SEL
+is low and, from SEL's rise, drains through a stack of twelve minimum NMOS into the gate of a 1.0/1.0
+NMOS. The stack's current follows the cell's over process and temperature, so a slow cell, which takes
+longest to discharge a floating line, gets the longest window, and a fast, leaky cell, whose good
+writes droop furthest, gets the shortest. The write path of ``nemprim.sizing.slice`` measures the
+window of its nominal write, from WIN's rise to its fall, in the window column of the write margin
+table below, without the well, coupling or held-line loads. It runs from 1.75 ns at ff 85 C to 4.19 ns
+at ss -40 C, where the timer outlasts SEL and SEL's fall closes the window. At ss -40 C the window is
+1.8 times that at fs 85 C (2.33 ns).
 
-The gaps agree with the architecture's DC probe of the same sizes within 1.3 mV. The smallest headroom
-is 62 mV at ss -40 C, and it stays positive with a well of up to 14.5 fF. Without the estimates, as in
-the signed-off runs, the divider is 1.453 V and the schematic transient peaks at 1.35 to 1.41 V, under
-the 1.5 V of the vddh_peak row. The peak lies 44 to 104 mV under the divider, because with CS of 2
-units MPD's clamp already conducts during the boost edge, so the divider is a bound on the peak and
-no longer an estimate within 50 mV. tests/test_sizing_detector.py keeps that 50 mV case at tt -40 C
-as a listed miss. The same run gives the smallest headroom of every pair of 6 to 10
-units of CC0 over 1 to 3 of CS. The pairs with 11 mV or less (CC0 6 with CS 2 or 3, CC0 7 with CS 3)
-are those that fail the shmoo of doc/study.rst at ss_bcs -40 C, and CC0 7 over CS 2, with 33 mV,
-passes it. The unit capacitance is checked against the Process Specification's
-MIM figures, section 2.12, within 1 %.
+Made by ``python -m nemprim.sizing.detector --workers 3`` on 2026-12-23 18:00 UTC, with CC0 of 12
+units and CS of 2. The divider and the headroom include the two stated estimates that are not
+simulated, the VDDH well (5.0 x 3.0 um, 7.90 fF) and its wiring (20 um of Metal2, 1.36 fF from the area
+capacitances of the SG13G2 Process Specification, section 2.17). C_VDDH holds MC's junctions and
+overlaps, 3.78 to 3.94 fF from the same charge measurement as the other devices. The peak is that of
+the schematic transient without the estimates.
+
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| corner | temp | MH   | MPD  | MC   | gap  | MH over | divider | MC clamp | headroom | MC    | divider       | peak  |
+|        | (C)  | (mV) | (mV) | (mV) | (mV) | MC (mV) | (V)     | (V)      | (mV)     | share | without the   | (V)   |
+|        |      |      |      |      |      |         |         |          |          |       | estimates (V) |       |
++========+======+======+======+======+======+=========+=========+==========+==========+=======+===============+=======+
+| tt     | -40  | 419  | 273  | 285  | 147  | 134     | 1.368   | 1.185    | 182      | 0.25  | 1.475         | 1.408 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| tt     | 85   | 349  | 108  | 116  | 241  | 234     | 1.365   | 1.015    | 350      | 0.32  | 1.471         | 1.372 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| ss     | -40  | 485  | 353  | 366  | 132  | 119     | 1.368   | 1.266    | 101      | 0.24  | 1.475         | 1.431 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| ss     | 85   | 417  | 196  | 201  | 222  | 216     | 1.365   | 1.101    | 264      | 0.32  | 1.471         | 1.398 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| ff     | -40  | 338  | 198  | 212  | 140  | 127     | 1.368   | 1.111    | 256      | 0.26  | 1.475         | 1.386 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| ff     | 85   | 265  | 28   | 48   | 237  | 218     | 1.366   | 0.948    | 418      | 0.32  | 1.472         | 1.347 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| fs     | -40  | 452  | 313  | 326  | 139  | 126     | 1.368   | 1.226    | 142      | 0.25  | 1.475         | 1.422 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| fs     | 85   | 383  | 152  | 158  | 231  | 225     | 1.365   | 1.058    | 307      | 0.32  | 1.471         | 1.387 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| sf     | -40  | 379  | 236  | 249  | 143  | 130     | 1.368   | 1.149    | 219      | 0.26  | 1.475         | 1.396 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+| sf     | 85   | 307  | 68   | 79   | 239  | 228     | 1.365   | 0.979    | 386      | 0.32  | 1.472         | 1.358 |
++--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+
+The gaps agree with the architecture's DC probe of the same sizes within 1.3 mV. MH lies 119 mV or
+more above MC's clamp. Without the estimates, as in the signed-off runs, the divider is 1.471 to
+1.475 V and the schematic peaks at 1.347 to 1.431 V, under the 1.5 V of the vddh_peak row, with the
+smallest margin of 69 mV at ss -40 C. The peak lies 44 to 124 mV under the divider, because MC and the
+pair already conduct during the boost edge, so the divider is a bound on the peak and not an estimate
+within 50 mV. tests/test_sizing_detector.py keeps that 50 mV case at tt -40 C as a listed miss. The
+same run gives the smallest headroom of every pair of 10 to 14 units of CC0 over 1 to 3 of CS, from
+41 mV (10 over 3) to 157 mV (14 over 1). The unit capacitance is checked against the Process
+Specification's MIM figures, section 2.12, within 1 %.
+
+Precharge hold
+--------------
+
+Each bit line's precharge device is gated by the NOR of PCH, the inverse of PCH_B, and HL or HR, the
+select of the column whose line faces it. In a write of column 0 the precharge so holds BLB1, which
+faces BLB0, and BL3, which faces the neighbouring slice's BL0, at VDD for the whole access. The
+equaliser opens with PCH_B alone, so a held line is never tied to its pair. The hold costs the read
+current of a half-selected cell that pulls on a held line, for the whole word line pulse. A probe of
+the nominal write at tt 27 C drew 183 fJ with a 0.5 um hold device against 95 fJ before the hold.
+These figures come from a probe, not from the energy bench, and the drawn 1.0 um device has not been
+measured for energy.
 
 Loads
 -----
 
-Made by ``python -m nemprim.sizing.loads``. Device capacitances come from a charge measurement on the
-leaf subcircuits at their write-cycle bias, and were checked at tt 27 C against ngspice's own device
-capacitances and a hand calculation of the pass-gate junctions. The bit line's wiring is 0.430 fF per
-cell from the Magic extraction of the drawn bitcell, and the horizontal runs of DL, NVSS and XL are an
-estimate of four cell widths (12.5 um) at the bit line's 0.141 fF/um.
+Made by ``python -m nemprim.sizing.loads --workers 3`` on 2026-12-23 18:15 UTC. Device capacitances
+come from a charge measurement on the leaf subcircuits at their write-cycle bias, and were checked at
+tt 27 C against ngspice's own device capacitances and a hand calculation of the pass-gate junctions. In
+a write of column 0 neither column facing it is selected, so its precharge is off and BL0 carries the
+1.0 um drain of XPL. The bit line's wiring is 0.430 fF per cell from the Magic extraction of the drawn
+bitcell, and the horizontal runs of DL, NVSS and XL are an estimate of four cell widths (12.5 um) at
+the bit line's 0.141 fF/um.
 
 +--------------+-----------+----------------+--------------+
 | node         | wire (fF) | devices (fF)   | total (fF)   |
 +==============+===========+================+==============+
-| BL0 driven   | 6.87      | 5.46 to 5.77   | 12.3 to 12.6 |
+| BL0 driven   | 6.87      | 5.79 to 6.12   | 12.7 to 13.0 |
 +--------------+-----------+----------------+--------------+
-| BL0 floating | 6.87      | 4.91 to 5.14   | 11.8 to 12.0 |
+| BL0 floating | 6.87      | 5.32 to 5.58   | 12.2 to 12.5 |
 +--------------+-----------+----------------+--------------+
 | DL           | 1.76      | 10.38 to 10.64 | 12.1 to 12.4 |
 +--------------+-----------+----------------+--------------+
 | NVSS         | 1.76      | 13.22 to 13.45 | 15.0 to 15.2 |
 +--------------+-----------+----------------+--------------+
-| XL           | 1.76      | 7.55 to 7.62   | 9.3 to 9.4   |
+| XL           | 1.76      | 7.61 to 7.68   | 9.4          |
 +--------------+-----------+----------------+--------------+
 | NVSS clamp   |           | 3.92 to 4.16   | 3.9 to 4.2   |
 +--------------+-----------+----------------+--------------+
@@ -185,51 +234,53 @@ estimate of four cell widths (12.5 um) at the bit line's 0.141 fF/um.
 Write margin, separation and the negative level
 -----------------------------------------------
 
-Made by ``python -m nemprim.sizing.slice`` on 2026-12-23 05:52 UTC, with CC1 of six units, CC0 of 8
-units, CS of 2 and T_SEL of 2.5 ns. A run takes about 2 min on 8 cores.
-The failing level is the highest word line level at which an unassisted write with the mux, driver and
-clamp in the path has not flipped the cell by the end of T_WL, searched to 5 mV for both data values;
-both gave the same level at every point. The margin is VWL less that level. The separation is the
-floating sense node at SEL's fall for a nominal write at VWL less the same node for a write 10 mV
-under the failing level, the worse data value.
+Made by ``python -m nemprim.sizing.slice --workers 3`` on 2026-12-23 18:13 UTC, with CC1 of six units,
+CC0 of 12 units and CS of 2, in 13 min on 3 workers of a shared machine. The failing level is the
+highest word line level at which an unassisted write with the mux, driver and clamp in the path has
+not flipped the cell by the end of T_WL, searched to 5 mV for both data values; both gave the same
+level at every point. The margin is VWL less that level. The separation is the floating sense node
+when the detector's window closes (WIN falls) for a nominal write at VWL, less the same node for a
+write 10 mV under the failing level, the worse data value. The window is that of the nominal write,
+from WIN's rise to its fall.
 
 The negative level is estimated twice. Lossless charge sharing puts CC1 against the driven bit line,
-DL, NVSS and the clamp (c_assist, 43 to 44 fF). The transient runs that stressed write with NEGEN_B
+DL, NVSS and the clamp (c_assist, 43.7 to 44.8 fF). The transient runs that stressed write with NEGEN_B
 forced low 1.2 ns after the word line and reads the driven bit line's lowest level, which is what the
 nbl_level row judges. The half columns are the same with three units of CC1, the change of the
 generator_cap_halved fault.
 
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| corner | temp | failing | margin | separation | lossless | transient | half     | half      |
-|        | (C)  | WL (V)  | (mV)   | (mV)       | (mV)     | (mV)      | lossless | transient |
-+========+======+=========+========+============+==========+===========+==========+===========+
-| tt     | -40  | 0.658   | 182    | 466        | -206     | -187      | -116     | -97       |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| tt     | 85   | 0.592   | 249    | 404        | -204     | -191      | -115     | -105      |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ss     | -40  | 0.705   | 135    | 375        | -205     | -187      | -115     | -98       |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ss     | 85   | 0.646   | 194    | 390        | -203     | -194      | -114     | -106      |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ff     | -40  | 0.607   | 233    | 476        | -206     | -186      | -116     | -95       |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| ff     | 85   | 0.548   | 292    | 381        | -204     | -185      | -115     | -102      |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| fs     | -40  | 0.607   | 233    | 440        | -206     | -194      | -116     | -103      |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| fs     | 85   | 0.541   | 299    | 395        | -204     | -195      | -115     | -109      |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| sf     | -40  | 0.705   | 135    | 479        | -205     | -177      | -116     | -90       |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
-| sf     | 85   | 0.646   | 194    | 408        | -203     | -185      | -115     | -99       |
-+--------+------+---------+--------+------------+----------+-----------+----------+-----------+
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| corner | temp | failing | margin | separation | window | lossless | transient | half     | half      |
+|        | (C)  | WL (V)  | (mV)   | (mV)       | (ns)   | (mV)     | (mV)      | lossless | transient |
++========+======+=========+========+============+========+==========+===========+==========+===========+
+| tt     | -40  | 0.658   | 182    | 467        | 2.83   | -204     | -186      | -115     | -96       |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| tt     | 85   | 0.592   | 249    | 408        | 2.45   | -202     | -190      | -114     | -104      |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| ss     | -40  | 0.705   | 135    | 436        | 4.19   | -203     | -186      | -115     | -97       |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| ss     | 85   | 0.646   | 194    | 422        | 3.81   | -201     | -193      | -113     | -105      |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| ff     | -40  | 0.607   | 233    | 465        | 1.84   | -205     | -184      | -116     | -95       |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| ff     | 85   | 0.548   | 292    | 377        | 1.75   | -203     | -184      | -114     | -101      |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| fs     | -40  | 0.607   | 233    | 430        | 2.56   | -205     | -193      | -115     | -102      |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| fs     | 85   | 0.541   | 299    | 389        | 2.33   | -203     | -193      | -114     | -108      |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| sf     | -40  | 0.705   | 135    | 495        | 3.17   | -204     | -176      | -115     | -89       |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
+| sf     | 85   | 0.646   | 194    | 420        | 2.63   | -202     | -184      | -114     | -98       |
++--------+------+---------+--------+------------+--------+----------+-----------+----------+-----------+
 
-The transient level lies 9 to 29 mV above the lossless one, within a sixth of it, because the clamp is
+The transient level lies 8 to 28 mV above the lossless one, within a sixth of it, because the clamp is
 off before the drive edge and the loads above hold everything that shares the charge. Six units put
-the level between -177 and -195 mV, inside the nbl_level window of -250 to -100 mV. Four units gave
--121 to -141 mV here, but only -103 mV in the write bench at ss -40 C with the wcs capacitor and a
-late detection, so CC1 was raised to six. Three units, the halved-capacitor fault, give -90 to
--109 mV, at or above -100 mV at six points; the write bench catches that fault (doc/benches.rst).
+the level between -176 and -193 mV, inside the nbl_level window of -250 to -100 mV. Four units gave
+-121 to -141 mV in an earlier run of this table, but only -103 mV in the write bench at ss -40 C with
+the wcs capacitor and a late detection, so CC1 was raised to six. Three units, the halved-capacitor
+fault, give -89 to -108 mV, above -100 mV at five points; the write bench catches that fault
+(doc/benches.rst). The separation is 377 to 495 mV, and no nominal write fired the detector.
 
 Assist delay
 ------------
@@ -240,36 +291,54 @@ useful assist is the latest NEGEN_B time after the word line, searched to 0.1 ns
 detector's delay is the time from the word line to NEGEN_B when the detector itself rescues the same
 write, and the last column is when that write flips.
 
-+--------+------+-----------------+---------------+-------------------+
-| corner | temp | latest assist   | detector (ns) | assisted flip (ns)|
-|        | (C)  | (ns)            |               |                   |
-+========+======+=================+===============+===================+
-| tt     | -40  | 4.0 or later    | 1.53          | 2.07              |
-+--------+------+-----------------+---------------+-------------------+
-| tt     | 85   | 4.0 or later    | 1.43          | 1.91              |
-+--------+------+-----------------+---------------+-------------------+
-| ss     | -40  | 4.0 or later    | 2.27          | 3.05              |
-+--------+------+-----------------+---------------+-------------------+
-| ss     | 85   | 4.0 or later    | 1.93          | 2.59              |
-+--------+------+-----------------+---------------+-------------------+
-| ff     | -40  | 4.0 or later    | 1.16          | 1.56              |
-+--------+------+-----------------+---------------+-------------------+
-| ff     | 85   | 4.0 or later    | 1.16          | 1.51              |
-+--------+------+-----------------+---------------+-------------------+
-| fs     | -40  | 4.0 or later    | 1.56          | 2.10              |
-+--------+------+-----------------+---------------+-------------------+
-| fs     | 85   | 4.0 or later    | 1.44          | 1.92              |
-+--------+------+-----------------+---------------+-------------------+
-| sf     | -40  | 4.0 or later    | 1.53          | 2.08              |
-+--------+------+-----------------+---------------+-------------------+
-| sf     | 85   | 4.0 or later    | 1.45          | 1.94              |
-+--------+------+-----------------+---------------+-------------------+
++--------+------+---------------+---------------+--------------------+
+| corner | temp | latest assist | detector (ns) | assisted flip (ns) |
+|        | (C)  | (ns)          |               |                    |
++========+======+===============+===============+====================+
+| tt     | -40  | 4.0 or later  | 1.70          | 2.25               |
++--------+------+---------------+---------------+--------------------+
+| tt     | 85   | 4.0 or later  | 1.64          | 2.12               |
++--------+------+---------------+---------------+--------------------+
+| ss     | -40  | 4.0 or later  | 2.36          | 3.13               |
++--------+------+---------------+---------------+--------------------+
+| ss     | 85   | 4.0 or later  | 2.24          | 2.90               |
++--------+------+---------------+---------------+--------------------+
+| ff     | -40  | 4.0 or later  | 1.28          | 1.67               |
++--------+------+---------------+---------------+--------------------+
+| ff     | 85   | 4.0 or later  | 1.27          | 1.62               |
++--------+------+---------------+---------------+--------------------+
+| fs     | -40  | 4.0 or later  | 1.67          | 2.22               |
++--------+------+---------------+---------------+--------------------+
+| fs     | 85   | 4.0 or later  | 1.63          | 2.11               |
++--------+------+---------------+---------------+--------------------+
+| sf     | -40  | 4.0 or later  | 1.74          | 2.29               |
++--------+------+---------------+---------------+--------------------+
+| sf     | 85   | 4.0 or later  | 1.67          | 2.16               |
++--------+------+---------------+---------------+--------------------+
 
 At the word line stress the assist is useful to the end of the searched range, because both pass gates
 are weak and the floating line falls slowly. The design therefore keeps the assist early by timing
 alone and does not turn the floating side's precharge on again. This holds for the word line stress
 only. The pass-gate stress of design review S3 leaves the floating side's pass gate strong, so its
 budget is shorter, and the write bench searches it there.
+
+Idle current
+------------
+
+``python -m nemprim.sizing.idle`` sums the idle slice's supply current from single kit devices at the
+levels that each leaf's schematic gives them, all inputs low. The precharge's NOR gates and the
+window's timer, whose capacitor idles with its gate at VDD, add to it. Figures of 2026-12-23 18:01 UTC
+on the composed slice, with the same calculation on the slice of a44caee in brackets.
+
++------------+------------------+------------------+
+| part       | tt 27 C (nA)     | tt 85 C (nA)     |
++============+==================+==================+
+| precharge  | 0.149 (0.025)    | 1.296 (0.034)    |
++------------+------------------+------------------+
+| detector   | 0.601 (0.455)    | 5.949 (5.292)    |
++------------+------------------+------------------+
+| slice      | 2.414 (2.146)    | 27.567 (25.648)  |
++------------+------------------+------------------+
 
 Leaf testbenches
 ----------------
@@ -279,9 +348,11 @@ Leaf testbenches
 stated in the deck. Loads are round estimates given in each deck, and the sources are ideal.
 
 +--------------+----------------------------------------------------------------------------------+
-| bench        | figures of the run of 2026-12-21 23:12 UTC                                       |
+| bench        | figures of the run of 2026-12-23 17:43 UTC                                       |
 +==============+==================================================================================+
-| precharge    | BL and BLB restored within 10 mV of VDD in 0.51 ns, equalised in 0.38 ns         |
+| precharge    | BL and BLB restored within 10 mV of VDD in 0.42 ns, equalised in 0.38 ns; a line |
+|              | held while its facing column is selected droops 65 mV under a 20 uA pull, and    |
+|              | the released line beside it falls 584 mV under 5 uA                              |
 +--------------+----------------------------------------------------------------------------------+
 | column_mux   | write mux pulls BL to 0 in 0.34 ns; XL follows BL to 0 mV and back to 900 mV,    |
 |              | 0.14 ns; on a write only the floating side passes, the other shifts 1.5 mV       |
@@ -291,19 +362,18 @@ stated in the deck. Loads are round estimates given in each deck, and the source
 +--------------+----------------------------------------------------------------------------------+
 | sense_amp    | a 50 mV split resolved both ways, DOUT 1 in 0.59 ns and 0 in 0.71 ns after SAE   |
 +--------------+----------------------------------------------------------------------------------+
-| detector     | NEGEN_B falls 0.64 ns after SEL on a line falling at 0.6 V/ns on either side,    |
-|              | stays at 0.90 V on a good write that left the line 200 mV low for the 2.5 ns of  |
-|              | T_SEL, VDDH peaks at 1.38 V, dips to 0.57 V when ODEN falls and is back within   |
-|              | 0.66 ns, NEGEN_B back at 0.89 V 0.9 ns after ODEN falls (run of 2026-12-23 11:29 |
-|              | UTC, CC0 8 and CS 2 units, MN0 held by the NOR of SEL and O2)                    |
+| detector     | with SEL high from 1.4 to 5.6 ns, the window stays open 2.60 ns; NEGEN_B falls   |
+|              | 0.69 ns after SEL on a line falling at 0.6 V/ns on either side, stays at 0.90 V  |
+|              | on a good write that left the line 120 mV low, VDDH peaks at 1.39 V, dips to     |
+|              | 0.53 V when ODEN falls and is back within 0.78 ns, NEGEN_B back at 0.89 V 0.9 ns |
+|              | after ODEN falls                                                                 |
 +--------------+----------------------------------------------------------------------------------+
-| assist       | detector and generator together: a detection 0.23 ns before SEL closes gets an   |
-|              | assist of 1.107 ns, as long as one early in the window, and NEGEN_B stays low    |
-|              | until ODEN falls (run of 2026-12-23 11:29 UTC). With the detector of 375e81e,    |
-|              | whose SEL reset OUT, the same deck gives 0.85 of the early width and fails       |
+| assist       | detector and generator together, with the deck's SEL still high from 1.4 to 3.9  |
+|              | ns: a detection 0.25 ns before SEL falls gets an assist of 1.107 ns, as long as  |
+|              | one early in the window, and NEGEN_B stays low until ODEN falls                  |
 +--------------+----------------------------------------------------------------------------------+
-| generator    | NVSS -322 mV on 25 fF, back within 10 mV of ground after 1.24 ns, 28 mV with     |
-|              | 100 uA drawn while the clamp is on                                               |
+| generator    | NVSS -322 mV on 25 fF, back within 10 mV of ground after 1.24 ns, 28 mV with 100 |
+|              | uA drawn while the clamp is on                                                   |
 +--------------+----------------------------------------------------------------------------------+
 
 Limits of these figures
@@ -315,3 +385,11 @@ stated estimates. The clamp's drop during a nominal write is part of every write
 75 mV at ff -40 C, tt 27 C and ss -40 C in a probe of the nominal write, and the margins above include
 it. A wider clamp would lower that drop but leaks the negative level away, because its gate sits at
 ground while NVSS is below it.
+
+These tables were made from the working tree with the mended detector and precharge, with
+``nemprim.sizing.bitcell``, ``detector``, ``slice`` (which runs ``margins``), ``loads`` and ``idle`` and
+the leaf benches. The write, mc_write, energy and leakage benches, signoff and
+``nemprim.sizing.compare`` were not run on it. The hand energy figure of ``nemprim.sizing.energy`` does
+not count the window's timer and gates, about 27 fF by its oxide and junction count, the precharge's
+gates, about 32 fF over four columns, or the read current that a half-selected cell draws through a
+held line, so it no longer estimates the energy bench's nominal write.

@@ -249,7 +249,9 @@ def test_the_array_takes_the_coupling_and_leaves_out_the_well(tmp_path):
     assert found.coupling.facing_ff == pytest.approx(4.0)
     assert not any("well and wiring" in note for note in found.notes())
     assert array.array_loads("extracted", environ, tiling(tmp_path)).coupling is None
-    assert array.array_loads("schematic", {}, tmp_path / "missing.spice") == loads.NONE
+    assert array.array_loads("schematic", {"SIGNOFF_COUPLING": "0"}, tmp_path / "missing.spice") == loads.NONE
+    with pytest.raises(loads.LoadsError, match="is missing"):
+        array.array_loads("schematic", {}, tmp_path / "missing.spice")
 
 
 @pytest.mark.parametrize("text, message", [

@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -88,7 +89,7 @@ def test_coupling_lines_carry_the_scaled_values():
 
 # settings from signoff's parameters
 
-@pytest.mark.parametrize("text, scale", [(None, 0.0), ("", 0.0), ("1.0", 1.0), ("0.5", 0.5)])
+@pytest.mark.parametrize("text, scale", [(None, 1.0), ("", 1.0), ("0", 0.0), ("1.0", 1.0), ("0.5", 0.5)])
 def test_setting_reads_a_scale(text, scale):
     environ = {} if text is None else {"SIGNOFF_COUPLING": text}
     assert loads.setting("coupling", environ) == scale
@@ -101,7 +102,7 @@ def test_setting_that_is_no_scale_fails(text):
 
 
 def test_well_is_the_sizing_codes_estimate():
-    found = loads.from_environment("schematic", {"SIGNOFF_WELL": "1"}, TILING)
+    found = loads.from_environment("schematic", {"SIGNOFF_WELL": "1", "SIGNOFF_COUPLING": "0"}, TILING)
     assert found.well_ff == pytest.approx(detector.well_ff() + detector.wiring_ff())
     assert found.coupling is None and "9.260 fF" in found.notes()[0]
 
@@ -113,7 +114,7 @@ def test_an_extracted_netlist_gets_no_coupling_added():
 
 
 def test_coupling_on_the_schematic_is_read_at_run_time():
-    found = loads.from_environment("schematic", {"SIGNOFF_COUPLING": "1"}, TILING)
+    found = loads.from_environment("schematic", {"SIGNOFF_COUPLING": "1", "SIGNOFF_WELL": "0"}, TILING)
     assert found.coupling.facing_ff == pytest.approx(8 * 0.99273, rel=1e-6) and not found.well_ff
 
 
@@ -306,3 +307,12 @@ def test_nvss_just_above_and_just_below_the_level(depth, counted):
 
 def test_a_quiet_detector_has_no_assist():
     assert measure.assist_width(waves(assist, lambda t: 0.9 + 0 * t), None, 5.9e-9) == 0.0
+
+
+def test_false_assist_is_bounded_at_zero_at_every_condition():
+    config = tomllib.loads((ROOT / "signoff" / "nbl_slice.toml").read_text())
+    row = next(row for row in config["spec"] if row["name"] == "false_assist")
+    assert row["figure"] == "write.false_assist" and row["max"] == 0
+    assert "corners" not in row and row["at"] == {"temp": [-40, 85]}
+    goal = next(goal for goal in config["goal"] if goal["figure"] == "spec.false_assist.schematic")
+    assert goal["max"] == 0 and "min" not in goal

@@ -20,7 +20,9 @@ class Cell:
     """A stand-in for benches.slice.Slice: a cell that flips above a word line threshold that each
     volt of driven-side pass gate threshold raises by one, and a detector that may or may not fire."""
 
-    def __init__(self, threshold=0.62, trip=0.615, detects=True, rescues=True, level=-140.0, rescue_ns=2.0):
+    def __init__(self, threshold=0.62, trip=0.615, detects=True, rescues=True, level=-140.0, rescue_ns=2.0,
+                 flips_boosted=None):
+        self.flips_boosted = flips_boosted
         self.vdd = 0.9
         self.vwl = 0.84
         self.timing = TIMING
@@ -42,6 +44,8 @@ class Cell:
         self.calls.append((data, round(wordline, 4), mode, round(stress, 4), until, neighbours, well))
         flips = wordline > self.threshold + stress
         if mode == "detector" and not flips:
+            if self.flips_boosted is not None:
+                return result(data, self.flips_boosted < self.timing.wordline_pulse, flip=self.flips_boosted, end=600.0)
             if not self.detects:
                 return result(data, False, end=600.0)
             return result(data, self.rescues, True, 1.5, self.level, self.rescue_ns, end=500.0)
@@ -110,6 +114,13 @@ def test_write_bench_keeps_a_nominal_write_that_fails():
 def test_mc_sample_tells_a_quiet_from_a_late_miss(cell, quiet, late):
     figures, _ = mc_write.run(cell)
     assert (figures["quiet"], figures["late"], figures["missed"]) == (quiet, late, int(quiet + late > 0))
+
+
+@pytest.mark.parametrize("flip_ns, quiet, band", [(3.0, 0, 0), (4.99, 1, 1), (5.2, 1, 0)])
+def test_mc_sample_counts_a_quiet_rescue_only_when_it_flips_late(flip_ns, quiet, band):
+    figures, _ = mc_write.run(Cell(flips_boosted=flip_ns))
+    assert (figures["quiet"], figures["late"], figures["band"]) == (quiet * 2, 0, band * 2)
+    assert figures["missed"] == quiet
 
 
 def test_mc_sample_counts_an_assist_and_an_unassisted_failure():

@@ -59,11 +59,23 @@ def test_boost_energy_by_hand(clamp_v, expected):
 
 def test_nominal_write_on_the_schematic_and_with_wiring(monkeypatch):
     schematic = energy.hand_write_good()
-    assert 20 < schematic.lines_fj < 40 and 40 < schematic.logic_fj < 50 and 10 < schematic.boost_fj < 30
+    assert 15 < schematic.lines_fj < 30 and 80 < schematic.logic_fj < 95 and 20 < schematic.boost_fj < 40
+    assert 70 < schematic.held_fj < 80
     # the extraction of the bitcell comes after pytest in a build, so its wiring is given here:
     # 0.5 fF per cell on the bit line, and DL's run estimated at 4 cell widths of 1 um
     monkeypatch.setattr(energy.loads, "wiring", lambda: energy.loads.Wiring(0.5, 1.0, 2.0))
     extracted = energy.hand_write_good(extracted=True)
-    wire_ff = 4 * 16 * 0.5 + 4 * 1.0 * 0.5 / 2.0
+    wire_ff = 3 * 16 * 0.5 + 4 * 1.0 * 0.5 / 2.0
     assert extracted.lines_fj - schematic.lines_fj == pytest.approx(wire_ff * 0.81, rel=1e-6)
     assert extracted.logic_fj == schematic.logic_fj and extracted.boost_fj < schematic.boost_fj
+
+
+def test_held_line_draws_the_read_current_for_the_pulse():
+    assert energy.held_fj(16.8, 5.0) == pytest.approx(16.8 * 0.9 * 5.0)
+    assert energy.held_fj(16.8, 5.0, lines=2) == pytest.approx(2 * energy.held_fj(16.8, 5.0))
+
+
+@pytest.mark.parametrize("read_ua, pulse_ns", [(0.0, 5.0), (-1.0, 5.0), (16.8, 0.0)])
+def test_a_held_line_without_current_or_pulse_fails(read_ua, pulse_ns):
+    with pytest.raises(energy.HandError, match="holds no line"):
+        energy.held_fj(read_ua, pulse_ns)

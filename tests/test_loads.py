@@ -74,12 +74,32 @@ def test_charge_fails_on_the_wrong_sign():
 
 def test_leaf_with_an_unreadable_line_fails(tmp_path, monkeypatch):
     (tmp_path / "precharge.spice").write_text(
-        ".subckt precharge BL BLB PCH_B VDD\nXPL BL PCH_B VDD sg13_lv_pmos w=0.5u l=0.13u\n.ends precharge\n")
+        ".subckt precharge BL BLB PCH_B HL HR VDD VSS\nXPL BL GL VDD sg13_lv_pmos w=1.0u l=0.13u\n"
+        ".ends precharge\n")
     monkeypatch.setattr(blocks, "NETLIST", tmp_path)
     with pytest.raises(LoadError, match="XPL has 3 nets"):
         loads.read_leaf("precharge")
     with pytest.raises(LoadError, match="is missing"):
         loads.read_leaf("sense_amp")
+
+
+def test_precharge_enters_the_deck_with_its_hold_inputs():
+    found = {name: nets for name, leaf, nets in loads.instances("d0p", 0)}
+    ports, _ = loads.read_leaf("precharge")
+    assert dict(zip(ports, found["XPRE0_d0p"])) == {
+        "BL": "BL0_d0p", "BLB": "BLB0_d0p", "PCH_B": "PCH_B", "HL": "0", "HR": "0", "VDD": "VDD", "VSS": "0"}
+    on_line = sorted(path for path, leaf, _, _ in loads.flat_devices("d0p", 0, "BL0") if leaf == "precharge")
+    assert on_line == ["n.xpre0_d0p.xeq.nsg13_lv_pmos", "n.xpre0_d0p.xpl.nsg13_lv_pmos"]
+
+
+def test_precharge_leaf_with_the_old_ports_fails(tmp_path, monkeypatch):
+    for path in blocks.NETLIST.glob("*.spice"):
+        (tmp_path / path.name).write_text(path.read_text())
+    (tmp_path / "precharge.spice").write_text(
+        ".subckt precharge BL BLB PCH_B VDD\nXPL BL PCH_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u\n.ends precharge\n")
+    monkeypatch.setattr(blocks, "NETLIST", tmp_path)
+    with pytest.raises(LoadError, match="precharge has 4 ports, the load deck gives 7"):
+        loads.flat_devices("d0p", 0, "BL0")
 
 
 def test_deck_steps_every_measured_node_both_ways():

@@ -204,7 +204,8 @@ def test_mc_write_fails_on_a_netlist_it_cannot_cut(composed_slice, tmp_path):
 
 def goals():
     config = tomllib.loads((ROOT / "signoff" / "nbl_slice.toml").read_text())
-    return {goal["figure"].split(".")[1]: goal["max"] for goal in config["goal"]}
+    return {goal["figure"].split(".")[1]: goal["max"] for goal in config["goal"]
+            if goal["figure"].split(".")[1].startswith("cut_")}
 
 
 def test_the_guard_rows_and_goals_share_their_bounds():
@@ -212,7 +213,7 @@ def test_the_guard_rows_and_goals_share_their_bounds():
     rows = {row["name"]: row for row in config["spec"]}
     assert goals() == {"cut_level": 3, "cut_flip": 20, "cut_outcomes": 0}
     for name, bound in goals().items():
-        assert rows[name]["max"] == bound and rows[name]["corners"] == ["tt"] and rows[name]["at"] == {"temp": [-40]}
+        assert rows[name]["max"] == bound and rows[name]["corners"] == ["tt", "ss_bcs"] and rows[name]["at"] == {"temp": [-40]}
     assert cut_check.LEVEL_MV == goals()["cut_level"] and cut_check.FLIP_PS == goals()["cut_flip"]
     # a guard that agrees prints differences near zero, which signoff would read as a missing unit prefix
     benches = {bench["name"]: bench for bench in config["bench"]}
@@ -235,7 +236,7 @@ def test_the_guard_figures_just_past_and_inside_each_bound(sign):
 
 @pytest.mark.parametrize("corner, temperature, guarded", [
     ("tt", "-40", True), ("tt", "-40.0", True), ("tt", "85", False), ("ss", "-40", False), (None, None, False),
-    ("tt", "cold", False),
+    ("tt", "cold", False), ("ss_bcs", "-40", True), ("ss_bcs", "85", False), ("ff_wcs", "-40", False),
 ])
-def test_the_guard_runs_at_tt_minus_40_alone(corner, temperature, guarded):
+def test_the_guard_runs_at_tt_and_ss_bcs_minus_40_alone(corner, temperature, guarded):
     assert write_bench.guarded(corner, temperature) == guarded

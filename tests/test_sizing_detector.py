@@ -59,7 +59,38 @@ def test_gap_clears_floor_and_matches_table(row):
     assert 0 < gap.sense_mv < gap.hold_mv
     assert gap.gap_mv >= detector.GAP_FLOOR_MV
     assert abs(gap.architecture_difference_mv) <= detector.ARCHITECTURE_TOLERANCE_MV
-    assert gap.clamp_v == pytest.approx(VDD + gap.sense_mv / 1000)
+    assert gap.sense_v == pytest.approx(VDD + gap.sense_mv / 1000)
+
+
+def test_mc_clamps_under_mh_by_the_floor(row):
+    gap = row.gap
+    assert 0 < gap.clamp_mv < gap.hold_mv
+    assert gap.clamp_v == pytest.approx(VDD + gap.clamp_mv / 1000)
+    assert gap.hold_margin_mv == pytest.approx(gap.hold_mv - gap.clamp_mv)
+    assert gap.hold_margin_mv >= detector.GAP_FLOOR_MV
+    assert row.boost.clamp_v == gap.clamp_v
+
+
+def sweep(clamp_scale):
+    overdrives = numpy.linspace(-0.2, 0.9, 1101)
+    sense = 1e-12 * 10 ** (overdrives / 0.08)
+    return overdrives, sense, clamp_scale * sense
+
+
+def test_clamp_share_of_the_bleed():
+    gap = detector.Gap("tt", 27, 400.0, 250.0, 260.0, sweep(2.0))
+    assert gap.clamp_share(1.2) == pytest.approx(0.5)
+    assert detector.Gap("tt", 27, 400.0, 250.0, 260.0, sweep(0.5)).clamp_share(1.2) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("gap, level", [
+    (detector.Gap("tt", 27, 400.0, 250.0, 260.0), 1.2),
+    (detector.Gap("tt", 27, 400.0, 250.0, 260.0, sweep(1.0)), 1.9),
+    (detector.Gap("tt", 27, 400.0, 250.0, 260.0, sweep(0.0)), 1.2),
+])
+def test_clamp_share_without_a_usable_sweep_fails(gap, level):
+    with pytest.raises(SizingError, match="tt 27 C"):
+        gap.clamp_share(level)
 
 
 # capacitances
@@ -73,8 +104,11 @@ def test_unit_matches_hand_calculation(row):
 
 def test_device_loads_are_positive_and_named(row):
     loads = row.loads
-    for value in (loads.pair_ff, loads.hold_ff, loads.hold_gate_ff, loads.feedback_ff):
+    for value in (loads.pair_ff, loads.hold_ff, loads.hold_gate_ff, loads.feedback_ff, loads.restore_ff,
+                  loads.clamp_ff):
         assert value > 0
+    # junctions and overlaps of a 4 um device, not a gate's worth of oxide
+    assert 1.0 < loads.clamp_ff < 8.0
     assert loads.vddh_ff == pytest.approx(loads.devices_ff + loads.well_ff + loads.wiring_ff)
 
 
@@ -105,10 +139,10 @@ def test_transient_stays_under_the_divider_and_above_the_clamp(row):
     assert row.drawn.peak_v > row.estimated.peak_v
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with CS of 2 units the divider sits 280 mV above "
-                   "the clamp at tt -40 C, MPD conducts during the boost edge and the schematic peak "
-                   "lies 60 mV under the divider, so the hand figure is a bound there and no longer "
-                   "a 50 mV estimate")
+@pytest.mark.xfail(strict=True, reason="listed miss: with CC0 of 12 and CS of 2 units the divider "
+                   "without the estimates sits about 290 mV above MC's clamp at tt -40 C, MC and the "
+                   "pair conduct during the boost edge and the schematic peak lies about 65 mV under "
+                   "the divider, so the hand figure is a bound there and no longer a 50 mV estimate")
 def test_transient_peak_within_50_mv_of_the_divider(row):
     assert abs(row.drawn.peak_v - row.boost.drawn_divider_v) < 0.05
     assert abs(row.estimated.peak_v - row.boost.divider_v) < 0.05
@@ -136,6 +170,30 @@ def test_schematic_with_a_unit_less_is_caught(tmp_path):
     cut = tmp_path / "detector.spice"
     cut.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XCC0A")))
     assert any("CC0 is" in found for found in detector.schematic_mismatches(cut))
+
+
+def test_schematic_with_a_unit_more_is_caught(tmp_path):
+    text = detector.SCHEMATIC.read_text().replace(
+        "XCSA VDDH VSS", "XCC0M VDDH BOOST cap_cmim w=1.14u l=1.15u\nXCSA VDDH VSS")
+    extra = tmp_path / "detector.spice"
+    extra.write_text(text)
+    assert f"CC0 is {detector.CC0_UNITS + 1} units in the schematic and {detector.CC0_UNITS} here" in \
+        detector.schematic_mismatches(extra)
+
+
+@pytest.mark.parametrize("new, word", [
+    ("", "XMC is missing"),
+    ("XMC VDD VDD VDDH VDDH sg13_lv_pmos w=3.9u l=0.13u", "XMC is"),
+    ("XMC VDD VSS VDDH VDDH sg13_lv_pmos w=4u l=0.13u", "XMC runs between"),
+])
+def test_schematic_with_another_clamp_is_caught(tmp_path, new, word):
+    lines = detector.SCHEMATIC.read_text().splitlines()
+    clamps = [index for index, line in enumerate(lines) if line.startswith("XMC ")]
+    assert len(clamps) == 1
+    lines[clamps[0]] = new
+    changed = tmp_path / "detector.spice"
+    changed.write_text("\n".join(lines))
+    assert any(found.startswith(word) for found in detector.schematic_mismatches(changed))
 
 
 def test_schematic_with_a_wider_hold_switch_is_caught(tmp_path):
@@ -170,16 +228,36 @@ def test_missing_limit_file_fails(tmp_path):
         detector.vddh_peak_limit(tmp_path / "limits.toml")
 
 
+def findings(row, gap=None, boost=None):
+    return detector.Row(gap or row.gap, row.loads, boost or row.boost, row.drawn, row.estimated).findings(1.5)
+
+
+def test_sound_row_has_no_finding(row):
+    assert findings(row) == []
+
+
 def test_findings_name_a_gap_under_the_floor(row):
-    narrow = detector.Gap("tt", -40, row.gap.sense_mv + detector.GAP_FLOOR_MV - 1, row.gap.sense_mv)
-    found = detector.Row(narrow, row.loads, row.boost, row.drawn, row.estimated).findings(1.5)
-    assert f"threshold gap under {detector.GAP_FLOOR_MV} mV" in found
+    sense = row.gap.sense_mv
+    narrow = detector.Gap("tt", -40, sense + detector.GAP_FLOOR_MV - 1, sense, sense - 10)
+    assert f"threshold gap under {detector.GAP_FLOOR_MV} mV" in findings(row, narrow)
     assert math.isclose(narrow.gap_mv, detector.GAP_FLOOR_MV - 1)
 
 
 @pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
 def test_findings_name_a_gap_off_the_table(row, scale):
     sense = row.gap.sense_mv
-    off = detector.Gap("tt", -40, sense + scale * row.gap.gap_mv, sense)
-    found = detector.Row(off, row.loads, row.boost, row.drawn, row.estimated).findings(1.5)
-    assert "gap off the architecture's table" in found
+    off = detector.Gap("tt", -40, sense + scale * row.gap.gap_mv, sense, row.gap.clamp_mv)
+    assert "gap off the architecture's table" in findings(row, off)
+
+
+@pytest.mark.parametrize("below, found", [(1.0, True), (0.0, False)])
+def test_findings_name_mh_near_mcs_clamp(row, below, found):
+    gap = row.gap
+    near = detector.Gap("tt", -40, gap.hold_mv, gap.sense_mv, gap.hold_mv - detector.GAP_FLOOR_MV + below)
+    assert (f"MH within {detector.GAP_FLOOR_MV} mV of MC's clamp" in findings(row, near)) == found
+
+
+@pytest.mark.parametrize("over, found", [(-0.001, True), (0.001, False)])
+def test_findings_name_a_divider_under_mcs_clamp(row, over, found):
+    boost = detector.Boost(row.gap.clamp_v + over, row.boost.drawn_divider_v, row.gap.clamp_v)
+    assert ("divider under MC's clamp" in findings(row, boost=boost)) == found

@@ -55,8 +55,9 @@ def test_every_leaf_of_the_slice_is_labelled():
 
 
 @pytest.mark.parametrize("leaf, net", [
-    ("bitcell", "QB"), ("precharge", "PCH_B"), ("column_mux", "WS1"), ("write_driver", "NL"),
-    ("sense_amp", "BN1"), ("detector", "VDDH"), ("generator", "C1"),
+    ("bitcell", "QB"), ("precharge", "PCH_B"), ("precharge", "HL"), ("precharge", "GL1"), ("column_mux", "WS1"),
+    ("write_driver", "NL"), ("sense_amp", "BN1"), ("detector", "VDDH"), ("detector", "S11"),
+    ("generator", "C1"),
 ])
 def test_a_net_with_no_level_fails(slice_path, leaf, net):
     with pytest.raises(idle.IdleError, match=rf"{leaf} has nets with no idle level: {net.lower()}"):
@@ -139,8 +140,10 @@ def test_followers_sit_under_vdd_and_stacks_near_ground(result):
     assert 0.5 < result.settled["xdrv.nl"] < VDD
     assert 0.5 < result.settled["xsa.t"] < VDD
     assert 0 < result.settled["xdrv.nr"] < 0.2
+    gates = {f"xpre{col}.{net}" for col in range(blocks.COLUMNS) for net in ("gl1", "gr1")}
+    assert all(0 < result.settled[net] < 0.5 for net in gates)
     assert set(result.settled) == {"xdrv.fr1", "xdrv.nl", "xdrv.nr", "xsa.bn1", "xsa.t"} | {
-        f"xmux{col}.ws1" for col in range(blocks.COLUMNS)}
+        f"xmux{col}.ws1" for col in range(blocks.COLUMNS)} | gates
 
 
 # the slice
@@ -158,7 +161,22 @@ def test_leaves_sum_to_the_total(result):
     rows = result.by_leaf()
     assert sum(row["total"] for row in rows.values()) == pytest.approx(result.total_na, rel=1e-12)
     assert rows["bitcell"]["count"] == blocks.ROWS * blocks.COLUMNS
-    assert all(row["off"] > 0 for leaf, row in rows.items() if leaf != "precharge")
+    assert all(row["off"] > 0 for row in rows.values())
+
+
+def test_window_timer_idles_precharged(result):
+    shares = {share.device.path: share for share in result.shares}
+    capacitor = shares["xdet.xtc"]
+    assert capacitor.device.kind == "gate" and capacitor.current_na > 0
+    assert shares["xdet.xt1"].device.kind == "off" and shares["xdet.xt1"].current_na > 0
+    assert all(shares[f"xdet.xt{index}"].current_na < capacitor.current_na for index in range(2, 13))
+
+
+def test_held_line_gates_settle_as_labelled(slice_path):
+    levels = copy.deepcopy(idle.LEVELS)
+    levels["precharge"]["GL"] = VDD
+    with pytest.raises(idle.IdleError, match="net xpre0.gl is labelled VDD, but on devices tie it to ground"):
+        idle.check_ties(idle.slice_devices(slice_path, levels))
 
 
 def test_table_prints_every_leaf(slice_path, capsys):

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import pytest
 
 from nemprim.measure import waveform
 from nemprim.sizing import assist, write
-from nemprim.sizing.timing import TIMING
+from nemprim.sizing.timing import EDGE, TIMING
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,6 +34,51 @@ def test_flip_just_before_the_end_of_the_pulse_counts(data):
 def test_flip_just_after_the_end_of_the_pulse_fails(data):
     waves = waves_with_flip(TIMING.wordline_off + 0.05, data)
     assert not write.judge(waves, "tt", 27, data, 0.84, "unassisted").flipped
+
+
+def waves_with_window(open_ns, close_ns, xl_end=0.7):
+    """A good write of 1 whose window opens and closes at the given times and whose XL falls linearly
+    from VDD at SEL's rise to xl_end at SEL's fall; None leaves WIN out or keeps it on that side."""
+    times = sorted({0.0, TIMING.wordline_on, TIMING.select_on, TIMING.select_off, TIMING.controls_off,
+                    TIMING.precharge_on + 0.2} | {time for time in (open_ns, close_ns) if time is not None}
+                   | {time + 0.01 for time in (open_ns, close_ns) if time is not None})
+    rows = ["time q qb bl blb xl xr nvss negen vddh dl dlb" + (" win" if open_ns is not None else "")]
+    for time in times:
+        q = 0.9 if time > TIMING.wordline_on + 0.2 else 0.0
+        share = min(max((time - TIMING.select_on) / (TIMING.select_off - TIMING.select_on), 0.0), 1.0)
+        xl = 0.9 - share * (0.9 - xl_end)
+        row = f"{time * 1e-9} {q} {0.9 - q} 0.9 0 {xl} 0.9 0 0.9 1.2 0.9 0"
+        if open_ns is not None:
+            opened = open_ns < time and (close_ns is None or time <= close_ns)
+            row += f" {0.9 if opened else 0.0}"
+        rows.append(row)
+    return waveform.read("\n".join(rows))
+
+
+def test_detector_write_reads_the_sense_node_when_the_window_closes():
+    middle = (TIMING.select_on + TIMING.select_off) / 2
+    result = write.judge(waves_with_window(TIMING.select_on + 0.1, middle), "tt", 27, 1, 0.84, "detector")
+    assert result.window_ns == pytest.approx(middle - TIMING.select_on - 0.1, abs=0.02)
+    assert result.floating_end_mv == pytest.approx(800, abs=5)
+    assert math.isnan(write.judge(waves_with_window(None, None), "tt", 27, 1, 0.84, "unassisted").window_ns)
+
+
+@pytest.mark.parametrize("open_ns, close_ns, word", [
+    (None, None, "no WIN"),
+    (TIMING.select_off + 0.2, None, "did not rise"),
+    (TIMING.select_on + 0.1, None, "did not fall"),
+])
+def test_detector_write_without_a_window_fails(open_ns, close_ns, word):
+    with pytest.raises(write.WriteError, match=word):
+        write.judge(waves_with_window(open_ns, close_ns), "tt", 27, 1, 0.84, "detector")
+
+
+def test_sel_follows_the_timing():
+    text = write.deck("tt", 27, 1, mode="detector")
+    t = TIMING
+    assert (f"VSEL SEL 0 pwl(0 0 {t.select_on}n 0 {t.select_on + EDGE}n 0.9 {t.select_off}n 0.9 "
+            f"{t.select_off + EDGE}n 0)") in text
+    assert "VSEL SEL 0 0" in write.deck("tt", 27, 1)
 
 
 @pytest.mark.parametrize("arguments, word", [

@@ -325,7 +325,7 @@ def main(argv=None):
     print(f"note: netlist {kind}, {netlist_path}")
     print("\n".join(loads.notes()))
     if left_out:
-        print("note: the array bench leaves out the VDDH well load that SIGNOFF_WELL asks for")
+        print("note: the array bench leaves out the VDDH well load that the write benches attach")
     print(f"note: {pattern.name} on {len(pattern.words)} words, {len(pattern.cycles)} cycles of "
           f"{bench.timing.cycle:g} ns, maximum step {bench.step_ps:g} ps, options '{bench.options}'")
     print(f"note: ngspice took {bench.seconds:.1f} s and {bench.iterations} iterations")

@@ -17,8 +17,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..measure import write as measure
+from . import loads as attached
 from . import mc_write
-from .slice import BenchError
+from .slice import BenchError, netlist_kind
 
 LEVEL_MV = 3.0
 FLIP_PS = 20.0
@@ -58,10 +59,11 @@ def run_sample(folder, out, whole):
         raise CheckError(f"{header} gives vdd {len(supply)} times, not once")
     start = time.monotonic()
     try:
+        loads = attached.from_environment(netlist_kind(cells))
         bench, _ = mc_write.slice_under_test(header, cells, Path(out) / folder.name / ("whole" if whole else "reduced"),
-                                             float(supply[0]), whole=whole)
+                                             float(supply[0]), whole=whole, loads=loads)
         figures, record = mc_write.run(bench)
-    except (BenchError, measure.WriteError) as error:
+    except (BenchError, measure.WriteError, attached.LoadsError) as error:
         raise CheckError(f"{folder.name} on the {'whole' if whole else 'reduced'} slice: {error}") from None
     return figures, record, time.monotonic() - start
 

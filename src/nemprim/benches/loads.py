@@ -8,8 +8,9 @@ with BLB, and neighbouring slices face each other with BL3 and BL0. The bitcell 
 symmetrically about its centre, so every facing pair takes the BLB0 to BLB1 figure of the tiling.
 
 A bench reads the loads from signoff's parameters: SIGNOFF_WELL scales the well's estimate and
-SIGNOFF_COUPLING the extracted coupling, and both are off when unset. An extracted netlist carries
-its own coupling and gets none added.
+SIGNOFF_COUPLING the extracted coupling. Both are on at their full value when unset, so that every
+signed-off run carries them, and a scale of 0 leaves one out for a comparison. An extracted netlist
+carries its own coupling and gets none added.
 """
 
 import os
@@ -151,11 +152,11 @@ def estimate_ff():
 
 
 def setting(name, environ=None):
-    """The scale that signoff's parameter gives a load, 0 when it is unset."""
+    """The scale that signoff's parameter gives a load, 1 when it is unset."""
     environ = os.environ if environ is None else environ
     text = environ.get(PARAMETERS[name], "").strip()
     if not text:
-        return 0.0
+        return 1.0
     try:
         scale = float(text)
     except ValueError:

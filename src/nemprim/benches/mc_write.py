@@ -41,7 +41,7 @@ def run(bench):
     record = []
 
     def assisted_late(write):
-        """Whether a write that fired flipped too late, counting the band before T_WL's end as late."""
+        """Whether a write flipped too late or not at all, counting the band before T_WL's end as late."""
         nonlocal band
         if not write.flipped:
             return True
@@ -74,8 +74,12 @@ def run(bench):
         record.append((f"data {data} failing stress", rise))
         rescue = bench.transient(data, vwl, "detector", stress=rise, neighbours=RESCUE)
         record.append((f"data {data} rescue", rescue))
-        quiet += not rescue.fired
-        late += rescue.fired and assisted_late(rescue)
+        # At the first failing step the boost that lifts XL and XR can carry the write over by itself,
+        # and a rescue that flips in time is no miss, whether the detector fired or not.
+        if rescue.fired:
+            late += assisted_late(rescue)
+        else:
+            quiet += assisted_late(rescue)
     figures = {"missed": int(quiet + late > 0), "quiet": quiet, "late": late, "band": band,
                "assisted": fired / len(DATA), "unassisted_fail": unassisted_fail,
                "boundary_mv": min(boundaries), "transients": bench.runs}

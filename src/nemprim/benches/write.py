@@ -9,9 +9,9 @@ the floating one and again with them holding it, and false_assist counts all fou
 rescues run with the neighbours holding, where a discharged neighbour cannot help the detector.
 With the VDDH well attached, vddh_peak_v comes from the nominal writes run again without it.
 
-At tt -40 C the bench also guards mc_write's reduced slice: it runs both rescued pass-gate writes
-again on the reduced slice and prints how far they land from the whole slice's as figures, which a
-row of the project's own bounds.
+At tt -40 C and at ss_bcs -40 C the bench also guards mc_write's reduced slice: it runs both rescued
+pass-gate writes again on the reduced slice and prints how far they land from the whole slice's as
+figures, which rows of the project's own bound.
 """
 
 import os
@@ -23,7 +23,7 @@ from . import mc_write, stress
 from .slice import NEIGHBOURS, BenchError, Slice, environment, netlist_kind, print_figures
 
 DATA = (0, 1)
-GUARD = ("tt", -40.0)
+GUARDS = (("tt", -40.0), ("ss_bcs", -40.0))
 RESCUE = "holding"
 
 
@@ -42,7 +42,7 @@ def guard(whole, reduced):
 
 def guarded(corner, temperature):
     try:
-        return (corner, float(temperature)) == GUARD
+        return (corner, float(temperature)) in GUARDS
     except (TypeError, ValueError):
         return False
 

@@ -16,6 +16,19 @@ LEAVES = {
 }
 
 
+def facing(col, side, cols=COLUMNS):
+    """The column whose line faces side ("BL" or "BLB") of col. Odd columns are mirrored, so BLB0 faces
+    BLB1 and BL1 faces BL2, and a slice's BL0 faces its left neighbour's BL3, which holds the same
+    column of another slice."""
+    if side == "BLB":
+        return col + 1 if col % 2 == 0 else col - 1
+    if side == "BL":
+        if col % 2 == 1:
+            return (col + 1) % cols
+        return (col - 1) % cols
+    raise ValueError(f"side: {side!r} is neither BL nor BLB")
+
+
 def _check(rows, cols, assist):
     if rows != ROWS or isinstance(rows, bool):
         raise ValueError(f"rows: {rows!r} is not supported; the slice is sized for {ROWS} rows")
@@ -70,7 +83,8 @@ def nbl_slice(t, rows=ROWS, cols=COLUMNS, assist="selective", name=None):
              f".subckt {name} {' '.join(ports)}"]
 
     for col in range(cols):
-        lines.append(f"XPRE{col} BL{col} BLB{col} PCH_B VDD precharge")
+        lines.append(f"XPRE{col} BL{col} BLB{col} PCH_B COL{facing(col, 'BL', cols)} "
+                     f"COL{facing(col, 'BLB', cols)} VDD VSS precharge")
     for col in range(cols):
         for row in range(rows):
             lines.append(f"XCELL{row}_{col} BL{col} BLB{col} WL{row} VDD VSS bitcell")

@@ -1,10 +1,11 @@
 """Hand sizing of the detector's boosted supply VDDH from runs of the kit's models.
 
-The threshold gap is taken at equal current. It is the overdrive VDDH - VDD at which the hold switch MH
-conducts 10 nA, less the overdrive at which one sensing device MPD conducts 10 nA, both with the body
-at VDDH. The second of these is MPD's clamp, VDD + |Vth,MPD|. The boost drive, ODEN after four stages, lifts VDDH through CC0
-against CS and everything else on VDDH, and that capacitive divider must reach above the clamp, so that
-MPD and not the divider sets VDDH.
+Thresholds are taken at equal current, as the overdrive VDDH - VDD at which a device conducts 10 nA
+with its body at VDDH. The threshold gap is MH's overdrive less that of one sensing device MPD. The
+clamp MC, a diode from VDDH to VDD, sets VDDH at VDD + |Vth,MC|. The boost drive, ODEN after four
+stages, lifts VDDH through CC0 against CS and everything else on VDDH, and that capacitive divider must
+reach above MC's clamp, so that the clamp and not the divider sets VDDH. MH must stay off by the gap's
+floor at the level that MC holds.
 """
 
 import argparse
@@ -13,7 +14,7 @@ import datetime
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -35,12 +36,14 @@ FEEDBACK = Device("sg13_lv_pmos", 0.15, 0.5)
 RESTORE = Device("sg13_lv_pmos", 1.0, 0.13)
 RESTORE_DRIVER = Device("sg13_lv_pmos", 0.3, 0.13)
 RESTORE_DRIVER_PULL = Device("sg13_lv_nmos", 0.3, 0.13)
+CLAMP = Device("sg13_lv_pmos", 4.0, 0.13)
+CLAMP_NODES = ("VDD", "VDD", "VDDH", "VDDH")
 
 UNIT_WIDTH = 1.14
 UNIT_LENGTH = 1.15
-CC0_UNITS = 8
+CC0_UNITS = 12
 CS_UNITS = 2
-CC0_CHOICES = (6, 7, 8, 9, 10)
+CC0_CHOICES = (10, 11, 12, 13, 14)
 CS_CHOICES = (1, 2, 3)
 
 # the architecture's DC probe of MPD 2/0.13 against three 0.15/1.0 in series, in mV
@@ -105,6 +108,8 @@ class Gap:
     temperature: int
     hold_mv: float
     sense_mv: float
+    clamp_mv: float
+    sweep: tuple = field(default=(), repr=False, compare=False)
 
     @property
     def gap_mv(self):
@@ -112,7 +117,38 @@ class Gap:
 
     @property
     def clamp_v(self):
+        """MC's clamp, the level that VDDH is held at."""
+        return VDD + self.clamp_mv / 1000
+
+    @property
+    def sense_v(self):
+        """The level at which the pair, gates at VDD and drains at ground, would clamp VDDH alone."""
         return VDD + self.sense_mv / 1000
+
+    @property
+    def hold_margin_mv(self):
+        """MH's overdrive above the level that MC holds."""
+        return self.hold_mv - self.clamp_mv
+
+    @property
+    def sense_offset_mv(self):
+        """How far the sensed node must fall under VDD before one MPD conducts as MC does at its clamp."""
+        return self.sense_mv - self.clamp_mv
+
+    def clamp_share(self, level_v):
+        """MC's share of the DC current that MC and the pair draw from VDDH at level_v, with the pair's
+        drains at ground as MN0 holds them until the window opens."""
+        if not self.sweep:
+            raise SizingError(f"{self.corner} {self.temperature} C: no DC sweep to read the clamp's share from")
+        overdrives, sense, clamp = (numpy.asarray(values, dtype=float) for values in self.sweep)
+        overdrive = level_v - VDD
+        if not overdrives[0] <= overdrive <= overdrives[-1]:
+            raise SizingError(f"{self.corner} {self.temperature} C: {level_v:.3f} V lies outside the DC sweep")
+        mc = numpy.interp(overdrive, overdrives, clamp)
+        pair = 2 * numpy.interp(overdrive, overdrives, sense)
+        if mc <= 0 or pair <= 0:
+            raise SizingError(f"{self.corner} {self.temperature} C: MC or the pair draws no current at {level_v:.3f} V")
+        return float(mc / (mc + pair))
 
     @property
     def architecture_mv(self):
@@ -160,28 +196,34 @@ def threshold_deck(corner, temperature):
         f"vvddh vddh 0 {VDD}",
         "vsense vddh sense_source 0",
         "vhold vddh hold_top 0",
+        "vclamp vddh clamp_source 0",
         SENSE.line("sense", "0", "vdd", "sense_source", "vddh"),
         *hold_lines("hold_top", "vdd", "vdd", "vddh"),
+        CLAMP.line("clamp", "vdd", "vdd", "clamp_source", "vddh"),
         ".control",
         f"dc vvddh {VDD - SWEEP_BELOW:.4f} {VDD + SWEEP_ABOVE:.4f} {SWEEP_STEP}",
         spice.vector_lines("v(vddh)", "vddh"),
         spice.vector_lines("i(vsense)", "sense"),
         spice.vector_lines("i(vhold)", "hold"),
+        spice.vector_lines("i(vclamp)", "clamp"),
         ".endc",
         ".end",
     ])
 
 
 def threshold_gap(corner, temperature, current=TARGET_CURRENT):
-    """Overdrives in mV at which MH and one MPD conduct current, from one DC sweep of VDDH."""
-    values = spice.run(threshold_deck(corner, temperature), vectors=("vddh", "sense", "hold"))
+    """Overdrives in mV at which MH, one MPD and MC conduct current, from one DC sweep of VDDH."""
+    values = spice.run(threshold_deck(corner, temperature), vectors=("vddh", "sense", "hold", "clamp"))
     overdrives = numpy.asarray(values["vddh"]) - VDD
     try:
         sense = overdrive_at(overdrives, values["sense"], current)
         hold = overdrive_at(overdrives, values["hold"], current)
+        clamp = overdrive_at(overdrives, values["clamp"], current)
     except SizingError as error:
         raise SizingError(f"{corner} {temperature} C: {error}") from None
-    return Gap(corner, temperature, 1000 * hold, 1000 * sense)
+    sweep = tuple(tuple(float(value) for value in vector)
+                  for vector in (overdrives, values["sense"], values["clamp"]))
+    return Gap(corner, temperature, 1000 * hold, 1000 * sense, 1000 * clamp, sweep)
 
 
 def well_ff():
@@ -205,6 +247,7 @@ class Loads:
     hold_gate_ff: float
     feedback_ff: float
     restore_ff: float
+    clamp_ff: float
     well_ff: float
     wiring_ff: float
     cc0_units: int = CC0_UNITS
@@ -225,7 +268,8 @@ class Loads:
 
     @property
     def devices_ff(self):
-        return self.pair_ff + self.hold_ff + self.hold_gate_ff + self.feedback_ff + self.restore_ff
+        return (self.pair_ff + self.hold_ff + self.hold_gate_ff + self.feedback_ff + self.restore_ff
+                + self.clamp_ff)
 
     @property
     def estimates_ff(self):
@@ -240,7 +284,7 @@ class Loads:
         return Loads(**{**self.__dict__, "cc0_units": cc0_units, "cs_units": cs_units})
 
 
-VDDH_PROBES = ("pair", "hold", "feedback", "restore", "unit", "reference")
+VDDH_PROBES = ("pair", "hold", "feedback", "restore", "clamp", "unit", "reference")
 CHARGE_PROBES = VDDH_PROBES + ("hold_gate",)
 
 
@@ -259,6 +303,7 @@ def load_deck(corner, temperature, top):
         RESTORE.line("mr", "vdd", "restore", "restore", "restore"),
         RESTORE_DRIVER.line("rdp", "restore", "0", "restore", "restore"),
         RESTORE_DRIVER_PULL.line("rdn", "restore", "0", "0", "0"),
+        CLAMP.line("mc", "vdd", "vdd", "clamp", "clamp"),
         f"xunit unit 0 cap_cmim w={UNIT_WIDTH}u l={UNIT_LENGTH}u",
         f"creference reference 0 {REFERENCE_FF}f",
         ".control",
@@ -298,9 +343,10 @@ def charge_capacitance(values, name, swing):
 def vddh_loads(corner, temperature, top=None, cc0_units=CC0_UNITS, cs_units=CS_UNITS):
     """Every capacitance on VDDH in fF, the devices' from the charge drawn as VDDH ramps from VDD to top.
 
-    Top defaults to MPD's clamp level, so the devices' figures are the average over the swing that the
+    Top defaults to MC's clamp level, so the devices' figures are the average over the swing that the
     boost has to make. The pair has its gates at VDD and OUT at 0, MH its gate and far end at VDD,
-    MP2 its gate and source at VDD and its drain at 0. CC0 and CS are whole units of one measured unit.
+    MP2 its gate and source at VDD and its drain at 0, MC its gate and drain at VDD. CC0 and CS are
+    whole units of one measured unit.
     MH's gate is measured apart from its junctions. ODEN has settled that gate at VDD before the boost
     drive lifts CC0, so it loads VDDH like the rest.
     """
@@ -325,7 +371,8 @@ def vddh_loads(corner, temperature, top=None, cc0_units=CC0_UNITS, cs_units=CS_U
     if hold <= 0:
         raise SizingError(f"{corner} {temperature} C: MH's junctions come to {hold:.3g} fF")
     return Loads(corner, temperature, top, measured["unit"], measured["pair"], hold, hold_gate,
-                 measured["feedback"], measured["restore"], well_ff(), wiring_ff(), cc0_units, cs_units)
+                 measured["feedback"], measured["restore"], measured["clamp"], well_ff(), wiring_ff(),
+                 cc0_units, cs_units)
 
 
 def divider_level(cc0_ff, cs_ff, other_ff):
@@ -340,11 +387,12 @@ class Boost:
 
     @property
     def headroom_mv(self):
+        """The divider over MC's clamp."""
         return 1000 * (self.divider_v - self.clamp_v)
 
 
 def boost(corner, temperature, gap=None, loads=None):
-    """Divider level with and without the two estimates, against MPD's clamp."""
+    """Divider level with and without the two estimates, against MC's clamp."""
     gap = gap or threshold_gap(corner, temperature)
     loads = loads or vddh_loads(corner, temperature, gap.clamp_v)
     return Boost(divider_v=divider_level(loads.drive_ff, loads.cs_ff, loads.vddh_ff),
@@ -434,15 +482,22 @@ class Row:
     def temperature(self):
         return self.gap.temperature
 
+    @property
+    def clamp_share(self):
+        """MC's share of what bleeds VDDH at the schematic's level 1 ns after ODEN, before the window."""
+        return self.gap.clamp_share(self.drawn.settle_v)
+
     def findings(self, limit):
         found = []
         if self.gap.gap_mv < GAP_FLOOR_MV:
             found.append(f"threshold gap under {GAP_FLOOR_MV} mV")
+        if self.gap.hold_margin_mv < GAP_FLOOR_MV:
+            found.append(f"MH within {GAP_FLOOR_MV} mV of MC's clamp")
         difference = self.gap.architecture_difference_mv
         if difference is None or abs(difference) > ARCHITECTURE_TOLERANCE_MV:
             found.append("gap off the architecture's table")
         if self.boost.headroom_mv <= 0:
-            found.append("divider under the clamp")
+            found.append("divider under MC's clamp")
         if max(self.drawn.peak_v, self.estimated.peak_v) > limit:
             found.append("VDDH peak above the vddh_peak limit")
         return found
@@ -494,9 +549,12 @@ COLUMNS = [
     ("temp_c", "{}", lambda row: row.temperature),
     ("mh_mv", "{:.1f}", lambda row: row.gap.hold_mv),
     ("mpd_mv", "{:.1f}", lambda row: row.gap.sense_mv),
+    ("mc_mv", "{:.1f}", lambda row: row.gap.clamp_mv),
     ("gap_mv", "{:.1f}", lambda row: row.gap.gap_mv),
     ("table_mv", "{}", lambda row: row.gap.architecture_mv),
     ("diff_mv", "{:+.1f}", lambda row: row.gap.architecture_difference_mv),
+    ("mh_over_mc_mv", "{:.1f}", lambda row: row.gap.hold_margin_mv),
+    ("mpd_less_mc_mv", "{:+.1f}", lambda row: row.gap.sense_offset_mv),
     ("unit_ff", "{:.3f}", lambda row: row.loads.unit_ff),
     ("cc0_ff", "{:.2f}", lambda row: row.loads.cc0_ff),
     ("cs_ff", "{:.2f}", lambda row: row.loads.cs_ff),
@@ -504,15 +562,19 @@ COLUMNS = [
     ("mh_ff", "{:.2f}", lambda row: row.loads.hold_ff),
     ("mh_gate_ff", "{:.2f}", lambda row: row.loads.hold_gate_ff),
     ("mp2_ff", "{:.2f}", lambda row: row.loads.feedback_ff),
+    ("mr_ff", "{:.2f}", lambda row: row.loads.restore_ff),
+    ("mc_ff", "{:.2f}", lambda row: row.loads.clamp_ff),
     ("well_ff", "{:.2f}", lambda row: row.loads.well_ff),
     ("wire_ff", "{:.2f}", lambda row: row.loads.wiring_ff),
     ("c_vddh_ff", "{:.2f}", lambda row: row.loads.vddh_ff),
     ("divider_v", "{:.3f}", lambda row: row.boost.divider_v),
-    ("clamp_v", "{:.3f}", lambda row: row.boost.clamp_v),
+    ("mpd_clamp_v", "{:.3f}", lambda row: row.gap.sense_v),
+    ("mc_clamp_v", "{:.3f}", lambda row: row.boost.clamp_v),
     ("headroom_mv", "{:.0f}", lambda row: row.boost.headroom_mv),
     ("drawn_div_v", "{:.3f}", lambda row: row.boost.drawn_divider_v),
     ("peak_v", "{:.3f}", lambda row: row.drawn.peak_v),
     ("level_1ns_v", "{:.3f}", lambda row: row.drawn.settle_v),
+    ("mc_share", "{:.2f}", lambda row: row.clamp_share),
     ("est_peak_v", "{:.3f}", lambda row: row.estimated.peak_v),
     ("est_1ns_v", "{:.3f}", lambda row: row.estimated.settle_v),
 ]
@@ -572,6 +634,10 @@ def schematic_mismatches(path=SCHEMATIC):
     check("XMP2", FEEDBACK)
     check("XMR", RESTORE)
     check("XRDP", RESTORE_DRIVER)
+    check("XMC", CLAMP)
+    clamp = instances.get("XMC")
+    if clamp is not None and clamp[0] != CLAMP_NODES:
+        found.append(f"XMC runs between {' '.join(clamp[0])} in the schematic, not {' '.join(CLAMP_NODES)}")
 
     units = {"BOOST": 0, "VSS": 0}
     for name, (nodes, model, width, length) in instances.items():
@@ -593,11 +659,12 @@ def schematic_mismatches(path=SCHEMATIC):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nemprim.sizing.detector",
                                      description="threshold gap and boost of the detector's VDDH")
-    parser.parse_args(argv)
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    arguments = parser.parse_args(argv)
     try:
         mismatches = schematic_mismatches()
         limit = vddh_peak_limit()
-        rows = sizing_table()
+        rows = sizing_table(workers=arguments.workers)
     except (spice.SpiceError, SizingError, ValueError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
@@ -606,7 +673,8 @@ def main(argv=None):
     area = WELL_WIDTH_UM * WELL_HEIGHT_UM
     perimeter = 2 * (WELL_WIDTH_UM + WELL_HEIGHT_UM)
     print(f"detector MH {HOLD_STACK} x {HOLD.width}/{HOLD.length}, MPD {SENSE.width}/{SENSE.length}, "
-          f"MP2 {FEEDBACK.width}/{FEEDBACK.length} um, CC0 {CC0_UNITS} and CS {CS_UNITS} units of "
+          f"MP2 {FEEDBACK.width}/{FEEDBACK.length}, MC {CLAMP.width}/{CLAMP.length} um, "
+          f"CC0 {CC0_UNITS} and CS {CS_UNITS} units of "
           f"{UNIT_WIDTH}/{UNIT_LENGTH} um, VDD {VDD} V, thresholds at {TARGET_CURRENT * 1e9:.0f} nA")
     print(f"estimate, not simulated: VDDH well {WELL_WIDTH_UM} x {WELL_HEIGHT_UM} um ({area:.1f} um2, "
           f"{perimeter:.1f} um edge) at {WELL_BOTTOM_FF_PER_UM2} fF/um2 and {WELL_EDGE_FF_PER_UM} fF/um, "
@@ -615,12 +683,13 @@ def main(argv=None):
           f"{' + '.join(f'{value:.0f} aF/um2 ({name})' for name, value in WIRE_AREA_AF_PER_UM2.items())}, "
           f"{wiring_ff():.2f} fF")
     print(f"vddh_peak limit {limit} V from {LIMITS.relative_to(ROOT)}; peak and level_1ns from the "
-          f"schematic alone, est_ columns with the two estimates added on VDDH")
+          f"schematic alone, est_ columns with the two estimates added on VDDH; mc_share is MC's part of "
+          f"the DC current that MC and the pair draw at level_1ns")
     for corner in CORNERS:
         chosen = [row for row in rows if row.corner == corner]
         print()
         print(f"{corner}: made by python -m nemprim.sizing.detector on {started}, ngspice with mos_{corner} "
-              f"and cap_typ, DC sweep of VDDH, {RAMP_PS} ps charge ramp to the clamp, "
+              f"and cap_typ, DC sweep of VDDH, {RAMP_PS} ps charge ramp to MC's clamp, "
               f"{SETTLE_NS} ns transient of {SCHEMATIC.relative_to(ROOT)}")
         print(format_table(chosen, limit))
 
@@ -630,6 +699,12 @@ def main(argv=None):
     print()
     print(f"smallest gap {min(row.gap.gap_mv for row in rows):.1f} mV, largest difference from the "
           f"architecture's table {max(differences):.1f} mV")
+    print(f"smallest margin of MH over MC's clamp {min(row.gap.hold_margin_mv for row in rows):.1f} mV")
+    offsets = [row.gap.sense_offset_mv for row in rows]
+    shares = [row.clamp_share for row in rows]
+    print(f"one MPD reaches {TARGET_CURRENT * 1e9:.0f} nA {min(offsets):+.1f} to {max(offsets):+.1f} mV from MC; "
+          f"MC carries {min(shares):.2f} to {max(shares):.2f} of the bleed at the 1 ns level while MN0 "
+          f"holds the pair's drains")
     print(f"smallest headroom {smallest.boost.headroom_mv:.0f} mV at {smallest.corner} "
           f"{smallest.temperature} C with CC0 {CC0_UNITS} and CS {CS_UNITS} units")
     print(f"highest divider {max(row.boost.divider_v for row in rows):.3f} V with the estimates and "
@@ -643,7 +718,7 @@ def main(argv=None):
          [row.estimated.settle_v - row.boost.clamp_v for row in rows]),
     ):
         print(f"{label}: {1000 * min(figures):+.0f} to {1000 * max(figures):+.0f} mV")
-    print(f"the divider stays at or above the clamp everywhere with a VDDH well of up to "
+    print(f"the divider stays at or above MC's clamp everywhere with a VDDH well of up to "
           f"{well_budget_ff(rows):.2f} fF, against the estimate's {well_ff():.2f} fF")
     for (cc0, cs), (headroom, corner, temperature) in unit_choices(rows).items():
         print(f"CC0 {cc0} over CS {cs} units: smallest headroom {headroom:.0f} mV at {corner} {temperature} C")

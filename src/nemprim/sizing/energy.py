@@ -1,10 +1,11 @@
 """Hand figure of the nominal write's energy, the figure that the energy bench prints as write_good_fj.
 
 A nominal write draws from VDD, once per cycle and a full swing each, the charge of three groups of
-nodes. The write path's lines come from the load table. The slice's own logic is counted node by node
+nodes, and the read current of the half-selected cell that pulls on a held line for the whole word
+line pulse. The write path's lines come from the load table. The slice's own logic is counted node by node
 from the schematic, each gate and junction on a node at the process specification's oxide, overlap
-and junction capacitance. The boost is CC0 lifting VDDH against everything on it, with MPD's clamp
-taking off what rises above VDD + |Vth,MPD|, and VDD filling VDDH again when the boost drive falls.
+and junction capacitance. The boost is CC0 lifting VDDH against everything on it, with MC's clamp
+taking off what rises above VDD + |Vth,MC|, and VDD filling VDDH again when the boost drive falls.
 
 What the hand figure leaves out, and the probe that sized it (tt 27 C, the selective slice's schematic):
 the floating bit line and the unselected sides dip by 80 to 120 mV, RL_B of the undriven side
@@ -17,8 +18,9 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 from .. import blocks, netlist
-from . import detector, loads
+from . import detector, loads, sensing
 from .bitcell import VDD
+from .timing import TIMING
 
 CORNER, TEMPERATURE = "tt", 27
 
@@ -38,11 +40,18 @@ SWITCHED = {
 }
 # the detector's part, the same for both data values; RESTORE_B swings from VDDH, which VDD refills
 DETECTOR = ("xs.xdet.oden_b", "xs.xdet.e2", "xs.xdet.e3", "xs.xdet.boost", "xs.xdet.restore_b",
-            "xs.xdet.hold")
+            "xs.xdet.hold", "xs.xdet.t", "xs.xdet.ti", "xs.xdet.seld_b", "xs.xdet.win_b", "xs.xdet.win")
+# the precharge gates that PCH_B's rise releases: every PCH, and every line's gate but the two lines
+# that face column 0 (BLB1 and BL3), which stay held
+PRECHARGE = tuple(f"xs.xpre{col}.pch" for col in range(blocks.COLUMNS)) + (
+    "xs.xpre0.gl", "xs.xpre0.gr", "xs.xpre1.gl", "xs.xpre2.gl", "xs.xpre2.gr", "xs.xpre3.gr")
 # CC0 hangs on BOOST and is the boost term's
 BOOST_NET = "xs.xdet.boost"
-# the driven bit line, the three half-selected columns' bit lines that their cells empty, and DL
-LINES = (("bl0", 4), ("dl", 1))
+# the driven bit line, the two half-selected columns' bit lines that their cells empty, and DL; the
+# bench's checkerboard has cell (0,1) pull on BLB1, which is held, and cells (0,2) and (0,3) empty BL2
+# and BLB3
+LINES = (("bl0", 3), ("dl", 1))
+HELD_PULLED = 1
 
 
 class HandError(RuntimeError):
@@ -102,21 +111,29 @@ class Energy:
     lines_fj: float
     logic_fj: float
     boost_fj: float
+    held_fj: float = 0.0
 
     @property
     def total_fj(self):
-        return self.lines_fj + self.logic_fj + self.boost_fj
+        return self.lines_fj + self.logic_fj + self.boost_fj + self.held_fj
 
 
 def logic_ff(data):
-    return sum(node_ff(net, capacitors=net == BOOST_NET) for net in SWITCHED[data] + DETECTOR)
+    return sum(node_ff(net, capacitors=net == BOOST_NET) for net in SWITCHED[data] + DETECTOR + PRECHARGE)
+
+
+def held_fj(read_ua, pulse_ns, lines=HELD_PULLED):
+    """What VDD gives the held lines that a half-selected cell pulls on through the word line pulse."""
+    if read_ua <= 0 or pulse_ns <= 0:
+        raise HandError(f"a read current of {read_ua} uA over {pulse_ns} ns holds no line")
+    return lines * read_ua * VDD * pulse_ns
 
 
 def boost_fj(cc0_ff, others_ff, clamp_v):
     """What VDD gives CC0 and VDDH in one cycle.
 
     BOOST's rise puts CC0 * (VDD - Vc) on CC0's bottom plate, where Vc is VDDH's rise above VDD when
-    the drive falls: the divider's rise, or MPD's clamp where that is lower. The drive's fall takes
+    the drive falls: the divider's rise, or MC's clamp where that is lower. The drive's fall takes
     VDDH down by the divider's rise, and VDD fills it back to VDD through MR.
     """
     total = cc0_ff + others_ff
@@ -137,9 +154,12 @@ def hand_write_good(corner=CORNER, temperature=TEMPERATURE, extracted=False):
     logic = sum(logic_ff(data) for data in (0, 1)) / 2
     found = detector.vddh_loads(corner, temperature)
     others = detector.CS_UNITS * found.unit_ff + found.devices_ff + (found.wiring_ff if extracted else 0.0)
-    return Energy(lines * VDD ** 2, logic * VDD ** 2, boost_fj(detector.CC0_UNITS * found.unit_ff, others, found.top_v))
+    held = held_fj(sensing.read_current_ua(corner, temperature), TIMING.wordline_pulse)
+    return Energy(lines * VDD ** 2, logic * VDD ** 2, boost_fj(detector.CC0_UNITS * found.unit_ff, others, found.top_v),
+                  held)
 
 
 def hand_write_good_fj(corner=CORNER, temperature=TEMPERATURE, extracted=False):
-    """The driven line, three half-selected bit lines and DL, the slice's logic and the boost, in fJ."""
+    """The driven line, two half-selected bit lines and DL, the slice's logic, the boost and the held
+    line, in fJ."""
     return hand_write_good(corner, temperature, extracted).total_fj

@@ -61,7 +61,12 @@ LEVELS = {
         "Q": STORED, "QB": STORED_B,
     },
     "precharge": {
-        "BL": VDD, "BLB": VDD, "PCH_B": 0.0, "VDD": VDD,
+        "BL": VDD, "BLB": VDD, "PCH_B": 0.0, "HL": 0.0, "HR": 0.0, "VDD": VDD, "VSS": 0.0,
+        # PCH high, so both NORs hold the line gates low and XPL, XPR and XEQ are on
+        "PCH": VDD, "GL": 0.0, "GR": 0.0,
+        # between the off XLP1 or XRP1 and XLP2 or XRP2, whose gate and drain are at ground, so the
+        # pmos pulls the node only part of the way down
+        "GL1": SETTLED, "GR1": SETTLED,
     },
     "column_mux": {
         "BL": VDD, "BLB": VDD, "DL": VDD, "DLB": VDD, "XL": VDD, "XR": VDD,
@@ -105,7 +110,11 @@ LEVELS = {
         "ODEN_B": VDD, "E2": 0.0, "E3": VDD, "BOOST": 0.0,
         # MR and the MH chain are both on with ODEN low
         "RESTORE_B": 0.0, "VDDH": VDD, "H1": VDD, "H2": VDD,
-        # the NOR of SEL and O2 turns MN0 on, which holds OUT low, and MNR holds it low too with ODEN low
+        # the window's timer with SEL low: XTP holds T high, the stack below the off XT1 is tied low by
+        # its on devices, and T's two inverters give SELD_B high and the window gate WIN low
+        "T": VDD, "S1": 0.0, "S2": 0.0, "S3": 0.0, "S4": 0.0, "S5": 0.0, "S6": 0.0, "S7": 0.0, "S8": 0.0,
+        "S9": 0.0, "S10": 0.0, "S11": 0.0, "TI": 0.0, "SELD_B": VDD, "WIN_B": VDD, "WINN": 0.0, "WIN": 0.0,
+        # the NOR of WIN and O2 turns MN0 on, which holds OUT low, and MNR holds it low too with ODEN low
         "HOLD1": VDD, "HOLD": VDD, "OUT": 0.0,
         "O1": VDD, "O2": 0.0, "NEGEN_B": VDD,
     },

@@ -220,14 +220,17 @@ def wiring(path=EXTRACTED):
 def instances(copy, data):
     """(instance, leaf, nets) of one copy of the write path in the state of a data value."""
     net = lambda node: "0" if node == "0" else f"{node}_{copy}"
-    found = [(f"XPRE0_{copy}", "precharge", (net("BL0"), net("BLB0"), "PCH_B", "VDD"))]
+    select = lambda col: "COL0" if col == 0 else "0"
+    # column 0's own precharge is off in its write, as neither facing column is selected
+    found = [(f"XPRE0_{copy}", "precharge", (net("BL0"), net("BLB0"), "PCH_B", select(blocks.facing(0, "BL")),
+                                             select(blocks.facing(0, "BLB")), "VDD", "0"))]
     # all word lines are low, as a cell that is flipping is no fixed load
     for row in range(ROWS):
         found.append((f"XCELL{row}_{copy}", "bitcell", (net("BL0"), net("BLB0"), "0", "VDD", "0")))
     for col in range(COLUMNS):
         found.append((f"XMUX{col}_{copy}", "column_mux",
                       (net(f"BL{col}"), net(f"BLB{col}"), net("DL"), net("DLB"), net("XL"), net("XR"),
-                       "COL0" if col == 0 else "0", "WREN", net("FL"), net("FR"), "VDD", "0")))
+                       select(col), "WREN", net("FL"), net("FR"), "VDD", "0")))
     found.append((f"XDRV_{copy}", "write_driver", (net("DL"), net("DLB"), f"D{data}", "WREN", "PCH_B",
                                                    net("FL"), net("FR"), net("NVSS"), "VDD", "0")))
     found.append((f"XSA_{copy}", "sense_amp", (net("XL"), net("XR"), "0", "PCH_B", net("DOUT"), "VDD", "0")))

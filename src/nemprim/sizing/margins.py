@@ -3,7 +3,7 @@
 The margin is VWL minus the highest word line level at which an unassisted write through the real
 write path still fails by the end of T_WL (design review R6). The separation is read on the floating
 side's sense node, the detector's gate node (R8): a nominal write at VWL against a write at the failing
-level minus 10 mV, both with the detector running, compared when SEL falls.
+level minus 10 mV, both with the detector running, compared when the detector's window closes.
 """
 
 import argparse
@@ -136,6 +136,7 @@ COLUMNS = [
     ("failing_fall_mv", "{:.0f}", lambda point: point.separation.failing_fall_mv),
     ("separation_mv", "{:.0f}", lambda point: point.separation.separation_mv),
     ("separation_data", "{}", lambda point: point.worse_data("separation_mv")),
+    ("window_ns", "{:.2f}", lambda point: point.separation.good.window_ns),
 ]
 
 
@@ -172,7 +173,8 @@ def main(argv=None):
 
     print(f"write margins: slice write path {inputs_digest()}, T_WL {TIMING.wordline_pulse} ns, VWL {VWL:.2f} V, "
           f"failing level to {RESOLUTION_V * 1000:.0f} mV, failing write {FAIL_BELOW_V * 1000:.0f} mV below it; "
-          f"sense node of the floating side at SEL rise and fall, worse data value of each figure")
+          f"sense node of the floating side at SEL's rise and the window's close, worse data value of each figure, "
+          f"window of its nominal write")
     print(format_table(points))
     print(f"run time {time.monotonic() - start:.0f} s with {arguments.workers} workers")
     problems = [f"{point.corner} {point.temperature} C: {finding}"

@@ -48,7 +48,7 @@ class Row:
         if self.gap.gap_mv < detector.GAP_FLOOR_MV:
             found.append(f"threshold gap {self.gap.gap_mv:.0f} mV under {detector.GAP_FLOOR_MV} mV")
         if self.boost.headroom_mv < 0:
-            found.append("the boost divider sits under MPD's clamp")
+            found.append("the boost divider sits under MC's clamp")
         if not assist.within_limits(self.full.transient_mv):
             found.append(f"the assisted level {self.full.transient_mv:.0f} mV is outside the nbl_level window")
         if not self.full.flipped:
@@ -90,12 +90,13 @@ COLUMNS = [
     ("temp_c", lambda r: f"{r.temperature:.0f}"),
     ("gap_mv", lambda r: f"{r.gap.gap_mv:.0f}"),
     ("vddh_v", lambda r: f"{r.boost.divider_v:.3f}"),
-    ("clamp_v", lambda r: f"{r.boost.clamp_v:.3f}"),
+    ("mc_clamp_v", lambda r: f"{r.boost.clamp_v:.3f}"),
     ("headroom_mv", lambda r: f"{r.boost.headroom_mv:.0f}"),
     ("fail_wl_v", lambda r: f"{r.point.margin.failing_v:.3f}"),
     ("margin_mv", lambda r: f"{r.point.margin.margin_mv:.0f}"),
     ("data", lambda r: r.point.worse_data("margin_mv")),
     ("separation_mv", lambda r: f"{r.point.separation.separation_mv:.0f}"),
+    ("window_ns", lambda r: f"{r.point.separation.good.window_ns:.2f}"),
     ("c_assist_ff", lambda r: f"{r.assist_load_ff:.1f}"),
     ("lossless_mv", lambda r: f"{r.full.lossless_mv:.0f}"),
     ("transient_mv", lambda r: f"{r.full.transient_mv:.0f}"),

@@ -1,8 +1,10 @@
 """Control timing of the slice's write and read cycles, in ns from the start of a cycle.
 
 Every bench and the datasheet take the word line pulse from here. The write cycle follows the
-architecture's table: precharge off with the data applied, word line and ODEN up, SEL opened for the sense
-window T_SEL once a nominal cell has flipped, then everything down in order after T_WL.
+architecture's table: precharge off with the data applied, word line and ODEN up, SEL raised once a
+nominal cell has flipped, then everything down in order after T_WL. The detector closes its sense
+window itself, after its timer, and SEL's pulse only bounds that window: an assist that
+starts later than SEL's fall could not complete within T_WL.
 """
 
 from dataclasses import dataclass
@@ -16,7 +18,7 @@ class Timing:
     wordline_delay: float = 0.5
     wordline_pulse: float = 5.0
     sense_delay: float = 0.4
-    sense_window: float = 2.5
+    sense_window: float = 4.2
     release: float = 0.1
     precharge: float = 1.0
     amplifier_delay: float = 1.0

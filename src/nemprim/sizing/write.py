@@ -2,9 +2,12 @@
 
 The deck is the composed slice with the cells of the three unselected columns left out: they hang on
 their own bit lines behind muxes that stay off, so they load nothing that the write sees. Inputs come
-from ideal sources here; the benches drive them through transistors.
+from ideal sources here; the benches drive them through transistors. SEL is driven as TIMING gives it,
+and the detector closes its own sense window before SEL falls, so a write with the detector reads the
+sense node when WIN falls.
 """
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -19,7 +22,7 @@ COLUMNS = blocks.COLUMNS
 SIGNALS = {
     "q": "v(xs.xcell0_0.q)", "qb": "v(xs.xcell0_0.qb)", "bl": "v(xs.bl0)", "blb": "v(xs.blb0)",
     "xl": "v(xs.xl)", "xr": "v(xs.xr)", "nvss": "v(xs.nvss)", "negen": "v(xs.negen_b)",
-    "vddh": "v(xs.xdet.vddh)", "dl": "v(xs.dl)", "dlb": "v(xs.dlb)",
+    "vddh": "v(xs.xdet.vddh)", "dl": "v(xs.dl)", "dlb": "v(xs.dlb)", "win": "v(xs.xdet.win)",
 }
 MODES = ("unassisted", "detector", "forced")
 
@@ -43,6 +46,8 @@ class Write:
     nvss_min_mv: float
     vddh_peak_v: float
     assist_delay_ns: float
+    # how long the detector's window stayed open, NaN for a write without it
+    window_ns: float = math.nan
 
 
 def path_netlist(mode, cc1_units=None):
@@ -142,16 +147,36 @@ def simulate(corner, temperature, data, wordline=VWL, mode="unassisted", negen_d
     return judge(waveform.read(files["probe.txt"]), corner, temperature, data, wordline, mode, timing)
 
 
-def window(timing=TIMING):
+def window(timing=TIMING, close=None):
     t = timing
-    return measure.Window(t.wordline_on, t.wordline_off, t.select_on, t.select_off, t.controls_off, t.boost_on)
+    return measure.Window(t.wordline_on, t.wordline_off, t.select_on, t.select_off if close is None else close,
+                          t.controls_off, t.boost_on)
+
+
+def sense_window(waves, timing=TIMING):
+    """WIN's rise and fall in ns, the detector's own window within SEL's pulse."""
+    ns = 1e-9
+    if "win" not in waves.signals:
+        raise WriteError("the run holds no WIN, so the detector's window cannot be read")
+    rise = waves.crossing("win", VDD / 2, True, timing.select_on * ns, (timing.select_off + EDGE) * ns)
+    if rise is None:
+        raise WriteError(f"WIN did not rise between SEL's rise at {timing.select_on:g} ns and its fall")
+    # at the slow corners SEL's own fall closes the window, a few gate delays after select_off
+    fall = waves.crossing("win", VDD / 2, False, rise, timing.controls_off * ns)
+    if fall is None:
+        raise WriteError(f"WIN did not fall by the controls' fall at {timing.controls_off:g} ns")
+    return rise / ns, fall / ns
 
 
 def judge(waves, corner, temperature, data, wordline, mode, timing=TIMING):
-    found = measure.judge(waves, data, window(timing), VDD)
+    opened = closed = None
+    if mode == "detector":
+        opened, closed = sense_window(waves, timing)
+    found = measure.judge(waves, data, window(timing, closed), VDD)
     return Write(corner, temperature, data, wordline, mode, found.flipped, found.flip_ns,
                  VDD * 1000 - found.floating_start_mv, found.floating_end_mv, found.driven_min_mv,
-                 found.nvss_min_mv, found.vddh_peak_v, found.assist_delay_ns)
+                 found.nvss_min_mv, found.vddh_peak_v, found.assist_delay_ns,
+                 math.nan if closed is None else closed - opened)
 
 
 def failing_wordline(corner, temperature, data, low=0.4, high=VDD, resolution=0.005, mode="unassisted"):
