@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # the package is installed editable, so a copy of the project (a fault run) must put its own source first
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: slice drc lvs pex corners mc sizing leaves check-rings study crossings loads test clean
+.PHONY: slice drc lvs pex corners mc sizing leaves check-rings study crossings loads rescue test clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -51,6 +51,10 @@ crossings: slice
 # the write and mc_write benches with the VDDH well and the bit line coupling, outside CI
 loads: slice
 	$(PY) -m nemprim.study.loads
+
+# the failure-point search of mc_write's rescue over the cell's and the detector's devices, outside CI
+rescue: slice
+	$(PY) -m nemprim.study.rescue search --out build/study/rescue
 
 check-rings: slice
 	$(PY) -m nemprim.checks.rings build/gds

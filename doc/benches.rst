@@ -578,6 +578,34 @@ the peak comes after the word line rises.
 Results on the schematic
 ------------------------
 
+The mended detector (doc/study.rst, Mend at the real loads) ran in the ``.ci/run`` of abd4aaf, on
+the schematic with both loads, from 18:51 UTC on a machine shared with other runs. Every condition
+meets every row, and no nominal write fired.
+
++--------------------+----------------------------------+-----------------+--------------------+
+| row                | worst figure                     | limit           | margin             |
++====================+==================================+=================+====================+
+| nbl_level          | -204.5 mV at fs 85 C, -142.5 mV  | -250 to -100 mV | 42.5 mV            |
+|                    | at sf -40 C                      |                 |                    |
++--------------------+----------------------------------+-----------------+--------------------+
+| write_time         | 4.475 ns at ss_bcs -40 C         | 5 ns            | 0.525 ns           |
++--------------------+----------------------------------+-----------------+--------------------+
+| vddh_peak          | 1.461 V at ss -40 C              | 1.5 V           | 39 mV              |
++--------------------+----------------------------------+-----------------+--------------------+
+| false_assist       | 0 at all 14 conditions           | 0               | none fired         |
++--------------------+----------------------------------+-----------------+--------------------+
+| missed_detection   | 0 in all 80 samples              | 0               | none missed        |
++--------------------+----------------------------------+-----------------+--------------------+
+| missed_detection   | 0 in 39 of 40 samples at ss_bcs  | 0               | sample 11 stopped  |
+| _corners           | -40 C                            |                 | (design review V8) |
++--------------------+----------------------------------+-----------------+--------------------+
+
+The assist ran 0.88 to 1.74 ns and came 1.58 to 3.59 ns after the word line, the separation between
+a good and a failing write was 190 to 265 mV, and the guard at tt and ss_bcs -40 C printed
+differences under 1e-4 mV and 1e-4 ps with no differing outcome. The stretch row write_energy read
+0.85 to 0.95 against its 0.81, since the held facing line draws a read current for the whole word line
+pulse in both variants (write_good_fj 161 to 257 fJ). The table below is of a44caee, before the mend.
+
 Made by ``make loads`` of 2026-12-23 11:20 UTC without loads, which runs the write bench as CI does, on
 the schematic netlists, with each corner's own resistor and capacitor corner (ss and fs with wcs, ff and
 sf with bcs) and the two crossings of the locked limits, ss_bcs and ff_wcs. The detector has CC0 of 8
@@ -666,10 +694,11 @@ Loads
 
 The schematic lacks two loads that the drawn slice will carry, and both move the detector (design
 review V1 and V3). ``nemprim.benches.loads`` attaches them to the write and mc_write benches, the array
-benches (the coupling alone) and the study's slices, as options that signoff's parameters set:
-``--at well=1`` and ``--at coupling=1`` on ``signoff sim``, read by the benches as SIGNOFF_WELL and
-SIGNOFF_COUPLING, each a scale of 0 or more. CI sets neither, and judges the rows without them until
-the detector is mended with them in place. Each run's log says what it attached.
+benches (the coupling alone) and the study's slices. signoff's parameters scale them: ``--at well=0``
+or ``--at coupling=0`` on ``signoff sim``, read by the benches as SIGNOFF_WELL and SIGNOFF_COUPLING,
+each a scale of 0 or more. Unset, both are on at their full value, so CI judges every row with them.
+``make slice`` runs the extraction of bitcell_2x2 that the coupling is read from. Each run's log says
+what it attached.
 
 +----------+------------------------------------------------------------------------------------------+
 | load     | what is attached                                                                         |
@@ -697,7 +726,7 @@ same pattern. An extracted netlist carries its own coupling and gets none added.
 limits at -40 and 85 C and mc_write with its 40 samples at tt at -40 and 85 C and at ss_bcs at -40 C,
 each with no load, the well, the coupling and both, through ``signoff sim`` on the schematic, six runs
 at once. It writes ``build/loads/write.csv`` and ``mc_write.csv`` and the generated
-``doc/loads/summary.txt``. The run of 2026-12-23 11:20 UTC, on this commit's detector with the whole
+``doc/loads/summary.txt``. The run of 2026-12-23 11:20 UTC, on the detector of a44caee before its mend, with the whole
 assist, took 25 min and gave a value in every one of its 56 write runs and 480 samples:
 
 +--------+------+--------+--------+--------+--------+--------+--------+--------+--------+
@@ -852,10 +881,10 @@ VDDH capacitance holds more charge to lift OUT once MPD conducts, so a small dro
 VDDH peaks are read without the well and do not change. The assist runs its whole width in every
 loaded run that fired, 0.87 to 1.73 ns.
 
-With both loads the design misses nbl_level and write_time at ss_bcs -40 C and fires on good writes at
-every condition, which also takes the assist rate to 1 per write against the stretch row's 0.14. The mend is the next work on the
-detector. Until it lands CI judges the rows without the loads, because a row once met fails CI when
-it is missed.
+With both loads that design missed nbl_level and write_time at ss_bcs -40 C and fired on good writes
+at every condition, which also took the assist rate to 1 per write against the stretch row's 0.14.
+The mend of doc/study.rst (Mend at the real loads) answers both, and CI now runs every row with the
+loads. ``make loads`` has not run on the mended design.
 
 An earlier probe of 375e81e with half this coupling saw the write bench exit at ss_bcs 85 C with "the
 run has fewer than two time points" on the unassisted write of 1 at a word line of 0.64 V. It did not

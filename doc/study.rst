@@ -198,7 +198,8 @@ with CC0 9 over CS 4.
 Choice
 ------
 
-The slice now uses CC0 of 8 units, CS of 2 units and T_SEL of 2.5 ns, in place of 8, 3 and 2.0 ns.
+The study chose CC0 of 8 units, CS of 2 units and T_SEL of 2.5 ns, in place of 8, 3 and 2.0 ns. The
+mend at the real loads (below) has since replaced CC0 and the fixed window.
 
 * T_SEL of 2.5 ns is the shortest window at which the sweep's yield at ss_bcs -40 C exceeds 7 sigma
   for every CS, and the shmoo passes there for a band of CC0 and CS. At 3.0 ns the yield at ss_bcs
@@ -285,11 +286,243 @@ dips more than 0.4 V under VDD when ODEN falls. The slice's own writes leave the
 VDD through the window, as the Sweep section says, and the slice's assist rate is 0 at all of these
 points, so the deck's good write is harder than any that the slice makes. The deck is not changed.
 
+Mend at the real loads
+----------------------
+
+The sweep, the shmoo and the crossings above ran on the schematic without the loads that the drawn
+slice will carry. ``make loads`` then showed the design of 375e81e to fail with them (doc/benches.rst,
+Loads): the tiling's coupling fired the detector on the good writes at all 14 conditions, and the
+VDDH well left both word line stresses at ss_bcs -40 C undetected. The mend below was chosen with both
+loads attached in every run, as CI now runs them.
+
+Candidates
+~~~~~~~~~~
+
+Each candidate was probed with a script that is not committed. It edits the composed slice of
+a44caee, attaches the well's estimate and the tiling's coupling, and runs at the 14 conditions of the
+limits the write bench's four nominal writes (both data values, both neighbour states) and its four
+stressed writes (both data values at the failing word line level and at the failing pass gate rise),
+each with SEL held open 4.0 or 4.5 ns, so that the time of every detection and every false fire is
+read off one run. A fixed T_SEL then misses a stressed write that fires after it and fires on a
+nominal write that fires before it. The energy is one whole write cycle of the nominal write at tt
+27 C, as the energy bench measures it, at the same SEL. The figures are from 2026-12-23 between 16:30
+and 17:50 UTC.
+
++-------------------------------------+-----------+----------+-----------+---------+-------+--------+
+| candidate                           | false     | stressed | least     | slowest | VDDH  | energy |
+|                                     | assists   | writes   | level     | write   | (V)   | (fJ)   |
+|                                     | of 56     | missed   | (mV)      | (ns)    |       |        |
+|                                     |           | of 56    |           |         |       |        |
++=====================================+===========+==========+===========+=========+=======+========+
+| a44caee, T_SEL 2.5 ns               | 30        | 2        | +7.7      | 5.15    | 1.449 | 93     |
++-------------------------------------+-----------+----------+-----------+---------+-------+--------+
+| every unselected column held, MC,   | 0 at 2.5, | 4 at     | -142.7    | 4.41    | 1.375 | 309    |
+| CC0 12, T_SEL 2.5, 3.0 or 3.25 ns   | 0 at 3.0, | 2.5, 2   |           |         |       |        |
+|                                     | 2 at 3.25 | at 3.0   |           |         |       |        |
++-------------------------------------+-----------+----------+-----------+---------+-------+--------+
+| facing lines held by 0.5 um, MC,    | 2         | 0        | -139.7    | 4.33    | 1.374 | 183 \* |
+| CC0 12, nine-inverter window        |           |          |           |         |       |        |
++-------------------------------------+-----------+----------+-----------+---------+-------+--------+
+| facing lines held by 1.0 um, MC,    | 0         | 0        | -142.3    | 4.48    | 1.374 | 244    |
+| CC0 12, nine-inverter window        |           |          |           |         |       |        |
++-------------------------------------+-----------+----------+-----------+---------+-------+--------+
+| the same with the timer of twelve   | 0         | 0        | -142.5    | 4.48    | 1.374 | 207    |
+| NMOS (chosen)                       |           |          |           |         |       |        |
++-------------------------------------+-----------+----------+-----------+---------+-------+--------+
+
+\* the hold alone, without the detector's changes. The first row is ``make loads`` with both loads,
+whose VDDH is read without the well, as the bench does. The other VDDH figures carry the well. The
+least level counts only writes that flipped. Every candidate but the first holds nbl_level and
+write_time at every condition.
+
+* **Coupling.** A half-selected cell of the column that faces the floating line pulls its own line
+  down at a read current, and 7.94 fF of facing capacitance carry about a fifth of that swing into the
+  sensed line. Holding every unselected column precharged through the access removes it, but each
+  half-selected cell then draws its read current from VDD for the whole word line pulse, and the
+  nominal write's energy rose from 93 to 309 fJ. Only the line that faces a line of the selected
+  column needs holding, two lines per slice, which costs 95 fJ. With a 0.5 um hold device the held
+  line still fell 175 mV at fs 85 C (slow PMOS against a fast cell), enough to fire the detector late
+  in its window on both nominal writes, and a 1.0 um device stopped it. A shield or more spacing
+  between facing lines would cost no energy, but it redraws the bitcell's tiling and is left for the
+  drawn array.
+* **VDDH.** The dedicated clamp MC (4/0.13 PMOS from VDDH to VDD) with CC0 of 12 units held VDDH at 1.30
+  to 1.37 V with the well at every condition, so neither the divider nor the MIM corner decides it any
+  more. With it the detection times at ss_bcs and ss_wcs -40 C differ by 0.4 ns, where without it the
+  word line stress at ss_bcs -40 C was not detected at all.
+* **Window.** With the hold and the clamp in place a fixed window still fails at one end. The word line
+  stress at ss_bcs -40 C is detected 3.14 ns after SEL rises, and with SEL held open the nominal
+  writes at ff_wcs 85 C fire after 3.20 ns, from the leakage of 15 cells into the floating line. A
+  window that follows the cell's current serves both. A chain of nine inverters, each loaded by a
+  MOS capacitor, gave windows from 1.85 ns at ff 85 C to 3.75 ns at ss -40 C, but drew 71 fJ per
+  cycle. The chosen timer drains one node of about 10 fF through a stack of twelve minimum NMOS,
+  which follows the cell's pull-down path, and draws 16 fJ. Its window is 1.70 to 1.75 ns at ff,
+  2.3 ns at fs 85 C, 2.4 to 2.8 ns at tt, 3.1 ns at sf -40 C and 3.76 ns at ss 85 C, and at ss -40 C
+  SEL's 4.2 ns bounds it. Over 16 mismatch samples the window's sigma was 0.096 ns at fs 85 C and
+  0.070 ns at ff_wcs 85 C.
+* **First inverter's trip.** O1's NMOS at 0.5 or 0.3 um in place of 1.0 um moved the detection times at
+  fs by less than 0.03 ns and was not kept.
+* A smaller VDDH well and a larger pair were not tried. With MC setting VDDH the well no longer
+  decides the level, and the misses left after the mend are none.
+
+Chosen design
+~~~~~~~~~~~~~
+
+The slice now holds the facing lines precharged (1.0 um devices gated by the facing column's COL),
+the clamp MC, CC0 of 12 units with CS of 2, and the timer that closes the window, with SEL raised
+0.4 ns after the word line for 4.2 ns. The detection and false-fire times of the chosen design, SEL
+held open, set the window's margins:
+
++------------+------+-----------+-----------------+------------------+
+| condition  | temp | window    | latest stressed | earliest false   |
+|            | (C)  | (ns)      | detection (ns)  | fire with SEL    |
+|            |      |           |                 | open (ns)        |
++============+======+===========+=================+==================+
+| ss_bcs     | -40  | 4.19      | 3.20            | none in 4.1      |
++------------+------+-----------+-----------------+------------------+
+| ss_wcs     | -40  | 4.19      | 2.80            | none in 4.1      |
++------------+------+-----------+-----------------+------------------+
+| fs_wcs     | 85   | 2.30      | 1.73            | 4.36             |
++------------+------+-----------+-----------------+------------------+
+| ff_wcs     | 85   | 1.70      | 1.18            | 3.49             |
++------------+------+-----------+-----------------+------------------+
+| ff_bcs     | 85   | 1.70      | 1.25            | 4.44             |
++------------+------+-----------+-----------------+------------------+
+| tt_typ     | -40  | 2.80      | 1.85            | none in 4.1      |
++------------+------+-----------+-----------------+------------------+
+
+Times are from SEL's rise. The false fires were read with MN0 gated by SEL in place of the window,
+the rest of the design unchanged. At these conditions the window exceeds the latest detection by a
+factor of 1.3 or more and falls short of the earliest false fire by a factor of 1.9 or more, and at
+the other eight conditions no nominal write fired with SEL held open.
+
+Acceptance on fresh draws
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chosen design was accepted on draws that CI does not use (design review V4). ``signoff sim
+signoff/nbl_slice.toml mc_write --corner ss_bcs --at temp=-40 --samples 200 --seed 20261241 -j 3``
+ran from 17:46 to 18:49 UTC on the schematic with both loads. Of the 200 samples 199 ran and none
+missed: no stressed write failed to be rescued, no nominal write at VWL failed without assist and
+the detector fired on none of the 398 nominal writes. The static boundary_mv ran from 72.6 to
+166.9 mV. Sample 612410130 stopped with no operating point for the static trip's ramp of data 1. The
+ramp now runs again with a shunt of 1 GOhm to ground in place of 1 TOhm when ngspice finds no
+operating point (``Slice._static_trip``, tests/test_slice_bench.py). Run alone with that retry by
+``python -m nemprim.benches.cut_check SAMPLE --one reduced`` on the same header and netlist, the
+sample missed nothing either, with a boundary of 130.6 mV. So none of the 200 fresh samples missed.
+The earlier design missed 2 of 40 at the same condition in each of three draws.
+
+The release form of missed_detection_corners, 40 samples at every corner and crossing at -40 and
+85 C, was started once outside CI with ``signoff sim signoff/nbl_slice.toml mc_write -D scope=release
+--corner C --at temp=-40,85 --samples 40 -j 4`` for each corner in turn, from 18:25 UTC, and was
+stopped at 19:50 UTC to leave the machine to the CI run, so it is not complete.
+
++--------+------+---------+--------+---------------------------------------------------------------+
+| corner | temp | samples | missed | note                                                          |
+|        | (C)  | run     |        |                                                               |
++========+======+=========+========+===============================================================+
+| tt     | -40  | 40      | 0      | the samples that CI draws                                     |
++--------+------+---------+--------+---------------------------------------------------------------+
+| tt     | 85   | 40      | 0      | the samples that CI draws                                     |
++--------+------+---------+--------+---------------------------------------------------------------+
+| ss     | -40  | 39      | 0      | sample 11 stopped on a write that ngspice ended at its first  |
+|        |      |         |        | time point (design review V8), not run again                  |
++--------+------+---------+--------+---------------------------------------------------------------+
+| ss     | 85   | 40      | 0      |                                                               |
++--------+------+---------+--------+---------------------------------------------------------------+
+| ff     | -40  | 40      | 0      |                                                               |
++--------+------+---------+--------+---------------------------------------------------------------+
+| ff     | 85   | 4       | 0      | stopped                                                       |
++--------+------+---------+--------+---------------------------------------------------------------+
+
+fs, sf, ss_bcs at 85 C and ff_wcs did not run, and ss_bcs at -40 C ran only in CI's short form. The
+release form stays to be run whole on the release commit (signoff/pending, release:array/release_form
+runs every corner and temperature).
+
+Failure-point search with the detector's devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``nemprim.study.rescue`` searches mc_write's rescue of the pass-gate stress, the write in which the
+misses at ss_bcs -40 C lay, over the threshold shifts of the written cell's six devices and of the
+detector's devices that decide whether the rescue comes in time: MPDL and MPDR, MH's three devices,
+MN0, the output stage XO1P to XO3N, the generator's width inverters XD1P to XD4N with XNIP and XNIN,
+and on the mended design MC, the timer's first stack device XT1, its capacitor XTC and its inverter
+XTIP and XTIN. A unit on an axis is the device's delvto sigma over the square root of its area, set
+with ``alter``. A point is judged as mc_write judges a sample, on the reduced slice with both loads:
+the pass-gate stress at which the unassisted write at VWL fails is found on mc_write's 10 mV steps
+with the half-selected cells holding, and the write with the detector working runs there. The point
+fails when that rescue has not flipped 20 ps before the end of T_WL, the detector quiet or late. Each
+axis is first moved by one sigma either way, and the detector axes whose slopes together carry less
+than 0.2 % of the squared gradient are left out of the search. The search steps out to 8 sigma, halves
+to 0.05 sigma and turns by 0.2 and 0.1 rad. Its seeds are the screening's gradient, its detector part
+alone, and both pass gates weak. ``make rescue`` runs it at ss_bcs -40 C and tt -40 C for both data
+values and writes ``build/study/rescue``.
+
++--------------------+--------------+------+---------------------+-----------------------------------+
+| design             | condition    | data | nearest miss        | run                               |
+|                    |              |      | (sigma)             |                                   |
++====================+==============+======+=====================+===================================+
+| before the mend    | ss_bcs -40 C | 0    | 5.09 (late)         | 16:54 to 17:09 UTC, 92 points     |
++--------------------+--------------+------+---------------------+-----------------------------------+
+| before the mend    | ss_bcs -40 C | 1    | 4.66 (late)         | 17:27 to 17:47 UTC, 127 points    |
++--------------------+--------------+------+---------------------+-----------------------------------+
+| before the mend    | tt -40 C     | both | none within 8       | 16:54 to 17:01 UTC, 34 points each|
++--------------------+--------------+------+---------------------+-----------------------------------+
+| mended             | ss_bcs -40 C | both | none within 8 along | 19:02 to 19:37 UTC, 34 points each|
+|                    |              |      | the seeds, 6.0 to   |                                   |
+|                    |              |      | 6.25 along the      |                                   |
+|                    |              |      | earlier misses      |                                   |
++--------------------+--------------+------+---------------------+-----------------------------------+
+| mended             | tt -40 C     | both | none within 8       | 19:02 to 19:37 UTC, 34 points each|
++--------------------+--------------+------+---------------------+-----------------------------------+
+
+Before the mend the nearest misses were a cell whose floating side discharges slowly, the floating
+pass gate 4.4 to 4.8 sigma weak and the pull-down under it 1.1 to 1.3 sigma weak. The detector's
+devices added a third of a sigma of MPD at most. The search reported 5.04 and 4.61 sigma, rescues in
+which the cell flipped within T_WL without the detector firing, which mc_write then counted as quiet.
+mc_write now counts such a rescue as none (design review V7), and the nearest rescues that did not
+flip in time lay 0.05 sigma further out, the figures in the table. The mended design's search found no
+miss along its three seeds, which do not include the earlier misses' direction. A probe along that
+direction for each data value (a script that is not committed, 19:38 to 19:46 UTC, on the same
+reduced slice and loads) rescued out to 6.0 sigma, the flip at 4.90 and 4.94 ns, and came late from
+6.25 sigma. On that direction the nearest miss moved from 4.7 and 5.1 sigma to between 6.0 and 6.25
+sigma, and the search's none is no bound on the whole space.
+
+Check of the rescue search
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At VWL the misses lie too far out for any draw, so the check ran on the design before the mend at
+ss_bcs -40 C with the loads and the word line at 0.72 V, where the origin's rescue flips at 4.35 ns.
+``python -m nemprim.study.rescue check --netlist build/study/present/nbl_slice.sim.spice --wordline
+0.72 --draws 180 --parts 3`` screened and searched that point and drew 180 normal samples of all 28
+axes with seeds 2040 to 2042, each judged for both data values, in 53.5 min.
+
++------+--------+-------------+---------------+-------------------------+---------------------+
+| data | search | linear      | draws missed  | probability (95 %       | draws in sigma      |
+|      | (sigma)| probability | (quiet, late) | interval)               | (95 % interval)     |
++======+========+=============+===============+=========================+=====================+
+| 0    | 0.10   | 0.46        | 38 (7, 31)    | 0.211 (0.158 to 0.276)  | 0.80 (0.59 to 1.00) |
++------+--------+-------------+---------------+-------------------------+---------------------+
+| 1    | 0.10   | 0.46        | 40 (8, 32)    | 0.222 (0.168 to 0.288)  | 0.77 (0.56 to 0.96) |
++------+--------+-------------+---------------+-------------------------+---------------------+
+
+The check fails. The draws place the nearest miss 0.8 sigma out, with an interval narrow enough to
+tell a factor of 2, and the search reported 0.1 sigma, a factor of 8 closer. Along both pass gates
+weak its first step of 0.1 sigma, 2 mV on each pass gate, moved the unassisted boundary under one of
+mc_write's 10 mV steps of stress, so the judged stress fell just past the boundary, where the rescue
+is slowest, and the rescue came late. A rescue at the origin there flips at 4.62 ns just past the
+boundary and at 4.35 ns 6 mV further on. The search's figure at this point thus measures the step of
+the stress search, not the distance to a miss. The same 60 draws of the first part, judged for data 0
+with 2 mV steps (a script that is not committed), missed 18 times against 12 with 10 mV steps. The
+step is design review V6, and it is not changed here. The draws were judged before mc_write stopped
+counting a rescue that flips in time as quiet, so their quiet misses include such rescues. The check
+was not run on the mended design. The draws and the search are the only check of this search, and it
+stays failed until the step is resolved.
+
 Limits of these figures
 -----------------------
 
 Every figure is from the schematic netlist. The architecture asks for the study on netlists that carry
-the slice's extracted wiring, which waits for the slice's layout. The VDDH well is left out, as in the
-signed-off runs. The search covers the six devices of the written cell and not the detector pair, and
-it is local. The assist rate of 100 samples resolves steps of 0.005 per write, so a rate of 0 means
+the slice's extracted wiring, which waits for the slice's layout (signoff/pending, release rows of the
+study). The sweep, the shmoo and the crossings ran on the design before the mend and without the
+loads, the mend's candidates and checks with them. The write-yield search covers the six devices of
+the written cell, the rescue search the detector's too, and both are local. The assist rate of 100 samples resolves steps of 0.005 per write, so a rate of 0 means
 that none of 200 writes fired.

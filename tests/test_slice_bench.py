@@ -4,6 +4,7 @@ import pytest
 
 from nemprim import blocks
 from nemprim.benches import slice as bench
+from nemprim.benches import slice as bench_module
 from nemprim.benches.slice import BenchError, Layout, Slice
 
 from conftest import corner_header
@@ -142,3 +143,66 @@ def test_a_write_that_keeps_its_step_runs_once(bench_with):
     bench = bench_with(set())
     bench._write_run("write 1", "tran 25p 5n 0 50p", None)
     assert not any(command.startswith("option method") for command in bench.session.commands)
+
+
+class Ramps:
+    """Stand-in ramps that fail with the given errors in turn and then give a ramp whose low node is low."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.calls = 0
+
+    def __call__(self, title, start, stop, low_node, departed):
+        self.calls += 1
+        if self.errors:
+            raise BenchError(self.errors.pop(0))
+        return {low_node: [0.0, 0.1], "wlsup": [0.45, 0.9]}
+
+
+OP_FAILED = "static write trip of 1: ngspice failed on 'tran': Error: The operating point could not be simulated successfully."
+
+
+@pytest.mark.parametrize("errors, calls", [([], 1), ([OP_FAILED], 2)])
+def test_a_ramp_without_an_operating_point_runs_again_with_a_stronger_shunt(bench_with, monkeypatch, errors, calls):
+    bench = bench_with(set())
+    ramps = Ramps(errors)
+    monkeypatch.setattr(bench, "_apply", lambda *args, **kwargs: None)
+    monkeypatch.setattr(bench, "_ramp", ramps)
+    monkeypatch.setattr(bench_module.measure, "static_trip", lambda *args: 0.7)
+    assert bench._static_trip(1, 0.0) == 0.7 and ramps.calls == calls
+    shunts = [command for command in bench.session.commands if "rshunt" in command]
+    assert shunts == ([] if calls == 1 else ["option rshunt=1e9", "option rshunt=1e12"])
+
+
+@pytest.mark.parametrize("errors", [[OP_FAILED, OP_FAILED], ["static write trip of 1: every integration lost"]])
+def test_a_ramp_that_still_fails_is_an_error(bench_with, monkeypatch, errors):
+    bench = bench_with(set())
+    monkeypatch.setattr(bench, "_apply", lambda *args, **kwargs: None)
+    monkeypatch.setattr(bench, "_ramp", Ramps(errors))
+    with pytest.raises(BenchError, match="static write trip of 1"):
+        bench._static_trip(1, 0.0)
+    assert bench.session.commands[-1:] in (["option rshunt=1e12"], [])
+
+
+@pytest.mark.parametrize("until, message, calls", [
+    ("flip", "write 1: the run has fewer than two time points", ["flip", "cycle"]),
+    ("cycle", "write 1: the run has fewer than two time points", ["cycle"]),
+    ("flip", "write 1: ngspice lost its timestep with each integration method", ["flip"]),
+])
+def test_only_a_write_stopped_at_its_first_point_runs_again(bench_with, monkeypatch, until, message, calls):
+    bench = bench_with(set())
+    seen = []
+
+    def transient(data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
+        seen.append(until)
+        if len(seen) == 1:
+            raise BenchError(message)
+        return "write"
+
+    monkeypatch.setattr(bench, "_transient", transient)
+    if calls == ["flip", "cycle"]:
+        assert bench.transient(1, 0.84, until=until) == "write" and bench.restarted == 1
+    else:
+        with pytest.raises(BenchError, match="write 1"):
+            bench.transient(1, 0.84, until=until)
+    assert seen == calls

@@ -35,7 +35,8 @@ def write(fired, flipped, flip_ns):
 
 @pytest.mark.parametrize("fired, flipped, flip_ns, cause", [
     (False, False, math.inf, "quiet"),
-    (False, True, 2.0, "quiet"),
+    (False, True, 2.0, "rescued"),
+    (False, True, 4.99, "quiet"),
     (True, False, math.inf, "late"),
     (True, True, 4.99, "late"),
     (True, True, 4.97, "rescued"),
@@ -302,7 +303,7 @@ def test_a_write_stopped_at_its_first_point_runs_again_to_the_end_of_the_cycle(t
             raise rescue.BenchError("write 1: the run has fewer than two time points")
         return "write"
 
-    monkeypatch.setattr(rescue.Slice, "transient", transient)
+    monkeypatch.setattr(rescue.Slice, "_transient", transient)
     found = opened(tmp_path)
     assert found.transient(1, 0.84) == "write"
     assert calls == ["flip", "cycle"] and found.restarted == 1

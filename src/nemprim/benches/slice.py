@@ -46,6 +46,10 @@ DEPARTURE = 0.2
 RAMP_SETTINGS = (("gear", 0.5), ("trap", 0.2), ("gear", 0.1))
 # integration methods of a write, tried in turn while a write loses its timestep before it is decided
 WRITE_METHODS = ("trap", "gear")
+RSHUNT = "1e12"
+FALLBACK_RSHUNT = "1e9"
+OPERATING_POINT = r"operating point could not be simulated"
+STOPPED_AT_START = "fewer than two time points"
 # what ngspice prints when a run loses its timestep; it prints the same after a stop condition has
 # ended a run, where the run up to the stop is intact
 LOST_STEP = (r"timestep too small", r"too many iterations without convergence", r"simulation\(s\) aborted")
@@ -209,6 +213,7 @@ class Slice:
             raise BenchError("the always-on variant has no VDDH to load")
         self.trips = {}
         self.writes = {}
+        self.restarted = 0
         self.session = None
         self.layout = None
         self.base_delvto = {}
@@ -307,7 +312,7 @@ class Slice:
         background = [f"v({q})={level} v({qb})={vdd - level}" for (q, qb), level in self.pattern().items()
                       if (q, qb) not in forced]
         lines.append(".ic " + " ".join(background) + " " + self.latch_state())
-        lines.append(".options klu noopiter rshunt=1e12")
+        lines.append(f".options klu noopiter rshunt={RSHUNT}")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
@@ -398,6 +403,19 @@ class Slice:
         self.session.command("save time " + " ".join(self._signals().values()))
 
     def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
+        """One write, as _transient runs it. In a long session ngspice now and then ends a run at its
+        first time point on the stop condition that ends a write once the cell has flipped, and the same
+        write in a new session runs through. Such a write is run again to the end of the cycle, without
+        the stop, which leaves its outcome as it was."""
+        try:
+            return self._transient(data, wordline, mode, stress, until, neighbours, well)
+        except BenchError as error:
+            if until != "flip" or STOPPED_AT_START not in str(error):
+                raise
+            self.restarted += 1
+            return self._transient(data, wordline, mode, stress, "cycle", neighbours, well)
+
+    def _transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
         """One write of data at the word line level, without assist or with the detector working.
 
         With until="flip" the run stops once the cell has flipped for good and, with the detector
@@ -478,6 +496,25 @@ class Slice:
         # stop intact. A ramp that loses its timestep before it departs runs again with other settings.
         low_node = q if data == 1 else qb
         departed = DEPARTURE * self.vdd
+        try:
+            waves = self._ramp(title, start, stop, low_node, departed)
+        except BenchError as error:
+            if not re.search(OPERATING_POINT, str(error), re.IGNORECASE):
+                raise
+            # A few mismatch samples find no operating point for the ramp's start, and a stronger
+            # shunt to ground lets ngspice's gmin stepping through. It moved a trip by 1 uV.
+            self.session.command(f"option rshunt={FALLBACK_RSHUNT}")
+            try:
+                waves = self._ramp(title, start, stop, low_node, departed)
+            finally:
+                self.session.command(f"option rshunt={RSHUNT}")
+        low = list(waves[low_node])
+        if low[0] > self.vdd / 2:
+            raise BenchError(f"the ramp of data {data} starts in the written state")
+        return measure.static_trip(list(waves["wlsup"]), low, 1, self.vdd, departed)
+
+    def _ramp(self, title, start, stop, low_node, departed):
+        """The ramp's waveforms up to the cell's departure, with each of RAMP_SETTINGS in turn."""
         waves = None
         for method, step_ns in RAMP_SETTINGS:
             self.session.command("delete all")
@@ -493,10 +530,7 @@ class Slice:
                 break
         if waves is None:
             raise BenchError(f"{title}: every integration of the ramp lost its timestep before the cell departed")
-        low = list(waves[low_node])
-        if low[0] > self.vdd / 2:
-            raise BenchError(f"the ramp of data {data} starts in the written state")
-        return measure.static_trip(list(waves["wlsup"]), low, 1, self.vdd, departed)
+        return waves
 
     def _run(self, title, analysis, extra=(), short=False):
         """The run's waveforms, whether a stop condition ended it and whether ngspice lost its timestep.

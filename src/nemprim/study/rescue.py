@@ -49,7 +49,6 @@ SLICE = variants.SLICE
 OUT = Path("build/study")
 WORKERS = 3
 SCREEN_PROBE = 1.0
-STOPPED_AT_START = "fewer than two time points"
 # The detector axes left out of the search together carry less than this share of the squared
 # screening gradient, which moves a linear limit's distance by under 0.1 %.
 SCREEN_DROPPED = 0.002
@@ -116,7 +115,6 @@ class RescueSlice(Slice):
         super().__init__(*args, **kwargs)
         self.detector = tuple(detector)
         self.wordline = wordline
-        self.restarted = 0
         self.shift = None
         self.devices = None
         self.sigmas = None
@@ -158,19 +156,6 @@ class RescueSlice(Slice):
             self.writes.clear()
             self.trips.clear()
 
-    def transient(self, data, wordline, mode="unassisted", stress=0.0, until="flip", neighbours=None, well=True):
-        """A write as the slice runs it. In a long session ngspice now and then ends a run at its first
-        time point on the stop condition that ends a write once the cell has flipped, and the same write
-        in a new session runs through. Such a write is run again to the end of the cycle, without the
-        stop, which leaves its outcome as it was."""
-        try:
-            return super().transient(data, wordline, mode, stress, until, neighbours, well)
-        except BenchError as error:
-            if until != "flip" or STOPPED_AT_START not in str(error):
-                raise
-            self.restarted += 1
-            return super().transient(data, wordline, mode, stress, "cycle", neighbours, well)
-
     def _apply(self, data, wordline, mode, stress_v, ramp=None, neighbours=None, well=True):
         super()._apply(data, wordline, mode, stress_v, ramp, neighbours, well)
         stressed = self.layout.pass_gates[data][0].path
@@ -202,12 +187,11 @@ class Rescue:
 
 
 def judge(write, pulse):
-    """quiet, late or rescued, as mc_write counts a rescue, the band before T_WL's end as late."""
-    if not write.fired:
-        return "quiet"
-    if not write.flipped or write.flip_ns > pulse - LATE_BAND_NS:
-        return "late"
-    return "rescued"
+    """quiet, late or rescued, as mc_write counts a rescue, the band before T_WL's end as late. A rescue
+    that flips in time is rescued whether the detector fired or not."""
+    if write.flipped and write.flip_ns <= pulse - LATE_BAND_NS:
+        return "rescued"
+    return "late" if write.fired else "quiet"
 
 
 def rescue(slice_, shift, data, seed_v, resolution=stress.STRESS_RESOLUTION):

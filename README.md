@@ -54,6 +54,7 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `make study` | the detector study of `doc/study.rst` outside CI: the sweep of CS and T_SEL, the check of the failure-point search, the shmoo of CC0 and CS, the crossings and the report, raw CSV in `build/study`, plots and summary in `doc/study` (its parts took about 2.5 h side by side on 8 cores on 2026-12-23) |
 | `make crossings` | the crossings part of the study alone: the write, Monte Carlo, SNM and leaf benches at every process corner with the other passive corner |
 | `make loads` | the write bench at every corner of the limits and mc_write at tt and ss_bcs, each without and with the VDDH well's estimate and the bit line coupling extracted from bitcell_2x2, outside CI; tables in `build/loads`, summary in `doc/loads/summary.txt` (doc/benches.rst, Loads) |
+| `make rescue` | the failure-point search of mc_write's rescue of the pass-gate stress over the written cell's six devices and the detector's devices, at ss_bcs and tt at -40 C with both loads, outside CI; CSV in `build/study/rescue` (doc/study.rst) |
 
 ## Folders
 
