@@ -15,10 +15,11 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# the benches read the tiling's bit line coupling from signoff's extraction of bitcell_2x2
+# the benches read the tiling's bit line coupling from signoff's extraction of bitcell_2x2, and the
+# extracted leaf benches the detector and the generator as drawn
 slice: $(VENV)/installed
 	$(PY) -m nemprim.build build
-	signoff extract $(CONFIG) bitcell_2x2
+	signoff extract $(CONFIG) bitcell_2x2 detector generator
 
 drc: slice
 	signoff run $(CONFIG) --only drc

@@ -49,12 +49,13 @@ def test_garbled_technology_file(tmp_path):
 
 def test_rules_agree_with_the_kit_deck(tech):
     deck = tech.klayout_tech / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-    values = json.loads(deck.read_text())["drc_rules"]
-    absent = {name for name in SG13G2_RULES if name.replace(".", "_") not in values}
+    # the deck spells the MIM rules Mim_a and so on
+    values = {key.lower(): value for key, value in json.loads(deck.read_text())["drc_rules"].items()}
+    absent = {name for name in SG13G2_RULES if name.replace(".", "_").lower() not in values}
     assert absent == {"Mn.c1"}
     for name, value in SG13G2_RULES.items():
         if name not in absent:
-            assert values[name.replace(".", "_")] == pytest.approx(value), name
+            assert values[name.replace(".", "_").lower()] == pytest.approx(value), name
 
 
 def test_rules_agree_with_the_layout_rules_document():

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import blocks, prims
+from .blocks import drawn
 from .tech import KitError, Tech
 
 
@@ -17,6 +18,9 @@ def cells(t):
         prims.guard_ring(t, around=pair, kind="ptap", name="pair_p4_abba_ring"),
         prims.stack(t, "sg13_lv_pmos", n=3, w=0.15, l=1.0, name="stack_n3"),
         prims.tap_row(t, "ptap", length=8 * t.gate_pitch, name="tap_row_p"),
+        prims.cap_array(t, "cap_cmim", units=8, centroid=True, name="cap_array_8"),
+        drawn.detector(t),
+        drawn.generator(t),
     ]
 
 

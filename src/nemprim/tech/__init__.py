@@ -13,7 +13,7 @@ class KitError(ValueError):
 
 KITS = {"ihp-sg13g2": "sg13g2"}
 
-# drawn rule values in um (SG13G2 Layout Rules, sections 5 and 7)
+# drawn rule values in um, areas in um2 (SG13G2 Layout Rules, sections 5, 6.11 and 7)
 SG13G2_RULES = {
     "NW.a": 0.62, "NW.b": 0.62, "NW.b1": 1.80, "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "NW.f": 0.24,
     "Act.a": 0.15, "Act.b": 0.21, "Act.c": 0.23, "Act.d": 0.122, "Act.e": 0.15,
@@ -23,14 +23,17 @@ SG13G2_RULES = {
     "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.e": 0.14, "Cnt.f": 0.11,
     "Cnt.g1": 0.09, "Cnt.g2": 0.09,
     "M1.a": 0.16, "M1.b": 0.18, "M1.c": 0.0, "M1.c1": 0.05, "M1.d": 0.09, "M1.e": 0.22, "M1.f": 0.60,
-    "Mn.a": 0.20, "Mn.b": 0.21, "Mn.c": 0.005, "Mn.c1": 0.05, "Mn.d": 0.144,
+    "Mn.a": 0.20, "Mn.b": 0.21, "Mn.c": 0.005, "Mn.c1": 0.05, "Mn.d": 0.144, "Mn.e": 0.24,
     "V1.a": 0.19, "V1.b": 0.22, "V1.c": 0.01, "V1.c1": 0.05,
     "Vn.a": 0.19, "Vn.b": 0.22, "Vn.c": 0.005, "Vn.c1": 0.05,
+    "TV1.a": 0.42, "TV1.b": 0.42, "TV1.c": 0.10, "TV1.d": 0.42,
+    "TM1.a": 1.64, "TM1.b": 1.64,
+    "MIM.a": 1.14, "MIM.b": 0.60, "MIM.c": 0.60, "MIM.d": 0.36, "MIM.e": 0.60, "MIM.f": 1.30,
     "LU.a": 20.0, "LU.b": 20.0,
 }
 
 # line width and parallel run in um beyond which a wide-metal spacing applies, from the rule texts
-SG13G2_WIDE_SPACING = {"M1.e": (0.30, 1.0), "M1.f": (10.0, 10.0)}
+SG13G2_WIDE_SPACING = {"M1.e": (0.30, 1.0), "M1.f": (10.0, 10.0), "Mn.e": (0.39, 1.0)}
 
 LAYER_NAMES = {
     "activ": "Activ.drawing", "gatpoly": "GatPoly.drawing", "cont": "Cont.drawing",
@@ -42,6 +45,11 @@ LAYER_NAMES = {
     "metal3": "Metal3.drawing", "metal3_pin": "Metal3.pin", "metal3_text": "Metal3.text",
     "via3": "Via3.drawing",
     "metal4": "Metal4.drawing", "metal4_pin": "Metal4.pin", "metal4_text": "Metal4.text",
+    "via4": "Via4.drawing",
+    "metal5": "Metal5.drawing", "metal5_pin": "Metal5.pin", "metal5_text": "Metal5.text",
+    "topvia1": "TopVia1.drawing",
+    "topmetal1": "TopMetal1.drawing", "topmetal1_pin": "TopMetal1.pin", "topmetal1_text": "TopMetal1.text",
+    "mim": "MIM.drawing", "vmim": "Vmim.drawing",
     "boundary": "prBoundary.drawing",
 }
 
