@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # the package is installed editable, so a copy of the project (a fault run) must put its own source first
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: slice drc lvs pex corners mc sizing leaves check-rings study crossings loads rescue test clean
+.PHONY: slice drc lvs pex corners mc sizing leaves extracted-leaves check-rings study crossings loads rescue test clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -67,6 +67,10 @@ sizing: $(VENV)/installed
 
 leaves: $(VENV)/installed
 	$(PY) -m nemprim.benches.leaf
+
+# the leaf benches of the drawn cells on their schematics and on signoff's extraction, figure by figure
+extracted-leaves: slice
+	$(PY) -m nemprim.benches.leaf --compare
 
 test: slice
 	$(PY) -m pytest -q

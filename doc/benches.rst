@@ -703,10 +703,13 @@ what it attached.
 +----------+------------------------------------------------------------------------------------------+
 | load     | what is attached                                                                         |
 +==========+==========================================================================================+
-| well     | a capacitor from VDDH to ground of the stated estimate of ``nemprim.sizing.detector``,   |
-|          | the VDDH well (7.90 fF) and its wiring (1.36 fF), 9.26 fF, in every run but the two      |
-|          | nominal writes that the write bench runs again without it for vddh_peak_v, its worse     |
-|          | case. Magic extracts no n-well capacitance, so the extracted slice takes it too          |
+| well     | a capacitor from VDDH to ground of the first plan's stated estimate, the VDDH well       |
+|          | (7.90 fF) and its wiring (1.36 fF), 9.26 fF, in every run but the two nominal writes     |
+|          | that the write bench runs again without it for vddh_peak_v, its worse case. The drawn    |
+|          | detector carries 29.30 fF of well and 30.14 fF of wiring, with which the slice fails at  |
+|          | ss -40 C (doc/sizing.rst, Drawn VDDH), so the estimate stays as the budget for the       |
+|          | detector's next drawing. Magic extracts no n-well capacitance, so the extracted slice    |
+|          | takes the well too                                                                       |
 +----------+------------------------------------------------------------------------------------------+
 | coupling | capacitors between bit lines, read at run time from signoff's extraction of bitcell_2x2  |
 |          | (``signoff extract signoff/nbl_slice.toml bitcell_2x2``) and scaled from its two rows to |

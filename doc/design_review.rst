@@ -73,7 +73,10 @@ Findings
        detector study meeting nbl_level at all 14 conditions, the fault generator_cap_halved (three
        units) left the level above -100 mV at 7 of them, the highest -81.0 mV at sf -40 C, and signoff
        caught it. With the whole assist, in ``.ci/run`` of 90f38e6, it left 6 of them above -100 mV,
-       the highest -79.2 mV at sf -40 C, and was caught again. The extracted bench is still to come.
+       the highest -79.2 mV at sf -40 C, and was caught again. The generator is now drawn from its
+       schematic, so the fault's three units are drawn too, as a 3 x 1 array, and the same patch
+       halves both views. On the extraction the level on 25 fF moves from -321.5 to -344.4 mV
+       (doc/sizing.rst, Extracted leaf benches). The extracted slice bench is still to come.
    * - R4. A detector pair of minimum width fires earlier.
      - Stressed write at tt -40 and 85 C, ss -40 C, sf -40 C and ff 85 C, with CC0 and CS of one to
        three units. A 0.15 um pair fired 0.4 to 1.5 ns before a 1 um pair in every case (1.96 against
@@ -90,7 +93,9 @@ Findings
        80 at 85 C,
        against none with the 2 um pair. It stands on signoff/pending
        with these figures, and the design is not changed to catch it. ``make test`` fails when the
-       fault's run did not finish, so the figures always come from a finished run.
+       fault's run did not finish, so the figures always come from a finished run. The detector is now
+       drawn from its schematic, so the fault's narrow pair is drawn too, as one 0.15 um finger each
+       between two dummies, and passes drc and lvs. With five faults the run gets one core.
    * - R5. One minimum CC0 cannot lift VDDH to VDD + \|Vth,MPD\|, and the threshold gap of MH and
        MPD vanishes at ff.
      - CC0 and CS of one unit each with a 1/1 um pair gave VDDH of 1.08 to 1.09 V at every corner,
@@ -113,7 +118,14 @@ Findings
        of 2026-12-22 14:14 UTC vddh_peak_v, taken over the whole time ODEN is high, was at most
        1.412 V (ff_wcs -40 C) at the bench's step and 1.408 V (fs -40 C) with the step settled
        (doc/benches.rst), with CS of 3 units. With CS of 2, in ``.ci/run`` of 091248e, it was at
-       most 1.446 V (ss -40 C). vth_gap_mv of the write bench is still to come.
+       most 1.446 V (ss -40 C). vth_gap_mv of the write bench is still to come. The drawn detector
+       replaced the estimates (doc/sizing.rst, Drawn VDDH): its VDDH island is 118.7 um2 of n-well,
+       29.30 fF at the estimate's figures, with 23.72 fF of extracted wiring and 6.42 fF to BOOST,
+       against 9.26 fF before. With CC0 of 12 the divider falls 76 mV under MC's clamp at ss -40 C.
+       No CC0 of 12, 16 or 22 units met both the stressed writes at ss -40 C and the nominal writes at
+       85 C with these loads, so CC0 stays at 12 and the detector's VDDH needs a smaller island or a
+       sense point that does not ride on VDDH's charge. The signed-off slice runs keep the estimate of
+       9.26 fF as the budget for that drawing. Open.
    * - R6. The unassisted write margin at sf -40 C is about 40 mV.
      - A 5 ns write bisected with the mux, driver and clamp in the path failed below 0.731 V at
        tt -40 C and below 0.794 to 0.803 V at sf -40 C, against VWL = 0.84 V. With a pass gate

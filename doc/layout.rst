@@ -103,9 +103,74 @@ PMOS and a ptap for an NMOS, whose port is B.
 | guard_ring| the ports of ``around`` and the ring's net on Metal1          |
 +-----------+---------------------------------------------------------------+
 
+``cap_array(t, 'cap_cmim', units, centroid=True, groups=None, nets=None, ring=None)``
+   Units of 1.14 x 1.15 um from the kit's cmim PCell on a pitch of 2.58 by 2.59 um, at most four
+   columns wide. Each unit pairs with its mirror through the array's centre, and an odd group takes the
+   centre unit of an odd grid, so each group's centroid is the centre. Leftover places hold dummies with
+   both plates on the top net, which the lvs drops as shorted. Several groups get a ring of dummies
+   unless ``ring=False``. One TopMetal1 sheet is the common top plate, each unit has its own Metal5
+   bottom plate, and Metal4 trunks under the array join the bottom plates of each net. Every plate net
+   ends in a Metal4 pin at the array's bottom edge. ``groups`` maps a group to its count and ``nets`` a
+   group to its top and bottom net. One group defaults to PLUS over MINUS.
+
 A device the kit does not have, a pattern that is not ABBA or ABAB, a finger count the pattern cannot
-make, dummies below zero, a bad tie kind or length, and ``Tech('nokit')`` raise an error that names the
-argument, before anything is written.
+make, dummies below zero, a bad tie kind or length, a unit count that is no whole number of at least
+one, groups that do not add up to it or hold more than one odd count, and ``Tech('nokit')`` raise an
+error that names the argument, before anything is written.
+
+Drawn blocks
+------------
+
+The detector and the generator are drawn by ``nemprim.blocks.rows`` from their hand-written schematics,
+so that the layout draws the devices that the schematic holds, at their sizes, and a change of the
+schematic, such as a fault's, reaches both views. A block is a stack of bands. A band holds a lower row
+that faces up and an upper row that faces down into one routing channel between them, and each row is
+of one kind on one well net, with a tie strip along its back whose column joins the well's net.
+
+Each device becomes fingers of one tile each, at most 1 um wide, which the lvs merges again. A finger's
+source, drain and gate each rise on a Metal2 column into the channel, where every net of the channel
+has one Metal3 track, assigned by the left-edge rule. A lower column that would meet an upper column
+of another net stays two tracks under it. A net that reaches more than one channel, or a capacitor pin,
+runs on a Metal4 spine, which keeps a free track from its neighbours where the width allows. Ports are
+labelled on their spine, or on their track where they have none.
+
+The VDDH island holds the rows of the devices whose body is VDDH. An ntap ring on VDDH, with the n-well
+over it and the rows, sits inside a ptap ring on VSS, and two columns join the rings to VDDH and VSS.
+The capacitor array sits on top of the block, so that VDDH runs from the island to its plates over
+one band.
+
++-----------+-------------------------------------------------------------------------------------+
+| band      | detector                                                                            |
++===========+=====================================================================================+
+| 0         | the timer's capacitor XTC, the inverters to TI and SELD_B, the window's NAND and    |
+|           | inverter, and the timer's precharge XTP                                             |
++-----------+-------------------------------------------------------------------------------------+
+| 1         | XT1 to XT8 of the timer's stack, the P side of the ODEN chain to BOOST              |
++-----------+-------------------------------------------------------------------------------------+
+| 2         | XT9 to XT12, the N side of the ODEN chain's first three stages, XO3P                |
++-----------+-------------------------------------------------------------------------------------+
+| 3         | XE4N, XO3N, the hold NOR, XRDN, XO1P and XO2P                                       |
++-----------+-------------------------------------------------------------------------------------+
+| 4         | MN0, MNR, XO1N and XO2N facing the island's row of MPDL and MPDR, interleaved as    |
+|           | ABBA of two 1 um fingers each between two dummies, and MP2                          |
++-----------+-------------------------------------------------------------------------------------+
+| 5         | the island's rows of MC, MR and its driver's PMOS, and of the three MH              |
++-----------+-------------------------------------------------------------------------------------+
+
+The generator's bands hold the CC1 driver's first stages and the clamp gate's first NAND input, the four
+assist-width inverters, and the clamp and last driver stage under CC1, so that NVSS and DRIVE run short.
+
+A device that the schematic lacks, a finger placed twice or not at all, a device in a row of the other
+kind or with its body off the row's well, a row or cell wider than 12.48 um, channel tracks that wait on
+each other and a spine with no room raise an error naming the block.
+
+Limits of the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No diffusion is shared between fingers, so the timer's stack has a Metal1 strip and a contact on every
+inner node, and the matched pair has its dummies but no common diffusion. Every net of a channel runs
+across the channel on its own track and spines run up to 60 um, so the wiring on the logic nets is
+several times the devices' own capacitance (doc/sizing.rst, Extracted leaf benches).
 
 Representative cells
 --------------------
@@ -126,8 +191,22 @@ bounding box.
 +-------------------+-------------------------------------------------------------+---------------+
 | tap_row_p         | ``tap_row(t, 'ptap', length=8 * t.gate_pitch)``             | 4.08 x 0.51   |
 +-------------------+-------------------------------------------------------------+---------------+
+| cap_array_8       | ``cap_array(t, 'cap_cmim', units=8, centroid=True)``, 4 x 2 | 10.32 x 6.57  |
++-------------------+-------------------------------------------------------------+---------------+
+| detector          | ``blocks.drawn.detector(t)``, CC0 of 12 and CS of 2 units   | 12.30 x 73.57 |
+|                   | as a 2 x 7 array without a ring                             |               |
++-------------------+-------------------------------------------------------------+---------------+
+| generator         | ``blocks.drawn.generator(t)``, CC1 of 6 units as 3 x 2      | 11.80 x 28.37 |
++-------------------+-------------------------------------------------------------+---------------+
 
-In ``signoff run signoff/nbl_slice.toml`` all four pass drc. pair_p4_abba, pair_p4_abba_ring and
+signoff's area figures are 67.8 um2 for cap_array_8, 904.9 um2 for the detector and 334.8 um2 for
+the generator. cap_array_8, the detector and the generator pass drc and lvs in ``signoff run
+signoff/nbl_slice.toml --only drc,lvs`` of the build of this change, the detector with 61 MOS, two
+dummies and 14 MIM units, which the lvs merges into 63 devices. The centroid of each group of an array
+is tested on the written GDS by tests/test_cap_array.py, and the drawn gate area and unit count of
+both blocks against their schematics by tests/test_drawn_blocks.py.
+
+In ``signoff run signoff/nbl_slice.toml`` the first four cells pass drc. pair_p4_abba, pair_p4_abba_ring and
 stack_n3 pass lvs with 12, 12 and 3 devices. signoff's lvs fails any schematic without a device, so
 tap_row_p stays on the pending list under a ``tool:`` row. In its place tests/test_taps.py extracts the
 row with KLayout's connectivity and finds the one net VSS and no gate, as its schematic says.
@@ -150,15 +229,20 @@ one line per ring and exits 1 on any failure.
 Faults
 ------
 
-+-------------------+-------------------------------------------------------+------------------------+
-| fault             | change                                                | caught by              |
-+===================+=======================================================+========================+
-| guard_ring_broken | the ring generator leaves out the left side           | ``make check-rings``   |
-+-------------------+-------------------------------------------------------+------------------------+
-| spacing_cut       | the gate rows of a MOS row sit 10 nm inside M1.b      | drc (M1.b in the pair) |
-+-------------------+-------------------------------------------------------+------------------------+
++-----------------------------+------------------------------------------------------+------------------------+
+| fault                       | change                                               | caught by              |
++=============================+======================================================+========================+
+| guard_ring_broken           | the ring generator leaves out the left side          | ``make check-rings``   |
++-----------------------------+------------------------------------------------------+------------------------+
+| spacing_cut                 | the gate rows of a MOS row sit 10 nm inside M1.b     | drc (M1.b in the pair) |
++-----------------------------+------------------------------------------------------+------------------------+
+| detector_output_via_removed | the row drawer leaves out the Via2 of XO1N's gate    | lvs (OUT split in two) |
+|                             | column, which joins OUT to the first output inverter |                        |
++-----------------------------+------------------------------------------------------+------------------------+
 
-Both were caught in ``signoff run signoff/nbl_slice.toml --only faults``.
+The first two were caught in ``signoff run signoff/nbl_slice.toml --only faults``. The third was run
+by hand on the patched build, where signoff's lvs found the layout's OUT split into the net of the pair,
+MN0, MNR and XO1P and a net holding XO1N's gate alone. The faults check of ``.ci/run`` runs it too.
 
 Limits
 ------

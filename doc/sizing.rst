@@ -132,12 +132,11 @@ rises, MN0 releases OUT, the pair's current only charges OUT, and MC alone holds
 at that level, so its overdrive less MC's must also be at least 80 mV.
 
 CC0 is sized for a divider above MC's clamp at every corner, so that the clamp and not the divider sets
-VDDH, even with a stated estimate of the VDDH well, which the signed-off runs leave out because the
-kit's Magic extraction gives no n-well capacitance. With 8 units and no MC the divider lay only 62 mV
-above MPD's clamp at ss -40 C, and the well's estimate decided whether it did at all. Probes with the
-well, the bit line coupling and a whole assist then found no fixed window that served every corner
-(architecture, Threshold tracking). With 12 units the smallest headroom is 101 mV, at ss -40 C, and it
-stays positive with a well of up to 21.6 fF against the estimate's 7.90 fF.
+VDDH. With 8 units and no MC the divider lay only 62 mV above MPD's clamp at ss -40 C, and probes with
+the well, the bit line coupling and a whole assist found no fixed window that served every corner
+(architecture, Threshold tracking). With 12 units and the stated estimate of the first plan (a 5.0 by
+3.0 um well, 7.90 fF, and 1.36 fF of wiring) the smallest headroom was 101 mV. The drawn detector
+carries far more on VDDH, and the headroom is now negative at two corners (Drawn VDDH below).
 
 The window tracks the cell. WIN is SEL while the timer node T is still high. T is precharged while SEL
 is low and, from SEL's rise, drains through a stack of twelve minimum NMOS into the gate of a 1.0/1.0
@@ -149,48 +148,156 @@ table below, without the well, coupling or held-line loads. It runs from 1.75 ns
 at ss -40 C, where the timer outlasts SEL and SEL's fall closes the window. At ss -40 C the window is
 1.8 times that at fs 85 C (2.33 ns).
 
-Made by ``python -m nemprim.sizing.detector --workers 3`` on 2026-12-23 18:00 UTC, with CC0 of 12
-units and CS of 2. The divider and the headroom include the two stated estimates that are not
-simulated, the VDDH well (5.0 x 3.0 um, 7.90 fF) and its wiring (20 um of Metal2, 1.36 fF from the area
-capacitances of the SG13G2 Process Specification, section 2.17). C_VDDH holds MC's junctions and
-overlaps, 3.78 to 3.94 fF from the same charge measurement as the other devices. The peak is that of
-the schematic transient without the estimates.
+Drawn VDDH
+~~~~~~~~~~
 
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| corner | temp | MH   | MPD  | MC   | gap  | MH over | divider | MC clamp | headroom | MC    | divider       | peak  |
-|        | (C)  | (mV) | (mV) | (mV) | (mV) | MC (mV) | (V)     | (V)      | (mV)     | share | without the   | (V)   |
-|        |      |      |      |      |      |         |         |          |          |       | estimates (V) |       |
-+========+======+======+======+======+======+=========+=========+==========+==========+=======+===============+=======+
-| tt     | -40  | 419  | 273  | 285  | 147  | 134     | 1.368   | 1.185    | 182      | 0.25  | 1.475         | 1.408 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| tt     | 85   | 349  | 108  | 116  | 241  | 234     | 1.365   | 1.015    | 350      | 0.32  | 1.471         | 1.372 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| ss     | -40  | 485  | 353  | 366  | 132  | 119     | 1.368   | 1.266    | 101      | 0.24  | 1.475         | 1.431 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| ss     | 85   | 417  | 196  | 201  | 222  | 216     | 1.365   | 1.101    | 264      | 0.32  | 1.471         | 1.398 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| ff     | -40  | 338  | 198  | 212  | 140  | 127     | 1.368   | 1.111    | 256      | 0.26  | 1.475         | 1.386 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| ff     | 85   | 265  | 28   | 48   | 237  | 218     | 1.366   | 0.948    | 418      | 0.32  | 1.472         | 1.347 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| fs     | -40  | 452  | 313  | 326  | 139  | 126     | 1.368   | 1.226    | 142      | 0.25  | 1.475         | 1.422 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| fs     | 85   | 383  | 152  | 158  | 231  | 225     | 1.365   | 1.058    | 307      | 0.32  | 1.471         | 1.387 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| sf     | -40  | 379  | 236  | 249  | 143  | 130     | 1.368   | 1.149    | 219      | 0.26  | 1.475         | 1.396 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
-| sf     | 85   | 307  | 68   | 79   | 239  | 228     | 1.365   | 0.979    | 386      | 0.32  | 1.472         | 1.358 |
-+--------+------+------+------+------+------+---------+---------+----------+----------+-------+---------------+-------+
+``nemprim.sizing.drawn`` reads the VDDH well and wiring of the drawn detector. The well's junction
+comes from the area and edge of the n-well polygon that holds the island, read from the layout, at the
+first plan's 0.10 fF/um2 and 0.40 fF/um, because the SG13G2 Process Specification gives no n-well
+junction figure and Magic extracts none. The wiring is Magic's extraction of the detector
+(``signoff extract``), every coupling of VDDH counted to ground but the one to BOOST, which the boost
+drive steps with CC0 and so adds to it.
 
-The gaps agree with the architecture's DC probe of the same sizes within 1.3 mV. MH lies 119 mV or
-more above MC's clamp. Without the estimates, as in the signed-off runs, the divider is 1.471 to
-1.475 V and the schematic peaks at 1.347 to 1.431 V, under the 1.5 V of the vddh_peak row, with the
-smallest margin of 69 mV at ss -40 C. The peak lies 44 to 124 mV under the divider, because MC and the
-pair already conduct during the boost edge, so the divider is a bound on the peak and not an estimate
-within 50 mV. tests/test_sizing_detector.py keeps that 50 mV case at tt -40 C as a listed miss. The
-same run gives the smallest headroom of every pair of 10 to 14 units of CC0 over 1 to 3 of CS, from
-41 mV (10 over 3) to 157 mV (14 over 1). The unit capacitance is checked against the Process
++-------------------------------+------------------------------------------+-----------+
+| load on VDDH                  | drawn                                    | estimate  |
++===============================+==========================================+===========+
+| well junction                 | 118.7 um2 with 43.6 um of edge, 29.30 fF | 7.90 fF   |
++-------------------------------+------------------------------------------+-----------+
+| wiring to other nets          | 23.72 fF, of it 7.5 fF to VSS            | 1.36 fF   |
++-------------------------------+------------------------------------------+-----------+
+| wiring to BOOST               | 6.42 fF                                  | none      |
++-------------------------------+------------------------------------------+-----------+
+
+The island is 11.1 by 10.3 um of n-well, because its rows hold the pair with its dummies and MP2, MC,
+MR and its driver, and the MH stack, each finger in its own diffusion, with the channel between two of
+the rows and the ntap ring inside the well. Most of the wiring lies in the VDDH tracks of the two
+channels that the island faces, the spine to the array and the tracks of XL, XR, OUT and ODEN beside
+them.
+
+Made by ``python -m nemprim.sizing.detector --workers 2`` on 2026-12-23 23:41 UTC on the build of this
+change, CC0 of 12 units and CS of 2. The gaps are as before, 132 to 241 mV, and MH lies 119 mV or more
+above MC's clamp. The peak columns come from the sizing's 1 ns transient of the schematic with the
+drawn wiring, without and with the well. The vddh_peak runs of the write bench leave the well out too.
+
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| corner   | temp (C) | divider (V) | MC clamp (V) | headroom (mV) | divider without the well (V) | peak without the well (V) | peak with the well (V) |
++==========+==========+=============+==============+===============+==============================+===========================+========================+
+| tt       | -40      | 1.190       | 1.185        | 5             | 1.311                        | 1.301                     | 1.187                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| tt       | 85       | 1.190       | 1.015        | 174           | 1.310                        | 1.284                     | 1.184                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| ss       | -40      | 1.190       | 1.266        | -76           | 1.311                        | 1.303                     | 1.186                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| ss       | 85       | 1.190       | 1.101        | 88            | 1.310                        | 1.295                     | 1.186                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| ff       | -40      | 1.190       | 1.111        | 79            | 1.311                        | 1.293                     | 1.187                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| ff       | 85       | 1.190       | 0.948        | 242           | 1.310                        | 1.270                     | 1.179                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| fs       | -40      | 1.190       | 1.226        | -36           | 1.311                        | 1.303                     | 1.188                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| fs       | 85       | 1.190       | 1.058        | 131           | 1.310                        | 1.291                     | 1.186                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| sf       | -40      | 1.190       | 1.149        | 42            | 1.311                        | 1.296                     | 1.186                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+| sf       | 85       | 1.190       | 0.979        | 211           | 1.310                        | 1.276                     | 1.181                  |
++----------+----------+-------------+--------------+---------------+------------------------------+---------------------------+------------------------+
+
+The divider lies 76 mV under MC's clamp at ss -40 C and 36 mV under it at fs -40 C, so there the
+divider and not the clamp sets VDDH. It stays at or above the clamp everywhere only with a well of at
+most 8.61 fF. The same run gives 22 units of CC0 as the fewest with a headroom of 50 mV or so at every
+corner (49 mV at ss -40 C), and 18 as the fewest with any.
+
+CC0 did not change, because no count of units tried meets the write bench's rows with the drawn loads
+on the schematic. 12 and 22 units were run by the spec check of ``signoff run`` on the work tree with
+the drawn loads attached (1637 s and 1694 s), and 16 units by ``signoff sim signoff/nbl_slice.toml
+write`` at six conditions on a copy of the work tree with the layout and extraction of that count.
+
++------+----------------------------------------------------+-----------------------------------------+
+| CC0  | stressed writes at ss and ss_bcs -40 C             | nominal writes at 85 C                  |
++======+====================================================+=========================================+
+| 12   | ss: 2 late, ss_bcs: 2 quiet, no assist, write time | none fired at any of the 14 conditions  |
+|      | 5.15 ns, level +12.9 mV; mc_write: none of the 120 |                                         |
+|      | samples of CI's seeds missed, 1 of 40 of seed      |                                         |
+|      | 20261223 at ss_bcs -40 C missed                    |                                         |
++------+----------------------------------------------------+-----------------------------------------+
+| 16   | ss met (4.78 ns), ss_bcs: 2 late                   | 2 fired at ff, none at fs, sf and ss    |
++------+----------------------------------------------------+-----------------------------------------+
+| 22   | met at every condition, 120 mc_write samples with  | 2 to 4 fired at each of the 7 85 C      |
+|      | no miss                                            | conditions                              |
++------+----------------------------------------------------+-----------------------------------------+
+
+A larger VDDH capacitance makes VDDH stiffer during the window, so a good write's line, 120 mV low,
+pulls enough charge through MPD into OUT to fire, while a smaller divider leaves too little overdrive
+at ss -40 C. The detector's margin between the two rested on a VDDH of about 48 fF in all, and the drawn
+island alone adds 53 fF to it. The leaf bench shows the same: with the drawn loads added to the schematic
+and CC0 of 12, NEGEN_B of a good write at tt falls to 0.19 V with 10 fF added to ground, to -0.03 V
+with 15 and 20 fF, stays at 0.90 V with 30 fF, and falls to -0.03 V with the drawn well, wiring and
+coupling. A detector that keeps its margin needs a VDDH island a quarter of the drawn
+one or a sense point that does not ride on VDDH's charge. That is recorded in signoff/pending and in
+design review R5, and tests/test_sizing_detector.py keeps the headroom at ss -40 C as a listed miss.
+
+The signed-off schematic runs of the slice therefore keep the first plan's estimate of 9.26 fF on VDDH
+(``nemprim.benches.loads``), with which every binding row is met, and that estimate is the budget for
+the detector's next drawing. The drawn figures are in the sizing tables above and in
+signoff/pending under the detector's release row. The unit capacitance is checked against the Process
 Specification's MIM figures, section 2.12, within 1 %.
+
+Extracted leaf benches
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m nemprim.benches.leaf --compare`` (``make extracted-leaves``) runs the leaf benches of the
+drawn cells at tt 27 C on their schematics and on signoff's extraction of them, which has Magic's
+wiring capacitance and no resistance and no n-well junction. The figures below are from the build of
+this change. A change above 10 % is marked.
+
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| figure                          | schematic | extracted | change  | pass on the extraction         |
++=================================+===========+===========+=========+================================+
+| NEGEN_B after SEL, failing      | 0.693     | 2.343     | +238 %  | yes, inside the window         |
+| write (ns)                      |           |           |         |                                |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| window (ns)                     | 2.597     | 4.206     | +62 %   | yes, bounded by SEL            |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| NEGEN_B lowest on a good write  | 0.899     | 0.881     | -2.0 %  | yes                            |
+| (V)                             |           |           |         |                                |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| VDDH peak (V)                   | 1.391     | 1.227     | -11.8 % | yes                            |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| VDDH lowest (V)                 | 0.532     | 0.567     | +6.6 %  | yes                            |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| VDDH back within 50 mV after    | 0.783     | 2.113     | +170 %  | no, over 1.0 ns                |
+| ODEN falls (ns)                 |           |           |         |                                |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| NEGEN_B 0.9 ns after ODEN falls | 0.891     | -0.001    | -100 %  | no, not reset                  |
+| (V)                             |           |           |         |                                |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| NVSS lowest on 25 fF (mV)       | -321.5    | -344.4    | -7.1 %  | yes                            |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| assist width, NVSS back within  | 1.238     | 2.998     | +142 %  | no, over 2.0 ns                |
+| 10 mV (ns)                      |           |           |         |                                |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+| NVSS with 100 uA drawn (mV)     | 27.6      | 64.4      | +134 %  | no, over 50 mV                 |
++---------------------------------+-----------+-----------+---------+--------------------------------+
+
+The leaf bench of the assist, detector and generator together, does not finish on the extraction: its
+late assist has not ended when the run does, so its measurements fail.
+
+Every moved figure comes from wiring on nodes that small devices drive. The extraction puts 16 fF on
+ODEN_B, driven by XEIP and XEIN of 0.3 um, 20 fF on OUT, 12 to 15 fF on O1 and O2, with O1 pulled up
+by XO1P of 0.15 um, 7.5 fF on T and 1.3 to 6.3 fF on each inner node of the timer's stack, against a
+fraction of a femtofarad of junction in the schematic. In the run that was probed, ODEN_B took 1.3 ns
+to rise after ODEN's fall, so MNR cleared OUT and O1 rose only after 7.5 ns, which is why NEGEN_B and
+VDDH are late back. The ODEN chain lifts BOOST about 1 ns later than on the schematic, and the VDDH
+wiring lowers the peak by 164 mV. The stack's wiring lengthens the window until SEL bounds it, and the
+slower boost and OUT's load delay the firing. In the generator the four 0.15/0.5 inverters of the
+assist width drive tracks of several femtofarads each, so the width grows by 1.8 ns and the clamp is
+still off at the second load pulse.
+
+The remedies are in the drawing and in the sizes together: the timer's stack and the matched pair in
+shared diffusion, each gate's net kept inside one channel, and drivers sized for the drawn loads. The
+extracted detector and generator failing their leaf benches are listed misses in
+tests/test_leaf_benches.py.
 
 Precharge hold
 --------------

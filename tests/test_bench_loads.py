@@ -101,10 +101,28 @@ def test_setting_that_is_no_scale_fails(text):
         loads.setting("well", {"SIGNOFF_WELL": text})
 
 
-def test_well_is_the_sizing_codes_estimate():
+def test_well_is_the_first_plans_estimate():
     found = loads.from_environment("schematic", {"SIGNOFF_WELL": "1", "SIGNOFF_COUPLING": "0"}, TILING)
-    assert found.well_ff == pytest.approx(detector.well_ff() + detector.wiring_ff())
+    assert found.well_ff == pytest.approx(7.90 + 1.36)
+    assert found.wiring_ff == 0 and found.boost_ff == 0
     assert found.coupling is None and "9.260 fF" in found.notes()[0]
+
+
+def test_half_a_well_scales_the_estimate():
+    found = loads.from_environment("schematic", {"SIGNOFF_WELL": "0.5", "SIGNOFF_COUPLING": "0"}, TILING)
+    assert found.vddh_ff == pytest.approx(0.5 * loads.estimate_ff())
+
+
+def test_well_lines_put_the_coupling_on_boost():
+    lines = loads.Loads(20.0, None, "schematic", 10.0, 5.0).well_lines("xs.xdet.vddh")
+    assert lines == ["cload_well xs.xdet.vddh 0 20f", "cload_wire xs.xdet.vddh 0 10f",
+                     "cload_boost xs.xdet.vddh xs.xdet.boost 5f"]
+    assert "to BOOST in every run" in loads.Loads(20.0, None, "schematic", 10.0, 5.0).notes()[0]
+
+
+def test_well_lines_on_a_node_that_is_no_vddh_fail():
+    with pytest.raises(loads.LoadsError, match="not a VDDH node"):
+        loads.Loads(20.0).well_lines("xs.xdet.out")
 
 
 def test_an_extracted_netlist_gets_no_coupling_added():

@@ -127,3 +127,69 @@ def test_the_deck_fails_a_detector_that_sel_resets(assist_runs):
     _, reset = assist_runs
     assert set(reset.failed) == {"pass_width_ratio", "pass_late_held_v"}
     assert reset.values["late_width_ns"] < 0.9 * reset.values["early_width_ns"]
+
+
+# the extracted view
+
+def test_extracted_view_swaps_the_schematic_for_the_extraction(tmp_path):
+    (tmp_path / "precharge.spice").write_text("* extracted\n")
+    text = leaf.extracted_includes(DECK, ROOT / "benches", extracted=tmp_path)
+    assert f".include {tmp_path / 'precharge.spice'}" in text
+    assert "../netlist/precharge.spice" not in text
+
+
+def test_extracted_view_of_an_undrawn_cell_fails(tmp_path):
+    with pytest.raises(leaf.BenchError, match="precharge.spice, which has no extraction"):
+        leaf.extracted_includes(DECK, ROOT / "benches", extracted=tmp_path)
+
+
+def test_extracted_view_of_a_deck_without_a_leaf_fails(tmp_path):
+    with pytest.raises(leaf.BenchError, match="no schematic of netlist/"):
+        leaf.extracted_includes("title\n.control\n.endc\n.end\n", ROOT / "benches", extracted=tmp_path)
+
+
+def test_drawn_cells_of_a_deck():
+    assert leaf.drawn_cells(DECK, ROOT / "benches") == ["precharge"]
+
+
+def test_unknown_view_fails():
+    with pytest.raises(leaf.BenchError, match="view 'layout'"):
+        leaf.run_deck(ROOT / "benches" / "leaf_precharge.sp", view="layout")
+
+
+# schematic against extraction
+
+def result(values):
+    return leaf.Result("probe", values, ())
+
+
+def test_change_is_signed_per_cent():
+    assert leaf.change(2.0, 2.5) == pytest.approx(25.0)
+    assert leaf.change(-300.0, -330.0) == pytest.approx(-10.0)
+    assert leaf.change(0.0, 1.0) is None
+
+
+@pytest.mark.parametrize("extracted, moved", [(1.11, True), (1.09, False), (0.89, True), (0.91, False)])
+def test_a_figure_just_past_ten_per_cent_is_moved(extracted, moved):
+    rows = leaf.comparison_rows(result({"width_ns": 1.0, "pass_width_ns": 1.0}),
+                                result({"width_ns": extracted, "pass_width_ns": 1.0}))
+    assert rows == [("width_ns", 1.0, extracted, pytest.approx((extracted - 1.0) * 100), moved)]
+
+
+def test_a_figure_missing_from_the_extraction_fails():
+    with pytest.raises(leaf.BenchError, match="lacks width_ns"):
+        leaf.comparison_rows(result({"width_ns": 1.0}), result({"other_ns": 1.0}))
+
+
+# the drawn cells on their extraction
+
+EXTRACTED_MISS = ("listed miss: on signoff's extraction the wiring on nodes that small devices drive makes "
+                  "the detector's reset and VDDH's return late and the generator's assist width too long "
+                  "(doc/sizing.rst, Extracted leaf benches)")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=EXTRACTED_MISS)
+@pytest.mark.parametrize("deck", ["leaf_detector", "leaf_generator"])
+def test_drawn_cell_passes_its_leaf_bench_extracted(deck):
+    result = leaf.run_deck(ROOT / "benches" / f"{deck}.sp", view="extracted")
+    assert result.ok, f"{deck} fails {', '.join(result.failed)} on the extraction"

@@ -112,12 +112,11 @@ def test_device_loads_are_positive_and_named(row):
     assert loads.vddh_ff == pytest.approx(loads.devices_ff + loads.well_ff + loads.wiring_ff)
 
 
-def test_estimates_follow_their_constants():
-    area = detector.WELL_WIDTH_UM * detector.WELL_HEIGHT_UM
-    edge = 2 * (detector.WELL_WIDTH_UM + detector.WELL_HEIGHT_UM)
-    assert detector.well_ff() == pytest.approx(
-        area * detector.WELL_BOTTOM_FF_PER_UM2 + edge * detector.WELL_EDGE_FF_PER_UM)
-    assert detector.wiring_ff() == pytest.approx(20 * 0.5 * 0.136)
+def test_loads_are_the_drawn_well_and_wiring():
+    well = detector.drawn_well()
+    assert detector.well_ff() == pytest.approx(well.area_um2 * 0.10 + well.perimeter_um * 0.40)
+    wiring = detector.drawn_wiring()
+    assert detector.wiring_ff() + detector.coupling_ff() == pytest.approx(sum(wiring.couplings.values()))
 
 
 def test_charge_swamped_by_leakage_fails():
@@ -139,13 +138,23 @@ def test_transient_stays_under_the_divider_and_above_the_clamp(row):
     assert row.drawn.peak_v > row.estimated.peak_v
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with CC0 of 12 and CS of 2 units the divider "
-                   "without the estimates sits about 290 mV above MC's clamp at tt -40 C, MC and the "
-                   "pair conduct during the boost edge and the schematic peak lies about 65 mV under "
-                   "the divider, so the hand figure is a bound there and no longer a 50 mV estimate")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the drawn VDDH well (29.3 fF) and wiring (23.7 fF) "
+                   "the divider of CC0 of 12 units lies 76 mV under MC's clamp at ss -40 C; 22 units restore "
+                   "a 49 mV headroom but fire the detector on nominal writes at every 85 C condition of the "
+                   "write bench, so CC0 stays at 12 (doc/sizing.rst, Drawn VDDH)")
+def test_divider_over_the_clamp_at_ss_minus_40():
+    assert detector.size_condition("ss", -40).boost.headroom_mv > 0
+
+
 def test_transient_peak_within_50_mv_of_the_divider(row):
     assert abs(row.drawn.peak_v - row.boost.drawn_divider_v) < 0.05
     assert abs(row.estimated.peak_v - row.boost.divider_v) < 0.05
+
+
+def test_detector_text_adds_coupling_to_boost_inside_subcircuit():
+    lines = detector.detector_text(coupling=6.4).splitlines()
+    added = lines.index("CCOUPLING VDDH BOOST 6.4000f")
+    assert lines[added + 1].lower().startswith(".ends")
 
 
 def test_detector_text_adds_estimate_inside_subcircuit():
@@ -174,7 +183,7 @@ def test_schematic_with_a_unit_less_is_caught(tmp_path):
 
 def test_schematic_with_a_unit_more_is_caught(tmp_path):
     text = detector.SCHEMATIC.read_text().replace(
-        "XCSA VDDH VSS", "XCC0M VDDH BOOST cap_cmim w=1.14u l=1.15u\nXCSA VDDH VSS")
+        "XCSA VDDH VSS", "XCC0Z VDDH BOOST cap_cmim w=1.14u l=1.15u\nXCSA VDDH VSS")
     extra = tmp_path / "detector.spice"
     extra.write_text(text)
     assert f"CC0 is {detector.CC0_UNITS + 1} units in the schematic and {detector.CC0_UNITS} here" in \

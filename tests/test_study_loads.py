@@ -149,7 +149,7 @@ def test_study_loads_from_the_scales(tmp_path):
     assert run.study_loads(0.0, 0.0, path) == loads.NONE
     path.write_text(TILING)
     found = run.study_loads(0.5, 2.0, path)
-    assert found.well_ff == pytest.approx(0.5 * loads.estimate_ff())
+    assert found.vddh_ff == pytest.approx(0.5 * loads.estimate_ff())
     assert found.coupling.facing_ff == pytest.approx(16.0) and found.kind == "schematic"
     path.write_text(TILING.replace("Cw2 BLB0 BLB1", "Cw2 BLB0 VSS"))
     with pytest.raises(loads.LoadsError, match="BLB0 and BLB1"):

@@ -10,6 +10,9 @@ from .. import spice
 from ..tech import KitError
 
 ROOT = Path(__file__).resolve().parents[3]
+NETLIST = ROOT / "netlist"
+EXTRACTED = ROOT / "build" / "extracted"
+VIEWS = ("schematic", "extracted")
 PATTERN = "leaf_*.sp"
 PASS = "pass_"
 
@@ -115,9 +118,45 @@ def read_output(deck, text, names):
     return judge(deck, values, names)
 
 
-def run_deck(path, corner=None, **options):
-    """Run a deck at tt 27 C, or at corner, a (process, passive, temperature) triple."""
+def drawn_cells(text, folder):
+    """Cells whose hand-written schematic the deck includes from netlist/."""
+    found = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            path = (Path(folder) / match.group(2).strip("\"'")).resolve()
+            if path.parent == NETLIST:
+                found.append(path.stem)
+    return found
+
+
+def extracted_includes(text, folder, extracted=EXTRACTED):
+    """The deck with each included schematic of netlist/ swapped for signoff's extraction of the cell."""
+    lines = []
+    swapped = 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = INCLUDE.match(line)
+        if match:
+            path = (Path(folder) / match.group(2).strip("\"'")).resolve()
+            if path.parent == NETLIST:
+                drawn = Path(extracted) / path.name
+                if not drawn.is_file():
+                    raise BenchError(f"line {number} includes {path.name}, which has no extraction {drawn}; "
+                                     f"run signoff extract signoff/nbl_slice.toml {path.stem}")
+                line = f"{match.group(1)}{drawn}{match.group(3)}"
+                swapped += 1
+        lines.append(line)
+    if not swapped:
+        raise BenchError("the deck includes no schematic of netlist/ to swap for its extraction")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(path, corner=None, view="schematic", **options):
+    """Run a deck at tt 27 C, or at corner, a (process, passive, temperature) triple, on the schematic or on
+    signoff's extraction of the cells that it includes."""
     path = Path(path)
+    if view not in VIEWS:
+        raise BenchError(f"view {view!r} is not one of {', '.join(VIEWS)}")
     try:
         text = path.read_text()
     except OSError as error:
@@ -127,6 +166,8 @@ def run_deck(path, corner=None, **options):
     names = figure_names(text)
     if not names:
         raise BenchError("the deck prints no figures")
+    if view == "extracted":
+        text = extracted_includes(text, path.parent)
     deck = absolute_includes(text, path.parent)
 
     try:
@@ -136,23 +177,56 @@ def run_deck(path, corner=None, **options):
     return judge(path.stem, values, names)
 
 
+def change(schematic, extracted):
+    """The extracted figure's change from the schematic's in per cent, or None where the schematic's is 0."""
+    if schematic == 0:
+        return None
+    return 100.0 * (extracted - schematic) / abs(schematic)
+
+
+def comparison_rows(schematic, extracted, limit=10.0):
+    """(figure, schematic value, extracted value, change in per cent, moved) for each figure of both results."""
+    rows = []
+    for name, value in schematic.values.items():
+        if name.startswith(PASS):
+            continue
+        if name not in extracted.values:
+            raise BenchError(f"{schematic.deck}: the extracted run lacks {name}")
+        other = extracted.values[name]
+        moved = change(value, other)
+        rows.append((name, value, other, moved, moved is None and other != value or
+                     moved is not None and abs(moved) > limit))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nemprim.benches.leaf",
         description="Run the leaf benches at tt 27 C and print their figures.")
     parser.add_argument("decks", nargs="*", type=Path,
-                        help=f"decks to run (default: every benches/{PATTERN} of the project)")
+                        help=f"decks to run (default: every benches/{PATTERN} of the project, and with "
+                             f"--view extracted those whose cells are drawn)")
+    parser.add_argument("--view", choices=VIEWS, default="schematic",
+                        help="run on the hand-written schematics or on signoff's extraction of the drawn cells")
+    parser.add_argument("--compare", action="store_true",
+                        help="run the drawn cells' decks in both views and print each figure's change")
     arguments = parser.parse_args(argv)
+    if arguments.compare:
+        return compare(arguments.decks)
 
     decks = arguments.decks or sorted((ROOT / "benches").glob(PATTERN))
     if not decks:
         print(f"leaf: no {PATTERN} under {ROOT / 'benches'}", file=sys.stderr)
         return 1
+    if arguments.view == "extracted" and not arguments.decks:
+        decks = extracted_decks(decks)
+        if not decks:
+            return 1
 
     failures = 0
     for deck in decks:
         try:
-            result = run_deck(deck)
+            result = run_deck(deck, view=arguments.view)
         except BenchError as error:
             print(f"{deck.stem} error", flush=True)
             print(f"leaf: {deck}: {error}", file=sys.stderr, flush=True)
@@ -169,6 +243,40 @@ def main(argv=None):
             failures += 1
 
     print(f"{len(decks) - failures} of {len(decks)} leaf benches pass")
+    return 1 if failures else 0
+
+
+def extracted_decks(decks):
+    """The decks whose every included cell has an extraction, naming the others."""
+    drawn = []
+    for deck in decks:
+        cells = drawn_cells(deck.read_text(), deck.parent)
+        if cells and all((EXTRACTED / f"{cell}.spice").is_file() for cell in cells):
+            drawn.append(deck)
+        else:
+            print(f"{deck.stem} not run: a cell it includes has no extraction, because it is not drawn yet")
+    if not drawn:
+        print(f"leaf: no deck's cells are extracted under {EXTRACTED}", file=sys.stderr)
+    return drawn
+
+
+def compare(decks):
+    decks = extracted_decks(decks or sorted((ROOT / "benches").glob(PATTERN)))
+    if not decks:
+        return 1
+    failures = 0
+    for deck in decks:
+        try:
+            rows = comparison_rows(run_deck(deck), run_deck(deck, view="extracted"))
+        except BenchError as error:
+            print(f"{deck.stem} error")
+            print(f"leaf: {deck}: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        for name, value, other, moved, flagged in rows:
+            text = "n/a" if moved is None else f"{moved:+.1f} %"
+            print(f"{deck.stem}.{name} schematic {value:.6g} extracted {other:.6g} change {text}"
+                  f"{' moved' if flagged else ''}")
     return 1 if failures else 0
 
 

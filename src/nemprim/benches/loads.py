@@ -1,7 +1,12 @@
 """Loads that the drawn slice will carry and its schematic lacks, attached to a bench's circuit.
 
-The VDDH well and its wiring are a capacitor from VDDH to ground of the stated estimate in
-nemprim.sizing.detector, because Magic extracts no n-well capacitance. The coupling between bit lines
+The VDDH well and its wiring are a capacitor from VDDH to ground of the first plan's stated estimate,
+9.26 fF. The drawn detector carries 29.3 fF of well and 30.1 fF of wiring (nemprim.sizing.drawn), and
+with those the stressed writes at ss -40 C go unassisted at CC0 of 12 units while more units fire the
+detector on nominal writes at 85 C (doc/sizing.rst, Drawn VDDH). The detector's VDDH has to be drawn
+again, and until then the signed-off runs keep the estimate, which is also the budget for that
+drawing. A Loads with wiring to ground and to BOOST attaches figures like the drawn ones for a probe,
+the coupling to BOOST from VDDH to BOOST. The vddh_peak runs leave the well out. The coupling between bit lines
 is read from signoff's extraction of bitcell_2x2 and scaled to the slice's rows. Odd columns are
 mirrored, so columns 0 and 1 face each other with BLB, columns 1 and 2 with BL and columns 2 and 3
 with BLB, and neighbouring slices face each other with BL3 and BL0. The bitcell places BL and BLB
@@ -110,13 +115,28 @@ def bitline_pairs(slices, wrap=False):
 
 @dataclass(frozen=True)
 class Loads:
-    """The VDDH well's capacitance in fF, or 0, and the coupling, or None."""
+    """The VDDH well's junction, its wiring to ground and to BOOST in fF, or 0, and the coupling, or None."""
     well_ff: float = 0.0
     coupling: Coupling = None
     kind: str = "schematic"
+    wiring_ff: float = 0.0
+    boost_ff: float = 0.0
+
+    @property
+    def vddh_ff(self):
+        return self.well_ff + self.wiring_ff + self.boost_ff
 
     def well_lines(self, vddh):
-        return [f"cload_well {vddh} 0 {self.well_ff:.6g}f"] if self.well_ff else []
+        if not self.vddh_ff:
+            return []
+        if not vddh.lower().endswith("vddh"):
+            raise LoadsError(f"{vddh} is not a VDDH node, so BOOST beside it is not known")
+        lines = [f"cload_well {vddh} 0 {max(self.well_ff, DETACHED_FF):.6g}f"]
+        if self.wiring_ff:
+            lines.append(f"cload_wire {vddh} 0 {self.wiring_ff:.6g}f")
+        if self.boost_ff:
+            lines.append(f"cload_boost {vddh} {vddh[:-4] + 'boost'} {self.boost_ff:.6g}f")
+        return lines
 
     def coupling_lines(self, slices, wrap=False):
         if self.coupling is None:
@@ -128,10 +148,13 @@ class Loads:
         return lines
 
     def notes(self):
-        if self.well_ff:
+        if self.vddh_ff and not (self.wiring_ff or self.boost_ff):
             well = (f"note: VDDH well and wiring {self.well_ff:.3f} fF on VDDH in every run but the vddh_peak "
-                    f"runs (stated estimate {estimate_ff():.3f} fF of nemprim.sizing.detector: well "
-                    f"{detector.well_ff():.3f} fF, wiring {detector.wiring_ff():.3f} fF)")
+                    f"runs (the first plan's stated estimate {estimate_ff():.3f} fF: well {FIRST_WELL_FF:.3f} fF, "
+                    f"wiring {FIRST_WIRING_FF:.3f} fF; the drawn detector carries more, doc/sizing.rst, Drawn VDDH)")
+        elif self.vddh_ff:
+            well = (f"note: VDDH well {self.well_ff:.3f} fF in every run but the vddh_peak runs, and VDDH's "
+                    f"wiring {self.wiring_ff:.3f} fF to ground and {self.boost_ff:.3f} fF to BOOST in every run")
         else:
             well = "note: no VDDH well load"
         if self.coupling:
@@ -146,9 +169,18 @@ class Loads:
 NONE = Loads()
 
 
+# a capacitor that a run leaves out keeps this value, so that its line and its alter stay valid
+DETACHED_FF = 1e-9
+
+# the first plan's stated estimate: a 5.0 by 3.0 um well at 0.10 fF/um2 and 0.40 fF/um, and 20 um of
+# Metal2 counted 0.5 um wide between Metal1 and Metal3
+FIRST_WELL_FF = 7.90
+FIRST_WIRING_FF = 1.36
+
+
 def estimate_ff():
-    """The stated estimate of the VDDH well and its wiring, until the detector is drawn."""
-    return detector.well_ff() + detector.wiring_ff()
+    """The first plan's stated estimate of the VDDH well and its wiring, in fF."""
+    return FIRST_WELL_FF + FIRST_WIRING_FF
 
 
 def setting(name, environ=None):

@@ -209,7 +209,7 @@ class Slice:
         # the cut of nemprim.benches.reduced, whose kept cells and held nets the bench needs
         self.cut = cut
         self.loads = loads
-        if loads.well_ff and always:
+        if loads.vddh_ff and always:
             raise BenchError("the always-on variant has no VDDH to load")
         self.trips = {}
         self.writes = {}
@@ -271,7 +271,7 @@ class Slice:
             lines.append(f"xdrv_{name.lower()} {node} {name} vdd vdd vss bench_driver")
         ports = ["vdd_slice" if port == "VDD" else port for port in blocks.slice_ports()]
         lines.append("xs " + " ".join(ports) + f" {self.cell}")
-        if self.loads.well_ff:
+        if self.loads.vddh_ff:
             lines += self.loads.well_lines(self.layout.probes["vddh"])
         lines += self.loads.coupling_lines(["xs."], wrap=True)
         # storage nets of the cut-down cells, at the level that their inverters would hold
@@ -395,8 +395,8 @@ class Slice:
         for side, (device, _) in self.layout.pass_gates.items():
             rise = stress if side == data else 0.0
             self.session.command(f"alter {netlist.alter_path(device, 'delvto')} = {self.base_delvto[side] + rise}")
-        if self.loads.well_ff:
-            farads = self.loads.well_ff * 1e-15 if well else DETACHED_F
+        if self.loads.vddh_ff:
+            farads = max(self.loads.well_ff, attached.DETACHED_FF) * 1e-15 if well else DETACHED_F
             self.session.command(f"alter cload_well = {farads:.6g}")
         # delete clears the save list with the last run's stop condition, so the list is given again
         self.session.command("delete all")

@@ -4,34 +4,34 @@ from .. import prims
 from .rows import NETLIST, Band, Drawer, read_schematic
 
 
-
 def detector(t, name="detector"):
-    """Timer and window at the bottom, the boost drive and the output stage, then the VDDH island
-    with the sensing pair facing the channel that carries OUT, and CC0 with CS above."""
+    """The timer's output and the window at the bottom, the timer's stack and the boost drive, the
+    output stage and the hold gate, then the VDDH island with the sensing pair facing the channel that
+    carries OUT, and CC0 with CS right above the island, so that T, OUT and VDDH run short."""
     schematic = read_schematic(NETLIST / "detector.spice")
-    drawer = Drawer(t, schematic, name, fingers={"XMC": 1})
+    drawer = Drawer(t, schematic, name, fingers={"XMC": 2})
     n, p = "nmos", "pmos"
     slot = 1.39
     stack = [f"XT{k}" for k in range(1, 13)]
     pair = _pair(drawer)
     bands = [
-        Band(drawer.row(n, "VSS", stack[:7], pitch=slot),
-             drawer.row(p, "VDD", ["XTP", "XTIP", "XTOP", "XWAP", "XWBP"], pitch=slot)),
-        Band(drawer.row(n, "VSS", stack[7:] + ["XTC", "XTIN"], pitch=slot),
-             drawer.row(p, "VDD", ["XO3P", "XO2P"], pitch=slot)),
-        Band(drawer.row(n, "VSS", ["XEIN", "XE2N", "XE3N", "XE4N", "XO2N", "XO3N"], pitch=slot),
-             drawer.row(p, "VDD", ["XEIP", "XE2P", "XE3P", "XE4P", "XO1P"], pitch=slot)),
-        Band(drawer.row(n, "VSS", ["XMN0", "XMNR", "XO1N", "XRDN", "XTON", "XWAN", "XWBN"]),
-             drawer.row(p, "VDDH", pair + ["XMP2"],
-                        island=True)),
+        Band(drawer.row(n, "VSS", ["XTC", "XTIN", "XTON", "XWAN", "XWBN", "XWIN"], pitch=slot),
+             drawer.row(p, "VDD", ["XTP", None, "XTIP", "XTOP", "XWAP", "XWBP", "XWIP"], pitch=slot)),
+        Band(drawer.row(n, "VSS", stack[:8], pitch=slot),
+             drawer.row(p, "VDD", ["XEIP", "XE2P", "XE3P", "XE4P"], pitch=slot)),
+        Band(drawer.row(n, "VSS", stack[8:] + ["XEIN", "XE2N", "XE3N"], pitch=slot),
+             drawer.row(p, "VDD", ["XO3P"], pitch=slot)),
+        Band(drawer.row(n, "VSS", ["XE4N", "XO3N", "XHN1", "XHN2", "XRDN"], pitch=slot),
+             drawer.row(p, "VDD", ["XO1P", "XO2P", "XHP1", "XHP2"], pitch=slot)),
+        Band(drawer.row(n, "VSS", ["XMN0", "XMNR", "XO1N", "XO2N"]),
+             drawer.row(p, "VDDH", pair + ["XMP2"], island=True)),
         Band(drawer.row(p, "VDDH", ["XMC", "XMR", "XRDP"], island=True),
              drawer.row(p, "VDDH", ["XMH1", "XMH2", "XMH3"], island=True)),
-        Band(drawer.row(n, "VSS", ["XWIN", "XHN1", "XHN2"], pitch=slot),
-             drawer.row(p, "VDD", ["XWIP", "XHP1", "XHP2"], pitch=slot)),
     ]
+    # CC0 and CS share the island's well and set only a bound on VDDH, so their ratio needs no ring
     groups, nets = _cap_groups(schematic)
     caps = prims.cap_array(t, "cap_cmim", units=sum(groups.values()), centroid=True, groups=groups, nets=nets,
-                           name=f"{name}_caps")
+                           name=f"{name}_caps", ring=False)
     return drawer.draw(bands, caps)
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..layout import Cell
+from ..tech import LAYER_NAMES
 from ..tiles import TileError, tile
 
 NETLIST = Path(__file__).resolve().parents[3] / "netlist"
@@ -310,6 +311,8 @@ class Drawer:
         self._draw_caps()
         self._draw_spines()
         width = max([row.right for row in self.rows] + [self.caps_right] + [self.island_right])
+        if self.island:
+            self.cell.island_well = self.island_well
         self.cell.outline(t.snap_up(width + 0.1), t.snap_up(self.top))
         if self.cell.width > self.width_limit + 1e-9:
             raise LayoutError(f"{self.name}: {self.cell.width:.3f} um wide, past {self.width_limit} um")
@@ -367,8 +370,6 @@ class Drawer:
         self.spine = {}
         for net, found in reach.items():
             low, high = min(found), max(found)
-            if net in ports:
-                low = -1
             if net in pins:
                 high = top
             if high > low:
@@ -387,18 +388,23 @@ class Drawer:
                 taken.append((spine["x"], spine["span"]))
         order = sorted((net for net, spine in self.spine.items() if spine["pin"] is None),
                        key=lambda net: (-(self.spine[net]["span"][1] - self.spine[net]["span"][0]), net))
+        # a spine keeps a free track from its neighbours where it can, which halves their coupling
         for net in order:
             spine = self.spine[net]
             low, high = spine["span"]
             best = None
-            for k in range(int(self.width_limit / PITCH) + 1):
-                x = round(0.5 + k * PITCH, 6)
-                if x > widest - 0.3:
+            for space in (2 * PITCH, PITCH):
+                for k in range(int(self.width_limit / PITCH) + 1):
+                    x = round(0.5 + k * PITCH, 6)
+                    if x > widest - 0.3:
+                        break
+                    if any(abs(x - other) < space - 1e-9 and not (high < lo or hi < low)
+                           for other, (lo, hi) in taken):
+                        continue
+                    if best is None or abs(x - spine["prefer"]) < abs(best - spine["prefer"]):
+                        best = x
+                if best is not None:
                     break
-                if any(abs(x - other) < PITCH - 1e-9 and not (high < lo or hi < low) for other, (lo, hi) in taken):
-                    continue
-                if best is None or abs(x - spine["prefer"]) < abs(best - spine["prefer"]):
-                    best = x
             if best is None:
                 raise LayoutError(f"{self.name}: no room for the Metal4 spine of {net}")
             spine["x"] = best
@@ -584,6 +590,7 @@ class Drawer:
         self.cell.box("nwell", *well)
         self._ring(ptap, TIE, "psd")
         self.island_right = ptap[2] + PTAP_REACH
+        self.island_well = well
         if ptap[0] < 0:
             raise LayoutError(f"{self.name}: the island's rings reach past the cell's left edge")
         self.ring_middle = {"ntap": high + TIE / 2, "ptap": ptap[3] - TIE / 2}
@@ -653,8 +660,14 @@ class Drawer:
         if self.caps is None:
             return
         caps = self.caps
+        # the array's own pins and labels are no ports of this cell
+        pins = {caps.tech.layer(purpose) for purpose in LAYER_NAMES if purpose.endswith("_pin")}
         for index in caps.layout.layer_indexes():
+            info = caps.layout.get_info(index)
             shapes = caps.top.shapes(index)
+            if (info.layer, info.datatype) in pins:
+                shapes.clear()
+                continue
             for shape in list(shapes.each(kdb.Shapes.STexts)):
                 shapes.erase(shape)
         self.cell.instance(caps, self.caps_x, self.caps_y)
@@ -671,8 +684,6 @@ class Drawer:
                 self._via(3, x, y)
                 ys.append(y)
             low, high = min(ys), max(ys)
-            if spine["port"]:
-                low = 0.0 + LANDING
             if spine["pin"] is not None:
                 high = self.caps_y + (spine["pin"][1] + spine["pin"][3]) / 2
             low, high = low - LANDING, high + LANDING
@@ -680,7 +691,14 @@ class Drawer:
                 high = low + LEAST_RUN
             cell.box("metal4", x - WIRE / 2, low, x + WIRE / 2, high)
             if spine["port"]:
-                cell.port(net, "metal4", x - WIRE / 2, 0.0, x + WIRE / 2, 0.4)
+                cell.port(net, "metal4", x - WIRE / 2, low, x + WIRE / 2, low + 2 * LANDING)
+        for net in self.schematic.ports:
+            if net in self.spine:
+                continue
+            channel = next(channel for channel in self.channels if net in channel["nets"])
+            left, _right = channel["intervals"][net]
+            y = channel["y"][channel["track"][net]]
+            cell.port(net, "metal3", left - LANDING, y - WIRE / 2, left + LANDING, y + WIRE / 2)
 
     def _via(self, level, x, y):
         """A via cut with its landings: Metal1, Metal2 and Metal4 run vertically, Metal3 horizontally."""

@@ -23,12 +23,13 @@ DEFAULT_NETS = ("PLUS", "MINUS")
 LONGEST_ASPECT = 4.0
 
 
-def cap_array(t, device, units, centroid=True, groups=None, nets=None, name=None):
+def cap_array(t, device, units, centroid=True, groups=None, nets=None, name=None, ring=None):
     """An array of `units` cap_cmim units in groups, each group's centroid on the array's centre.
 
     All groups share one TopMetal1 plate on their common top net. The bottom plates are Metal5
     islands, joined per bottom net by Metal4 trunks under the array. Every plate net has a Metal4
     pin at the bottom edge. Leftover grid places hold dummy units with both plates on the top net.
+    Several groups are ringed by dummies unless ring is False.
     """
     if device not in CAPACITORS:
         raise ValueError(f"device: {device!r} is not a MIM capacitor of the kit; known: {', '.join(CAPACITORS)}")
@@ -39,7 +40,7 @@ def cap_array(t, device, units, centroid=True, groups=None, nets=None, name=None
 
     # the arrangement is settled before the PCell runs, so that a refused one leaves nothing behind
     geometry = Geometry(t, nets)
-    arrangement = arrange(groups, geometry.most_columns, bool(centroid))
+    arrangement = arrange(groups, geometry.most_columns, bool(centroid), ring)
     try:
         unit = mim_tile(t, device, *UNIT)
     except TileError as error:
@@ -102,7 +103,7 @@ class Arrangement:
         return self.places[None]
 
 
-def arrange(groups, most_columns, centroid=True):
+def arrange(groups, most_columns, centroid=True, ring=None):
     """Grid shape and places {group: [(column, row)], None: dummies}, ringed by dummies for several groups.
 
     On a grid with a centre unit one group with an odd count takes it. Every other place is one of a pair
@@ -125,7 +126,7 @@ def arrange(groups, most_columns, centroid=True):
     if len(odd) > 1:
         raise ValueError(f"groups: {', '.join(odd)} have odd counts, and only one group can hold the centre unit "
                          "of an odd grid while every other unit pairs with its mirror through the centre")
-    ring = len(groups) > 1
+    ring = len(groups) > 1 if ring is None else bool(ring)
     inner_columns = most_columns - 2 if ring else most_columns
     if inner_columns < 1:
         raise ValueError(f"groups: a ring of dummies around {len(groups)} groups does not fit in {MOST_WIDTH} um")

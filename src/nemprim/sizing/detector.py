@@ -11,6 +11,7 @@ floor at the level that MC holds.
 import argparse
 import concurrent.futures
 import datetime
+import functools
 import math
 import sys
 import tomllib
@@ -20,6 +21,7 @@ from pathlib import Path
 import numpy
 
 from .. import netlist, spice
+from . import drawn
 from .bitcell import CORNERS, TEMPERATURES, VDD, Device, SizingError
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -43,7 +45,7 @@ UNIT_WIDTH = 1.14
 UNIT_LENGTH = 1.15
 CC0_UNITS = 12
 CS_UNITS = 2
-CC0_CHOICES = (10, 11, 12, 13, 14)
+CC0_CHOICES = (12, 14, 16, 18, 20, 22, 24)
 CS_CHOICES = (1, 2, 3)
 
 # the architecture's DC probe of MPD 2/0.13 against three 0.15/1.0 in series, in mV
@@ -53,21 +55,7 @@ ARCHITECTURE_GAP_MV = {
 }
 ARCHITECTURE_TOLERANCE_MV = 20
 
-# The VDDH well is an estimate, because the kit models a well to substrate junction only inside its
-# isolbox, over a buried layer, and Magic extracts none. The island holds the pair as two 1 um fingers each with MP2 beside them, the three-gate MH strip
-# and an n-tap row, inside the NW.c enclosure, about 5.0 by 3.0 um. A well this small is mostly edge,
-# so the edge term is kept apart from the bottom term.
-WELL_WIDTH_UM = 5.0
-WELL_HEIGHT_UM = 3.0
-WELL_BOTTOM_FF_PER_UM2 = 0.10
-WELL_EDGE_FF_PER_UM = 0.40
-
-# Wiring on VDDH is an estimate too. A Metal2 strap between the pair, MH and the MIM top plates,
-# counted 0.5 um wide for a 0.2 um line to stand in for its fringe, with Metal1 below and Metal3 above.
-# Area capacitances are the targets of CAMET1/2 and CAMET2/3, SG13G2 Process Specification 2.17.
-WIRE_LENGTH_UM = 20.0
-WIRE_WIDTH_UM = 0.5
-WIRE_AREA_AF_PER_UM2 = {"CAMET1/2": 68.0, "CAMET2/3": 68.0}
+# The VDDH well and its wiring are those of the drawn detector, nemprim.sizing.drawn.
 
 SWEEP_BELOW = 0.2
 SWEEP_ABOVE = 0.9
@@ -226,14 +214,35 @@ def threshold_gap(corner, temperature, current=TARGET_CURRENT):
     return Gap(corner, temperature, 1000 * hold, 1000 * sense, 1000 * clamp, sweep)
 
 
+@functools.cache
+def drawn_well():
+    try:
+        return drawn.island_well(drawn.drawn_detector())
+    except (drawn.DrawnError, ValueError) as error:
+        raise SizingError(f"the drawn VDDH well: {error}") from None
+
+
+@functools.cache
+def drawn_wiring():
+    try:
+        return drawn.vddh_wiring()
+    except drawn.DrawnError as error:
+        raise SizingError(f"the drawn VDDH wiring: {error}") from None
+
+
 def well_ff():
-    area = WELL_WIDTH_UM * WELL_HEIGHT_UM
-    perimeter = 2 * (WELL_WIDTH_UM + WELL_HEIGHT_UM)
-    return area * WELL_BOTTOM_FF_PER_UM2 + perimeter * WELL_EDGE_FF_PER_UM
+    """The junction of the drawn VDDH well."""
+    return drawn_well().capacitance_ff
 
 
 def wiring_ff():
-    return WIRE_LENGTH_UM * WIRE_WIDTH_UM * sum(WIRE_AREA_AF_PER_UM2.values()) / 1000
+    """VDDH's extracted wiring to every net but BOOST."""
+    return drawn_wiring().to_ground_ff
+
+
+def coupling_ff():
+    """VDDH's extracted wiring to BOOST, which the boost drive steps with CC0."""
+    return drawn_wiring().to_boost_ff
 
 
 @dataclass(frozen=True)
@@ -252,6 +261,7 @@ class Loads:
     wiring_ff: float
     cc0_units: int = CC0_UNITS
     cs_units: int = CS_UNITS
+    coupling_ff: float = 0.0
 
     @property
     def cc0_ff(self):
@@ -265,6 +275,11 @@ class Loads:
     def drive_ff(self):
         """CC0, stepped by the boost drive. MH's gate has settled at VDD by then and loads VDDH."""
         return self.cc0_ff
+
+    @property
+    def boosted_ff(self):
+        """CC0 and the drawn wiring from VDDH to BOOST, which the drive steps with it."""
+        return self.cc0_ff + self.coupling_ff
 
     @property
     def devices_ff(self):
@@ -281,7 +296,10 @@ class Loads:
         return self.devices_ff + self.estimates_ff
 
     def with_units(self, cc0_units, cs_units):
-        return Loads(**{**self.__dict__, "cc0_units": cc0_units, "cs_units": cs_units})
+        """The loads with other unit counts. The drawn coupling to BOOST lies mostly in the array, so it is
+        scaled with CC0's units."""
+        coupling = self.coupling_ff * cc0_units / self.cc0_units
+        return Loads(**{**self.__dict__, "cc0_units": cc0_units, "cs_units": cs_units, "coupling_ff": coupling})
 
 
 VDDH_PROBES = ("pair", "hold", "feedback", "restore", "clamp", "unit", "reference")
@@ -372,7 +390,7 @@ def vddh_loads(corner, temperature, top=None, cc0_units=CC0_UNITS, cs_units=CS_U
         raise SizingError(f"{corner} {temperature} C: MH's junctions come to {hold:.3g} fF")
     return Loads(corner, temperature, top, measured["unit"], measured["pair"], hold, hold_gate,
                  measured["feedback"], measured["restore"], measured["clamp"], well_ff(), wiring_ff(),
-                 cc0_units, cs_units)
+                 cc0_units, cs_units, coupling_ff())
 
 
 def divider_level(cc0_ff, cs_ff, other_ff):
@@ -395,13 +413,14 @@ def boost(corner, temperature, gap=None, loads=None):
     """Divider level with and without the two estimates, against MC's clamp."""
     gap = gap or threshold_gap(corner, temperature)
     loads = loads or vddh_loads(corner, temperature, gap.clamp_v)
-    return Boost(divider_v=divider_level(loads.drive_ff, loads.cs_ff, loads.vddh_ff),
-                 drawn_divider_v=divider_level(loads.drive_ff, loads.cs_ff, loads.devices_ff),
+    return Boost(divider_v=divider_level(loads.boosted_ff, loads.cs_ff, loads.vddh_ff),
+                 drawn_divider_v=divider_level(loads.boosted_ff, loads.cs_ff, loads.devices_ff + loads.wiring_ff),
                  clamp_v=gap.clamp_v)
 
 
-def detector_text(netlist=SCHEMATIC, extra_ff=0.0):
-    """The detector subcircuit, with a capacitor of extra_ff from VDDH to VSS added inside it if asked."""
+def detector_text(netlist=SCHEMATIC, extra_ff=0.0, coupling=0.0):
+    """The detector subcircuit, with a capacitor of extra_ff from VDDH to VSS and one of coupling from
+    VDDH to BOOST added inside it if asked."""
     path = Path(netlist)
     if not path.is_file():
         raise SizingError(f"schematic {path} is missing")
@@ -411,6 +430,8 @@ def detector_text(netlist=SCHEMATIC, extra_ff=0.0):
             if starts and index > starts[0] and line.strip().lower().startswith(".ends")]
     if not ends:
         raise SizingError(f"{path} has no subcircuit detector")
+    if coupling > 0:
+        lines.insert(ends[0], f"CCOUPLING VDDH BOOST {coupling:.4f}f")
     if extra_ff > 0:
         lines.insert(ends[0], f"CESTIMATE VDDH VSS {extra_ff:.4f}f")
     return "\n".join(lines)
@@ -422,13 +443,13 @@ class Transient:
     settle_v: float
 
 
-def boost_transient(corner, temperature, extra_ff=0.0, netlist=SCHEMATIC):
+def boost_transient(corner, temperature, extra_ff=0.0, netlist=SCHEMATIC, coupling=0.0):
     """VDDH peak and level SETTLE_NS after ODEN starts to rise, XL and XR at VDD and SEL low."""
     oden_end = ODEN_START_NS + ODEN_EDGE_NS
     settle_at = ODEN_START_NS + SETTLE_NS
     deck = "\n".join([
         header(f"detector boost {corner} {temperature} C, {extra_ff:.2f} fF added", corner, temperature),
-        detector_text(netlist, extra_ff),
+        detector_text(netlist, extra_ff, coupling),
         f"vdd vdd 0 {VDD}",
         f"voden oden 0 pwl(0 0 {ODEN_START_NS}n 0 {oden_end}n {VDD})",
         "xdet vdd vdd oden 0 negen_b vdd 0 detector",
@@ -507,8 +528,8 @@ def size_condition(corner, temperature):
     gap = threshold_gap(corner, temperature)
     loads = vddh_loads(corner, temperature, gap.clamp_v)
     return Row(gap, loads, boost(corner, temperature, gap, loads),
-               boost_transient(corner, temperature),
-               boost_transient(corner, temperature, loads.estimates_ff))
+               boost_transient(corner, temperature, loads.wiring_ff, coupling=loads.coupling_ff),
+               boost_transient(corner, temperature, loads.estimates_ff, coupling=loads.coupling_ff))
 
 
 def sizing_table(corners=CORNERS, temperatures=TEMPERATURES, workers=WORKERS):
@@ -525,7 +546,7 @@ def unit_choices(rows):
             worst = None
             for row in rows:
                 loads = row.loads.with_units(cc0, cs)
-                headroom = 1000 * (divider_level(loads.drive_ff, loads.cs_ff, loads.vddh_ff) - row.gap.clamp_v)
+                headroom = 1000 * (divider_level(loads.boosted_ff, loads.cs_ff, loads.vddh_ff) - row.gap.clamp_v)
                 if worst is None or headroom < worst[0]:
                     worst = (headroom, row.corner, row.temperature)
             choices[cc0, cs] = worst
@@ -541,7 +562,7 @@ def well_budget_ff(rows, cc0_units=CC0_UNITS, cs_units=CS_UNITS):
         if lift <= 0:
             continue
         others = loads.vddh_ff - loads.well_ff
-        budget = min(budget, loads.drive_ff / lift - loads.drive_ff - loads.cs_ff - others)
+        budget = min(budget, loads.boosted_ff / lift - loads.boosted_ff - loads.cs_ff - others)
     return budget
 
 
@@ -670,20 +691,18 @@ def main(argv=None):
         return 1
 
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    area = WELL_WIDTH_UM * WELL_HEIGHT_UM
-    perimeter = 2 * (WELL_WIDTH_UM + WELL_HEIGHT_UM)
+    well = drawn_well()
     print(f"detector MH {HOLD_STACK} x {HOLD.width}/{HOLD.length}, MPD {SENSE.width}/{SENSE.length}, "
           f"MP2 {FEEDBACK.width}/{FEEDBACK.length}, MC {CLAMP.width}/{CLAMP.length} um, "
           f"CC0 {CC0_UNITS} and CS {CS_UNITS} units of "
           f"{UNIT_WIDTH}/{UNIT_LENGTH} um, VDD {VDD} V, thresholds at {TARGET_CURRENT * 1e9:.0f} nA")
-    print(f"estimate, not simulated: VDDH well {WELL_WIDTH_UM} x {WELL_HEIGHT_UM} um ({area:.1f} um2, "
-          f"{perimeter:.1f} um edge) at {WELL_BOTTOM_FF_PER_UM2} fF/um2 and {WELL_EDGE_FF_PER_UM} fF/um, "
-          f"{well_ff():.2f} fF, or {well_ff() / area:.2f} fF/um2 over its area")
-    print(f"estimate, not simulated: VDDH wiring {WIRE_LENGTH_UM} um counted {WIRE_WIDTH_UM} um wide at "
-          f"{' + '.join(f'{value:.0f} aF/um2 ({name})' for name, value in WIRE_AREA_AF_PER_UM2.items())}, "
-          f"{wiring_ff():.2f} fF")
+    print(f"drawn, estimated junction: VDDH well {well.area_um2:.1f} um2 with {well.perimeter_um:.1f} um of edge "
+          f"at {drawn.WELL_BOTTOM_FF_PER_UM2} fF/um2 and {drawn.WELL_EDGE_FF_PER_UM} fF/um, {well_ff():.2f} fF")
+    print(f"drawn, extracted: VDDH wiring {wiring_ff():.2f} fF to other nets and {coupling_ff():.2f} fF to BOOST, "
+          f"from {drawn.EXTRACTED.relative_to(ROOT)}")
     print(f"vddh_peak limit {limit} V from {LIMITS.relative_to(ROOT)}; peak and level_1ns from the "
-          f"schematic alone, est_ columns with the two estimates added on VDDH; mc_share is MC's part of "
+          f"schematic with the drawn wiring and without the well, as the vddh_peak runs, est_ columns with "
+          f"the well as well; mc_share is MC's part of "
           f"the DC current that MC and the pair draw at level_1ns")
     for corner in CORNERS:
         chosen = [row for row in rows if row.corner == corner]
@@ -707,19 +726,19 @@ def main(argv=None):
           f"holds the pair's drains")
     print(f"smallest headroom {smallest.boost.headroom_mv:.0f} mV at {smallest.corner} "
           f"{smallest.temperature} C with CC0 {CC0_UNITS} and CS {CS_UNITS} units")
-    print(f"highest divider {max(row.boost.divider_v for row in rows):.3f} V with the estimates and "
-          f"{max(row.boost.drawn_divider_v for row in rows):.3f} V without, against the {limit} V vddh_peak limit")
+    print(f"highest divider {max(row.boost.divider_v for row in rows):.3f} V with the well and "
+          f"{max(row.boost.drawn_divider_v for row in rows):.3f} V without the well, against the {limit} V vddh_peak limit")
     for label, figures in (
-        ("schematic peak less divider without the estimates",
+        ("peak less divider without the well",
          [row.drawn.peak_v - row.boost.drawn_divider_v for row in rows]),
-        ("peak with the estimates less divider", [row.estimated.peak_v - row.boost.divider_v for row in rows]),
-        ("schematic level 1 ns after ODEN less clamp", [row.drawn.settle_v - row.boost.clamp_v for row in rows]),
-        ("level with the estimates 1 ns after ODEN less clamp",
+        ("peak with the well less divider", [row.estimated.peak_v - row.boost.divider_v for row in rows]),
+        ("level without the well 1 ns after ODEN less clamp", [row.drawn.settle_v - row.boost.clamp_v for row in rows]),
+        ("level with the well 1 ns after ODEN less clamp",
          [row.estimated.settle_v - row.boost.clamp_v for row in rows]),
     ):
         print(f"{label}: {1000 * min(figures):+.0f} to {1000 * max(figures):+.0f} mV")
     print(f"the divider stays at or above MC's clamp everywhere with a VDDH well of up to "
-          f"{well_budget_ff(rows):.2f} fF, against the estimate's {well_ff():.2f} fF")
+          f"{well_budget_ff(rows):.2f} fF, against the drawn well's {well_ff():.2f} fF")
     for (cc0, cs), (headroom, corner, temperature) in unit_choices(rows).items():
         print(f"CC0 {cc0} over CS {cs} units: smallest headroom {headroom:.0f} mV at {corner} {temperature} C")
 

@@ -48,6 +48,7 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 | `make drc`, `make lvs`, `make pex` | `signoff run` with `--only` that check |
 | `make sizing` | prints the bitcell, detector and slice sizing tables at every corner and temperature (about 2 min on 8 cores) |
 | `make leaves` | runs the leaf testbenches at tt 27 C and prints their figures |
+| `make extracted-leaves` | runs the leaf testbenches of the drawn detector and generator on their schematics and on signoff's extraction, and prints each figure's change |
 | `make corners` | `signoff run` with `--only spec`, every specification row at every corner and temperature |
 | `make mc N=40` | the Monte Carlo write bench at N samples through `signoff sim`, with a short report in `build/mc`; N of 40 is what CI runs, a larger N adds sf at -40 C |
 | `make check-rings` | the project's ring-continuity check on every built layout |
@@ -62,15 +63,15 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 |---|---|
 | `src/nemprim/tech` | `Tech.sg13g2()`: layer numbers read from the kit's technology files, rule values named by rule, kit paths |
 | `src/nemprim/tiles` | MOS tiles generated from the kit's PCells through `klayout -zz`, cached in `build/tiles` |
-| `src/nemprim/prims` | `stack`, `pair`, `tap_row`, `guard_ring`, `bitcell` and its tiling |
+| `src/nemprim/prims` | `stack`, `pair`, `cap_array`, `tap_row`, `guard_ring`, `bitcell` and its tiling |
 | `src/nemprim/export` | GDS and pin list writers, and the laygo2 design exporter |
 | `src/nemprim/checks` | the ring-continuity check, and the check that every planted fault's run finished |
-| `src/nemprim/blocks` | the composed slice and array netlists, `nbl_slice` and `nbl_array` |
+| `src/nemprim/blocks` | the composed slice and array netlists, `nbl_slice` and `nbl_array`, and the drawn detector and generator with the row drawer that lays them out from their schematics |
 | `src/nemprim/benches` | the slice's write, Monte Carlo, energy, leakage and sensing benches, the loads that the drawn slice will carry and the schematic lacks (the VDDH well, the bit line coupling), the array's checkerboard and march benches with their model of the array's addressing and the comparison of their simulator settings (`python -m nemprim.benches.array_compare`), the write benches' stress searches, Monte Carlo's reduced slice and its sample-by-sample comparison with the whole one (`python -m nemprim.benches.cut_check`), the `make mc` report and the runner of the leaf testbenches |
 | `src/nemprim/ngspice.py` | ngspice's shared library driven from Python, one circuit loaded once for many analyses |
 | `src/nemprim/netlist.py` | the SPICE netlist reader, flattening as ngspice names nets, and the pass-gate finder by connectivity |
 | `src/nemprim/measure` | the largest-square SNM measure, also the SNM bench's post script |
-| `src/nemprim/sizing` | hand sizing as code, and the hand calculations that `make test` sets against the benches |
+| `src/nemprim/sizing` | hand sizing as code, the drawn detector's VDDH well and wiring, and the hand calculations that `make test` sets against the benches |
 | `src/nemprim/study` | the detector study: slice variants with other CS and CC0, the failure-point search, the study's jobs, their runner and report, and the runner of `make loads` |
 | `netlist` | hand-written schematics of the cells and the slice's leaves, the reference for LVS and benches |
 | `benches` | ngspice decks |
