@@ -201,8 +201,9 @@ bounding box.
 
 signoff's area figures are 67.8 um2 for cap_array_8, 904.9 um2 for the detector and 334.8 um2 for
 the generator. cap_array_8, the detector and the generator pass drc and lvs in ``signoff run
-signoff/nbl_slice.toml --only drc,lvs`` of the build of this change, the detector with 61 MOS, two
-dummies and 14 MIM units, which the lvs merges into 63 devices. The centroid of each group of an array
+signoff/nbl_slice.toml --only drc,lvs`` of the build of this change. The lvs compares the detector as
+63 devices, its 61 MOS and its CC0 and CS, once the fingers and units in parallel are merged and the
+pair's two shorted dummies dropped. The centroid of each group of an array
 is tested on the written GDS by tests/test_cap_array.py, and the drawn gate area and unit count of
 both blocks against their schematics by tests/test_drawn_blocks.py.
 

@@ -8,6 +8,7 @@ import klayout.db as kdb
 
 from ..layout import Cell
 from ..tiles import CAPACITORS, TileError, mim_tile
+from .taps import _check_name
 
 NETLIST = Path(__file__).resolve().parents[3] / "netlist"
 
@@ -335,12 +336,6 @@ def _check_nets(nets, groups):
     if shorted:
         raise ValueError(f"nets: the bottom plate of {', '.join(shorted)} is on the top net")
     return checked
-
-
-def _check_name(name):
-    if not isinstance(name, str) or not name or any(c.isspace() or c in "/\\" for c in name):
-        raise ValueError(f"name: {name!r} is not a cell name")
-    return name
 
 
 def _schematic(name):
