@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # the package is installed editable, so a copy of the project (a fault run) must put its own source first
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: slice drc lvs pex corners mc sizing leaves extracted-leaves check-rings study crossings loads rescue test clean
+.PHONY: slice layouts drc lvs pex corners mc sizing leaves extracted-leaves check-rings study crossings loads rescue test clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,10 @@ $(VENV)/installed: pyproject.toml
 slice: $(VENV)/installed
 	$(PY) -m nemprim.build build
 	signoff extract $(CONFIG) bitcell_2x2 detector generator
+
+# the layouts and netlists alone, for a fault whose extraction is meant to fail
+layouts: $(VENV)/installed
+	$(PY) -m nemprim.build build
 
 drc: slice
 	signoff run $(CONFIG) --only drc

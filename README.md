@@ -45,6 +45,7 @@ rows of the specification are not built, the run ends in `SIGNOFF OPEN` and prin
 
 | target | does |
 |---|---|
+| `make layouts` | builds the layouts and netlists without the extractions, as the fault whose lvs is meant to fail needs |
 | `make drc`, `make lvs`, `make pex` | `signoff run` with `--only` that check |
 | `make sizing` | prints the bitcell, detector and slice sizing tables at every corner and temperature (about 2 min on 8 cores) |
 | `make leaves` | runs the leaf testbenches at tt 27 C and prints their figures |
