@@ -406,7 +406,7 @@ the model holds. Every cell starts from its state by ``.ic``, and each output la
 One transient runs every cycle of the pattern, one word per array cycle of 7.2 ns from
 ``TIMING.cycle``: the write bench's cycle from the precharge release to the end of the next precharge.
 A write cycle is the write bench's with the detector working (PCH_B, COL, WREN and ODEN from 0.5 ns,
-the word line from 1.0 to 6.0 ns, SEL from 1.4 to 3.9 ns), and D changes at the start of the cycle,
+the word line from 1.0 to 6.0 ns, SEL from 1.4 to 5.6 ns), and D changes at the start of the cycle,
 while the precharge is on. A read cycle releases the precharge and raises COL and the word line at the
 same times, raises SAE at TIMING's amplifier time, 1.0 ns after the word line, and lowers it with the
 controls at 6.1 ns. The bench reads DOUT[3:0] 50 ps before the end of each read cycle, when the latch

@@ -45,6 +45,10 @@ because the datasheet and the benches depend on them.
   settled near the clamp level before SEL opens. With ODEN on the word line, the charge still above
   the clamp level reached OUT after SEL and fired the detector on nominal writes at 85 C.
 
+A nominal write can still fire the detector at the window's close. A write of 0 at ss 85 C into a
+column whose other cells all hold 1 fails this way, and its assist runs after the word line has fallen,
+with no bit lost.
+
 Timing
 ------
 
@@ -53,7 +57,8 @@ are in ns from the start of a cycle. The word line pulse T_WL is 5.0 ns and the 
 array cycle adds the setup, the word line's delay and the two releases to them, and is 7.2 ns from one
 cycle's start to the next. SEL rises 0.4 ns after the word line and stays high for 4.2 ns. That pulse
 only bounds the sense window, which the detector closes earlier by itself (see Threshold tracking). An
-assist that started after SEL's fall could not complete within T_WL.
+assist that started after SEL's fall could not complete within T_WL. A detection that reaches the
+output stage as the window closes is still latched, and its assist then runs after the word line falls.
 
 +------+------------------------------------------------------+---------+
 | step | event                                                | time    |
@@ -387,7 +392,8 @@ the level between -176 and -193 mV, inside the nbl_level window of -250 to -100 
 -121 to -141 mV in an earlier run of this table, but only -103 mV in the write bench at ss -40 C with
 the wcs capacitor and a late detection, so CC1 was raised to six. Three units, the halved-capacitor
 fault, give -89 to -108 mV, above -100 mV at five points; the write bench catches that fault
-(doc/benches.rst). The separation is 377 to 495 mV, and no nominal write fired the detector.
+(doc/benches.rst). The separation is 377 to 495 mV, and no nominal write of these runs fired the
+detector.
 
 Assist delay
 ------------

@@ -3,8 +3,7 @@
 Every bench and the datasheet take the word line pulse from here. The write cycle follows the
 architecture's table: precharge off with the data applied, word line and ODEN up, SEL raised once a
 nominal cell has flipped, then everything down in order after T_WL. The detector closes its sense
-window itself, after its timer, and SEL's pulse only bounds that window: an assist that
-starts later than SEL's fall could not complete within T_WL.
+window itself, after its timer, and SEL's pulse only bounds that window (doc/sizing.rst, Timing).
 """
 
 from dataclasses import dataclass
